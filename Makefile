@@ -1,0 +1,63 @@
+# Build of the APE: netlists from xschem, the search logic for co-simulation, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+
+CELLS := ape_regbank ape_mult ape_tia ape_ref ape_trimdac ape_cmp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard benches/programs/*.prog))
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
+
+.PHONY: all netlists programs logic test check signoff top clean
+
+all: netlists programs logic
+
+netlists: $(NETLISTS)
+
+# LEAF NETLISTS
+# xschem exits 1 without ~/.xschem, and a missing symbol only leaves a comment, so both are checked here
+build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# BENCH PROGRAMS
+
+programs: $(PROGRAMS)
+
+build/programs/%.inc: benches/programs/%.prog scripts/apeprog.py
+	@mkdir -p build/programs
+	$(PYTHON) scripts/apeprog.py $< $@ build/programs/$*.json
+
+# SEARCH LOGIC
+# The wrapper goes first so that its timescale also covers the search module
+LOGIC_SOURCES := rtl/ape_sar_cosim.sv rtl/ape_sar.sv
+
+logic: build/logic/ape_sar.vvp
+
+build/logic/ape_sar.vvp: $(LOGIC_SOURCES)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s ape_sar_cosim -o $@ $(LOGIC_SOURCES)
+
+# TESTS
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Only SIGNOFF PASS is signed off; OPEN exits 0 with every failure on signoff/pending
+signoff: all
+	signoff run signoff/ape.toml
+
+check: test signoff
+
+top: all
+	signoff sim signoff/ape.toml top --corner tt
+
+clean:
+	rm -rf build

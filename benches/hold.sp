@@ -1,0 +1,11 @@
+* Hold: two unchained reads 5 us apart while the bus serves other registers
+.include $ROOT/spice/ape_core.spice
+.include $ROOT/build/programs/hold.inc
+.include $ROOT/benches/core_fixture.inc
+
+.control
+save v(vout) v(xcore.xbank.xr0.g)
+tran 1n $&prog_stop 0 10n
+wrdata wave.txt v(vout) v(xcore.xbank.xr0.g)
+.endc
+.end

@@ -1,0 +1,11 @@
+* Two-step move A to C to B through the core, read out through the transimpedance stage
+.include $ROOT/spice/ape_core.spice
+.include $ROOT/build/programs/move.inc
+.include $ROOT/benches/core_fixture.inc
+
+.control
+save v(vout) v(xcore.xbank.xfb.g) v(xcore.bus)
+tran 1n $&prog_stop 0 10n
+wrdata wave.txt v(vout) v(xcore.xbank.xfb.g) v(xcore.bus)
+.endc
+.end

@@ -1,0 +1,11 @@
+* Multiplier at 1/2, 1/4 and 1/8 through the core, read out through the transimpedance stage
+.include $ROOT/spice/ape_core.spice
+.include $ROOT/build/programs/multiply.inc
+.include $ROOT/benches/core_fixture.inc
+
+.control
+save v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump)
+tran 1n $&prog_stop 0 10n
+wrdata wave.txt v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump)
+.endc
+.end

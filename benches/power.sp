@@ -1,0 +1,11 @@
+* Supply power over a repeating move sequence with every register holding full scale
+.include $ROOT/spice/ape_core.spice
+.include $ROOT/build/programs/power.inc
+.include $ROOT/benches/core_fixture.inc
+
+.control
+save v(vout) i(vsupply)
+tran 1n $&prog_stop 0 10n
+wrdata wave.txt v(vout) i(vsupply)
+.endc
+.end

@@ -1,0 +1,124 @@
+* APE core: register bank, multiplier, input and readout switches, flag gating
+.subckt ape_core vdd vss iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on mw m2 m4 m8 s_in s_ro flag
+
+* REGISTER CONNECT
+xc0 c0 r0 vdd vss sg13g2_buf_1
+xcb0 c0b r0 vdd vss sg13g2_inv_1
+xc1 c1 r1 vdd vss sg13g2_buf_1
+xcb1 c1b r1 vdd vss sg13g2_inv_1
+xc2 c2 r2 vdd vss sg13g2_buf_1
+xcb2 c2b r2 vdd vss sg13g2_inv_1
+xc3 c3 r3 vdd vss sg13g2_buf_1
+xcb3 c3b r3 vdd vss sg13g2_inv_1
+xc4 c4 r4 vdd vss sg13g2_buf_1
+xcb4 c4b r4 vdd vss sg13g2_inv_1
+xc5 c5 r5 vdd vss sg13g2_buf_1
+xcb5 c5b r5 vdd vss sg13g2_inv_1
+
+* FLAG-GATED WRITES
+xwb0 wg0b w0 flag vdd vss sg13g2_nand2_1
+xw0 wg0 wg0b vdd vss sg13g2_inv_1
+xwb1 wg1b w1 flag vdd vss sg13g2_nand2_1
+xw1 wg1 wg1b vdd vss sg13g2_inv_1
+xwb2 wg2b w2 flag vdd vss sg13g2_nand2_1
+xw2 wg2 wg2b vdd vss sg13g2_inv_1
+xwb3 wg3b w3 flag vdd vss sg13g2_nand2_1
+xw3 wg3 wg3b vdd vss sg13g2_inv_1
+xwb4 wg4b w4 flag vdd vss sg13g2_nand2_1
+xw4 wg4 wg4b vdd vss sg13g2_inv_1
+xwb5 wg5b w5 flag vdd vss sg13g2_nand2_1
+xw5 wg5 wg5b vdd vss sg13g2_inv_1
+
+* FINE HALVES
+xfac fa_c fa_on vdd vss sg13g2_buf_1
+xfacb fa_cb fa_on vdd vss sg13g2_inv_1
+xfasb fa_sb fa_smp flag vdd vss sg13g2_nand2_1
+xfas fa_s fa_sb vdd vss sg13g2_inv_1
+xfar fa_r fa_rst vdd vss sg13g2_buf_1
+xfarb fa_rb fa_rst vdd vss sg13g2_inv_1
+xfbc fb_c fb_on vdd vss sg13g2_buf_1
+xfbcb fb_cb fb_on vdd vss sg13g2_inv_1
+xfbsb fb_sb fb_smp flag vdd vss sg13g2_nand2_1
+xfbs fb_s fb_sb vdd vss sg13g2_inv_1
+xfbr fb_r fb_rst vdd vss sg13g2_buf_1
+xfbrb fb_rb fb_rst vdd vss sg13g2_inv_1
+
+* NULL REGISTER
+* It takes the bus only while the flag blocks a write or fine sample, so a readout never splits into it
+xany0 any0 w0 w1 w2 w3 vdd vss sg13g2_or4_1
+xany1 any1 w4 w5 fa_smp fb_smp vdd vss sg13g2_or4_1
+xany any any0 any1 mw vdd vss sg13g2_or3_1
+xflagb flagb flag vdd vss sg13g2_inv_1
+xnulb nulb any flagb vdd vss sg13g2_nand2_1
+xnul nul nulb vdd vss sg13g2_inv_1
+
+* MULTIPLIER STEERING
+xmwb mwgb mw flag vdd vss sg13g2_nand2_1
+xmw mwg mwgb vdd vss sg13g2_inv_1
+* The write group stays on the bus and its sources stay on for a few ns after the gate switch opens,
+* so the held gate never sees the units' drains collapse
+xmwd1 mwd1 mwg vdd vss sg13g2_dlygate4sd3_1
+xmwd2 mwd2 mwd1 vdd vss sg13g2_dlygate4sd3_1
+xmwd3 mwd3 mwd2 vdd vss sg13g2_dlygate4sd3_1
+xmwx mwx mwg mwd3 vdd vss sg13g2_or2_1
+xmwxb mwxb mwx vdd vss sg13g2_inv_1
+xact act mwx m2 m4 m8 vdd vss sg13g2_or4_1
+xactb actb act vdd vss sg13g2_inv_1
+xdw dw actb mwx vdd vss sg13g2_nor2_1
+xdwb dwb dw vdd vss sg13g2_inv_1
+xsh sh m2 vdd vss sg13g2_buf_1
+xshb shb m2 vdd vss sg13g2_inv_1
+xdh dh actb m2 vdd vss sg13g2_nor2_1
+xdhb dhb dh vdd vss sg13g2_inv_1
+xsq sq m4 vdd vss sg13g2_buf_1
+xsqb sqb m4 vdd vss sg13g2_inv_1
+xdq dq actb m4 vdd vss sg13g2_nor2_1
+xdqb dqb dq vdd vss sg13g2_inv_1
+xse se m8 vdd vss sg13g2_buf_1
+xseb seb m8 vdd vss sg13g2_inv_1
+xde de actb m8 vdd vss sg13g2_nor2_1
+xdeb deb de vdd vss sg13g2_inv_1
+
+* INPUT AND READOUT SWITCHES
+xsin sin s_in vdd vss sg13g2_buf_1
+xsinb sinb s_in vdd vss sg13g2_inv_1
+xsro sro s_ro vdd vss sg13g2_buf_1
+xsrob srob s_ro vdd vss sg13g2_inv_1
+xinn iin sin bus vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xinp bus sinb iin vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xron bus sro tia_in vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xrop tia_in srob bus vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+
+* BLOCKS
+xbank vdd vss bus vbp vcn c0 c0b wg0 wg0b c1 c1b wg1 wg1b c2 c2b wg2 wg2b c3 c3b wg3 wg3b c4 c4b wg4 wg4b c5 c5b wg5 wg5b fa_c fa_cb fa_s fa_sb fa_r fa_rb fb_c fb_cb fb_s fb_sb fb_r fb_rb nul nulb ape_regbank
+xmult vdd vss bus vbp vcn mwg mwgb act actb mwx mwxb dw dwb sh shb dh dhb sq sqb dq dqb se seb de deb ape_mult
+
+* WIRE LOADS
+* Estimates for the control lines across the bank and for the bus to the readout, until the core is drawn
+xw_c0 c0 vss cparasitic c=10f
+xw_c1 c1 vss cparasitic c=10f
+xw_c2 c2 vss cparasitic c=10f
+xw_c3 c3 vss cparasitic c=10f
+xw_c4 c4 vss cparasitic c=10f
+xw_c5 c5 vss cparasitic c=10f
+xw_c0b c0b vss cparasitic c=10f
+xw_c1b c1b vss cparasitic c=10f
+xw_c2b c2b vss cparasitic c=10f
+xw_c3b c3b vss cparasitic c=10f
+xw_c4b c4b vss cparasitic c=10f
+xw_c5b c5b vss cparasitic c=10f
+xw_wg0 wg0 vss cparasitic c=10f
+xw_wg1 wg1 vss cparasitic c=10f
+xw_wg2 wg2 vss cparasitic c=10f
+xw_wg3 wg3 vss cparasitic c=10f
+xw_wg4 wg4 vss cparasitic c=10f
+xw_wg5 wg5 vss cparasitic c=10f
+xw_wg0b wg0b vss cparasitic c=10f
+xw_wg1b wg1b vss cparasitic c=10f
+xw_wg2b wg2b vss cparasitic c=10f
+xw_wg3b wg3b vss cparasitic c=10f
+xw_wg4b wg4b vss cparasitic c=10f
+xw_wg5b wg5b vss cparasitic c=10f
+xw_bus bus vss cparasitic c=40f
+xw_vbp vbp vss cparasitic c=40f
+.ends ape_core

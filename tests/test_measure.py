@@ -1,0 +1,275 @@
+import pytest
+
+from conftest import compile_text, run_script, write_run
+
+FS = 2e-6
+PROBES = "".join(f"probe {x}\n" for x in ["-2u", "-1u", "-250n", "-62.5n", "0", "62.5n", "250n", "1u", "2u"])
+
+
+def move_program(inputs):
+    text = PROBES + "clear\n"
+    for index, value in enumerate(inputs):
+        mark = " mark=first_write" if index == 0 else ""
+        text += (f"in r0 {value} new=b{mark}\nread r0 old=b tag=a\nmove r0 -> r2 old=b new=a\n"
+                 "move r2 -> r1 old=a new=b\nread r1 old=b tag=b\n")
+    return compile_text(text)
+
+
+NINE = ["-2u", "-1.5u", "-1u", "-0.5u", "0", "0.5u", "1u", "1.5u", "2u"]
+
+
+# MOVE
+
+def test_move_known_answer(run_folder):
+    schedule = move_program(NINE)
+
+    def current(read):
+        error = 10e-9 + 5e-9 * read["expected"] / FS if read["tag"] == "b" else 0.0
+        return read["expected"] + error
+
+    path = write_run(run_folder, schedule, current, extra=lambda time: [0.35 + 1e3 * time, 0.45])
+    code, figures, _ = run_script("measure_move.py", run_folder, path)
+    assert code == 0
+    assert figures["bus_fine_low_v"] == pytest.approx(0.45)
+    assert figures["error_pct"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["offset_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["iref_ua"] == pytest.approx(4.0)
+    start = schedule["marks"]["first_write"]["start"]
+    assert figures["half_gate_500_v"] - figures["half_gate_250_v"] == pytest.approx(1e3 * 250e-9, rel=1e-3)
+    assert figures["half_gate_250_v"] == pytest.approx(0.35 + 1e3 * (start + 250e-9), rel=1e-6)
+
+
+@pytest.mark.parametrize("worst", [2e-6, -2e-6])
+def test_move_picks_the_worst_input_either_side(run_folder, worst):
+    schedule = move_program(NINE)
+
+    def current(read):
+        small = 2e-9 if read["expected"] != 0 else 0.0
+        error = 8e-9 if abs(read["expected"] - worst) < 1e-12 else small
+        return read["expected"] + (error if read["tag"] == "b" else 0.0)
+
+    code, figures, _ = run_script("measure_move.py", run_folder, write_run(run_folder, schedule, current))
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_mismatch_mode_keeps_the_sign(run_folder):
+    schedule = move_program(["2u", "-2u", "0"])
+
+    def current(read):
+        error = {2e-6: 10e-9, -2e-6: -6e-9}.get(read["expected"], 0.0)
+        return read["expected"] + (error if read["tag"] == "b" else 0.0)
+
+    code, figures, _ = run_script("measure_move.py", run_folder, write_run(run_folder, schedule, current), "--mismatch")
+    assert code == 0
+    assert figures["error_pos_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["error_neg_pct"] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_unchained_error_against_the_chained_read(run_folder):
+    text = PROBES + "clear\n"
+    for value in ["-2u", "0", "2u"]:
+        text += f"in r0 {value} new=b\nread r0 old=b tag=a\nmove r0 -> r2 old=b new=a\nmove r2 -> r1 old=a new=b\nread r1 old=b tag=b\n"
+        text += f"in r0 {value} new=b\nmove r0 -> r1 new=a\nmove r1 -> r2 old=a new=b\nread r2 old=b tag=unchained\n"
+    schedule = compile_text(text)
+
+    def current(read):
+        return read["expected"] + (30e-9 * read["expected"] / FS if read["tag"] == "unchained" else 0.0)
+
+    code, figures, _ = run_script("measure_move.py", run_folder, write_run(run_folder, schedule, current))
+    assert code == 0
+    assert figures["unchained_error_pct"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["unchained_offset_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_move_fails_without_a_wave(run_folder):
+    path = write_run(run_folder, move_program(NINE), lambda read: read["expected"])
+    (run_folder / "wave.txt").unlink()
+    assert run_script("measure_move.py", run_folder, path)[0] == 1
+
+
+def test_move_fails_on_a_garbled_wave(run_folder):
+    path = write_run(run_folder, move_program(NINE), lambda read: read["expected"])
+    with open(run_folder / "wave.txt", "a") as handle:
+        handle.write("1.0e-3 nan-ish\n")
+    assert run_script("measure_move.py", run_folder, path)[0] == 1
+
+
+def test_move_fails_when_the_reference_did_not_start(run_folder):
+    path = write_run(run_folder, move_program(NINE), lambda read: read["expected"], iref=1e-9)
+    assert run_script("measure_move.py", run_folder, path)[0] == 1
+
+
+def test_move_fails_without_a_zero_input(run_folder):
+    path = write_run(run_folder, move_program(["-2u", "2u"]), lambda read: read["expected"])
+    assert run_script("measure_move.py", run_folder, path)[0] == 1
+
+
+def test_move_fails_on_a_reversed_readout(run_folder):
+    path = write_run(run_folder, move_program(NINE), lambda read: -read["expected"])
+    assert run_script("measure_move.py", run_folder, path)[0] == 1
+
+
+# MULTIPLY
+
+def multiply_program(inputs):
+    text = PROBES + "clear\n"
+    for value in inputs:
+        text += (f"in r0 {value} new=b\nread r0 old=b tag=a\nmul r0 old=b\n"
+                 "mread 2 -> r1 new=a\nread r1 old=a tag=half\nmread 4 -> r1 new=b\nread r1 old=b tag=quarter\n"
+                 "mread 8 -> r1 new=a\nread r1 old=a tag=eighth\n")
+    return compile_text(text)
+
+
+def test_multiply_counts_the_output_offset(run_folder):
+    schedule = multiply_program(["500n", "-500n", "2u", "-2u", "0"])
+
+    def current(read):
+        return read["expected"] + (5e-9 if read["tag"] == "eighth" else 0.0)
+
+    path = write_run(run_folder, schedule, current)
+    code, figures, _ = run_script("measure_multiply.py", run_folder, path)
+    assert code == 0
+    assert figures["error_eighth_pct"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["error_eighth_offset_free_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["error_half_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["offset_eighth_na"] == pytest.approx(5.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("worst", [5e-7, -5e-7])
+def test_multiply_picks_the_worst_input_either_side(run_folder, worst):
+    schedule = multiply_program(["500n", "-500n", "2u", "-2u", "0"])
+    inputs = []
+
+    def current(read):
+        if read["tag"] == "a":
+            inputs.append(read["expected"])
+        if read["tag"] == "quarter" and abs(inputs[-1] - worst) < 1e-12:
+            return read["expected"] * 1.03
+        return read["expected"]
+
+    code, figures, _ = run_script("measure_multiply.py", run_folder, write_run(run_folder, schedule, current))
+    assert code == 0
+    assert figures["error_quarter_pct"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_multiply_fails_on_a_missing_factor(run_folder):
+    text = PROBES + "clear\nin r0 1u new=b\nread r0 old=b tag=a\nmul r0 old=b\nmread 2 -> r1 new=a\nread r1 old=a tag=half\n"
+    path = write_run(run_folder, compile_text(text), lambda read: read["expected"])
+    assert run_script("measure_multiply.py", run_folder, path)[0] == 1
+
+
+# HOLD
+
+def hold_program():
+    text = PROBES + "clear\n"
+    for index, value in enumerate(["-2u", "0", "2u"]):
+        text += (f"in r0 {value} new=b\nread r0 old=b tag=chain_now\nin r2 1u new=a\nread r0 old=b tag=chain_late\n"
+                 f"in r3 -1u new=b\nread r0 tag=first\n" + "nop\n" * 9 + "read r0 tag=second\n")
+    return compile_text(text)
+
+
+def test_hold_counts_no_coarse_error_as_droop(run_folder):
+    path = write_run(run_folder, hold_program(), lambda read: read["expected"] + 30e-9, extra=lambda time: [0.4])
+    code, figures, _ = run_script("measure_hold.py", run_folder, path)
+    assert code == 0
+    assert figures["droop_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gate_current_pa"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("worst", [-2e-6, 2e-6])
+def test_hold_known_droop_either_side(run_folder, worst):
+    def current(read):
+        if read["tag"] == "second":
+            return read["expected"] - (20e-9 if read["expected"] == worst else 4e-9)
+        return read["expected"]
+
+    path = write_run(run_folder, hold_program(), current, extra=lambda time: [0.4 - 100.0 * time])
+    code, figures, _ = run_script("measure_hold.py", run_folder, path)
+    assert code == 0
+    assert figures["droop_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["droop_zero_pct"] == pytest.approx(-0.2, abs=1e-3)
+    assert figures["gate_current_pa"] == pytest.approx(-0.6e-12 * 100.0 * 1e12, rel=1e-3)
+
+
+def test_hold_fails_without_the_gate_column(run_folder):
+    path = write_run(run_folder, hold_program(), lambda read: read["expected"])
+    assert run_script("measure_hold.py", run_folder, path)[0] == 1
+
+
+# SETTLE
+
+@pytest.mark.parametrize("up,down", [(6e-9, -10e-9), (-10e-9, 6e-9)])
+def test_settle_worst_step(run_folder, up, down):
+    text = PROBES + ("clear\nin r0 -2u new=b\nin r0 2u new=a\nread r0 old=a tag=short_up\n"
+                     "in r0 -2u new=b len=4000n\nread r0 old=b tag=long_down\nin r0 2u new=a len=4000n\n"
+                     "read r0 old=a tag=long_up\nin r0 -2u new=b\nread r0 old=b tag=short_down\n")
+    shift = {"short_up": up, "short_down": down}
+    path = write_run(run_folder, compile_text(text), lambda read: read["expected"] + shift.get(read["tag"], 0.0))
+    code, figures, _ = run_script("measure_settle.py", run_folder, path)
+    assert code == 0
+    assert figures["error_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["error_up_pct"] == pytest.approx(up / FS * 100, abs=1e-3)
+
+
+# POWER
+
+def power_program():
+    return compile_text("probe 0\nclear\nin r0 2u new=b mark=window_start\nin r1 2u new=a\nnop mark=window_end\nread r0\n")
+
+
+def test_power_mean_over_the_window(run_folder):
+    schedule = power_program()
+    start, stop = schedule["marks"]["window_start"]["start"], schedule["marks"]["window_end"]["start"]
+
+    def supply(time):
+        return [-20e-6 if start <= time <= stop else -200e-6]
+
+    edges = [start - 1e-12, start, stop, stop + 1e-12]
+    path = write_run(run_folder, schedule, lambda read: 0.0, extra=supply, breaks=edges)
+    code, figures, _ = run_script("measure_power.py", run_folder, path)
+    assert code == 0
+    assert figures["avg_uw"] == pytest.approx(24.0, rel=1e-3)
+    assert figures["avg_ua"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_power_fails_without_a_window(run_folder):
+    path = write_run(run_folder, compile_text("probe 0\nread r0\n"), lambda read: 0.0, extra=lambda t: [-1e-6])
+    assert run_script("measure_power.py", run_folder, path)[0] == 1
+
+
+def test_power_fails_without_the_supply(run_folder):
+    path = write_run(run_folder, power_program(), lambda read: 0.0, extra=lambda t: [-1e-6])
+    assert run_script("measure_power.py", run_folder, path, vdd="")[0] == 1
+
+
+# TOP
+
+def top_program():
+    return compile_text("start 10u\n" + PROBES + "clear\nin r0 2u new=a\nin r1 -1u new=b\nread r0\nread r1\n")
+
+
+def logic_columns(done, code, supply=1.2):
+    def columns(time):
+        return [supply if done else 0.0] + [supply if code >> bit & 1 else 0.0 for bit in range(5)] + [0.45]
+    return columns
+
+
+@pytest.mark.parametrize("done,code,miss,expected", [
+    (True, 15, 0.0, 0), (True, 15, 70e-9, 1), (True, 15, -70e-9, 1), (False, 15, 0.0, 1),
+    (True, 31, 0.0, 1), (True, 0, 70e-9, 2),
+])
+def test_top_counts_misses_and_the_search(run_folder, done, code, miss, expected):
+    def current(read):
+        return read["expected"] + (miss if read["tag"] != "cal" and read["register"] == 1 else 0.0)
+
+    path = write_run(run_folder, top_program(), current, extra=logic_columns(done, code))
+    result, figures, _ = run_script("measure_top.py", run_folder, path)
+    assert result == 0
+    assert figures["errors"] == expected
+    assert figures["trim_code"] == code
+
+
+def test_top_fails_on_a_short_wave(run_folder):
+    path = write_run(run_folder, top_program(), lambda read: read["expected"], extra=lambda t: [1.2])
+    assert run_script("measure_top.py", run_folder, path)[0] == 1

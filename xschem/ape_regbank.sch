@@ -1,0 +1,215 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {REGISTER BANK} -400 -400 0 0 0.4 0.4 {}
+C {iopin.sym} -600 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -280 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 -260 0 0 {name=p3 lab=bus}
+C {iopin.sym} -600 -240 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -600 -200 0 0 {name=p6 lab=vcn}
+C {ipin.sym} -600 -180 0 0 {name=p7 lab=c0}
+C {ipin.sym} -600 -160 0 0 {name=p8 lab=c0b}
+C {ipin.sym} -600 -140 0 0 {name=p9 lab=w0}
+C {ipin.sym} -600 -120 0 0 {name=p10 lab=w0b}
+C {ipin.sym} -600 -100 0 0 {name=p11 lab=c1}
+C {ipin.sym} -600 -80 0 0 {name=p12 lab=c1b}
+C {ipin.sym} -600 -60 0 0 {name=p13 lab=w1}
+C {ipin.sym} -600 -40 0 0 {name=p14 lab=w1b}
+C {ipin.sym} -600 -20 0 0 {name=p15 lab=c2}
+C {ipin.sym} -600 0 0 0 {name=p16 lab=c2b}
+C {ipin.sym} -600 20 0 0 {name=p17 lab=w2}
+C {ipin.sym} -600 40 0 0 {name=p18 lab=w2b}
+C {ipin.sym} -600 60 0 0 {name=p19 lab=c3}
+C {ipin.sym} -600 80 0 0 {name=p20 lab=c3b}
+C {ipin.sym} -600 100 0 0 {name=p21 lab=w3}
+C {ipin.sym} -600 120 0 0 {name=p22 lab=w3b}
+C {ipin.sym} -600 140 0 0 {name=p23 lab=c4}
+C {ipin.sym} -600 160 0 0 {name=p24 lab=c4b}
+C {ipin.sym} -600 180 0 0 {name=p25 lab=w4}
+C {ipin.sym} -600 200 0 0 {name=p26 lab=w4b}
+C {ipin.sym} -600 220 0 0 {name=p27 lab=c5}
+C {ipin.sym} -600 240 0 0 {name=p28 lab=c5b}
+C {ipin.sym} -600 260 0 0 {name=p29 lab=w5}
+C {ipin.sym} -600 280 0 0 {name=p30 lab=w5b}
+C {ipin.sym} -600 300 0 0 {name=p31 lab=fa_c}
+C {ipin.sym} -600 320 0 0 {name=p32 lab=fa_cb}
+C {ipin.sym} -600 340 0 0 {name=p33 lab=fa_s}
+C {ipin.sym} -600 360 0 0 {name=p34 lab=fa_sb}
+C {ipin.sym} -600 380 0 0 {name=p35 lab=fa_r}
+C {ipin.sym} -600 400 0 0 {name=p36 lab=fa_rb}
+C {ipin.sym} -600 420 0 0 {name=p37 lab=fb_c}
+C {ipin.sym} -600 440 0 0 {name=p38 lab=fb_cb}
+C {ipin.sym} -600 460 0 0 {name=p39 lab=fb_s}
+C {ipin.sym} -600 480 0 0 {name=p40 lab=fb_sb}
+C {ipin.sym} -600 500 0 0 {name=p41 lab=fb_r}
+C {ipin.sym} -600 520 0 0 {name=p42 lab=fb_rb}
+C {ipin.sym} -600 540 0 0 {name=p43 lab=nul}
+C {ipin.sym} -600 560 0 0 {name=p44 lab=nulb}
+C {ape_reg.sym} 0 -200 0 0 {name=xr0}
+C {lab_pin.sym} -80 -280 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -80 -260 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -80 -240 0 0 {name=l3 lab=bus}
+C {lab_pin.sym} -80 -220 0 0 {name=l4 lab=vbp}
+C {lab_pin.sym} -80 -200 0 0 {name=l5 lab=vcn}
+C {lab_pin.sym} -80 -180 0 0 {name=l6 lab=c0}
+C {lab_pin.sym} -80 -160 0 0 {name=l7 lab=c0b}
+C {lab_pin.sym} -80 -140 0 0 {name=l8 lab=w0}
+C {lab_pin.sym} -80 -120 0 0 {name=l9 lab=w0b}
+C {ape_reg.sym} 0 50 0 0 {name=xr1}
+C {lab_pin.sym} -80 -30 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} -80 -10 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -80 10 0 0 {name=l12 lab=bus}
+C {lab_pin.sym} -80 30 0 0 {name=l13 lab=vbp}
+C {lab_pin.sym} -80 50 0 0 {name=l14 lab=vcn}
+C {lab_pin.sym} -80 70 0 0 {name=l15 lab=c1}
+C {lab_pin.sym} -80 90 0 0 {name=l16 lab=c1b}
+C {lab_pin.sym} -80 110 0 0 {name=l17 lab=w1}
+C {lab_pin.sym} -80 130 0 0 {name=l18 lab=w1b}
+C {ape_reg.sym} 0 300 0 0 {name=xr2}
+C {lab_pin.sym} -80 220 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} -80 240 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -80 260 0 0 {name=l21 lab=bus}
+C {lab_pin.sym} -80 280 0 0 {name=l22 lab=vbp}
+C {lab_pin.sym} -80 300 0 0 {name=l23 lab=vcn}
+C {lab_pin.sym} -80 320 0 0 {name=l24 lab=c2}
+C {lab_pin.sym} -80 340 0 0 {name=l25 lab=c2b}
+C {lab_pin.sym} -80 360 0 0 {name=l26 lab=w2}
+C {lab_pin.sym} -80 380 0 0 {name=l27 lab=w2b}
+C {ape_reg.sym} 0 550 0 0 {name=xr3}
+C {lab_pin.sym} -80 470 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} -80 490 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} -80 510 0 0 {name=l30 lab=bus}
+C {lab_pin.sym} -80 530 0 0 {name=l31 lab=vbp}
+C {lab_pin.sym} -80 550 0 0 {name=l32 lab=vcn}
+C {lab_pin.sym} -80 570 0 0 {name=l33 lab=c3}
+C {lab_pin.sym} -80 590 0 0 {name=l34 lab=c3b}
+C {lab_pin.sym} -80 610 0 0 {name=l35 lab=w3}
+C {lab_pin.sym} -80 630 0 0 {name=l36 lab=w3b}
+C {ape_reg.sym} 0 800 0 0 {name=xr4}
+C {lab_pin.sym} -80 720 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} -80 740 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} -80 760 0 0 {name=l39 lab=bus}
+C {lab_pin.sym} -80 780 0 0 {name=l40 lab=vbp}
+C {lab_pin.sym} -80 800 0 0 {name=l41 lab=vcn}
+C {lab_pin.sym} -80 820 0 0 {name=l42 lab=c4}
+C {lab_pin.sym} -80 840 0 0 {name=l43 lab=c4b}
+C {lab_pin.sym} -80 860 0 0 {name=l44 lab=w4}
+C {lab_pin.sym} -80 880 0 0 {name=l45 lab=w4b}
+C {ape_reg.sym} 0 1050 0 0 {name=xr5}
+C {lab_pin.sym} -80 970 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} -80 990 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} -80 1010 0 0 {name=l48 lab=bus}
+C {lab_pin.sym} -80 1030 0 0 {name=l49 lab=vbp}
+C {lab_pin.sym} -80 1050 0 0 {name=l50 lab=vcn}
+C {lab_pin.sym} -80 1070 0 0 {name=l51 lab=c5}
+C {lab_pin.sym} -80 1090 0 0 {name=l52 lab=c5b}
+C {lab_pin.sym} -80 1110 0 0 {name=l53 lab=w5}
+C {lab_pin.sym} -80 1130 0 0 {name=l54 lab=w5b}
+C {ape_half.sym} 400 -200 0 0 {name=xfa}
+C {lab_pin.sym} 320 -310 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 320 -290 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 320 -270 0 0 {name=l57 lab=bus}
+C {lab_pin.sym} 320 -250 0 0 {name=l58 lab=vbp}
+C {lab_pin.sym} 320 -230 0 0 {name=l59 lab=vbh}
+C {lab_pin.sym} 320 -210 0 0 {name=l60 lab=vcn}
+C {lab_pin.sym} 320 -190 0 0 {name=l61 lab=fa_c}
+C {lab_pin.sym} 320 -170 0 0 {name=l62 lab=fa_cb}
+C {lab_pin.sym} 320 -150 0 0 {name=l63 lab=fa_s}
+C {lab_pin.sym} 320 -130 0 0 {name=l64 lab=fa_sb}
+C {lab_pin.sym} 320 -110 0 0 {name=l65 lab=fa_r}
+C {lab_pin.sym} 320 -90 0 0 {name=l66 lab=fa_rb}
+C {ape_half.sym} 400 150 0 0 {name=xfb}
+C {lab_pin.sym} 320 40 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 320 60 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 320 80 0 0 {name=l69 lab=bus}
+C {lab_pin.sym} 320 100 0 0 {name=l70 lab=vbp}
+C {lab_pin.sym} 320 120 0 0 {name=l71 lab=vbh}
+C {lab_pin.sym} 320 140 0 0 {name=l72 lab=vcn}
+C {lab_pin.sym} 320 160 0 0 {name=l73 lab=fb_c}
+C {lab_pin.sym} 320 180 0 0 {name=l74 lab=fb_cb}
+C {lab_pin.sym} 320 200 0 0 {name=l75 lab=fb_s}
+C {lab_pin.sym} 320 220 0 0 {name=l76 lab=fb_sb}
+C {lab_pin.sym} 320 240 0 0 {name=l77 lab=fb_r}
+C {lab_pin.sym} 320 260 0 0 {name=l78 lab=fb_rb}
+T {NULL REGISTER} 800 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MNJ1 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 780 -300 0 0 {name=l80 lab=vbp}
+C {lab_pin.sym} 820 -270 0 0 {name=l81 lab=jn}
+C {lab_pin.sym} 820 -300 0 0 {name=l82 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MNJ2 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 980 -300 0 0 {name=l84 lab=vbp}
+C {lab_pin.sym} 1020 -270 0 0 {name=l85 lab=jn}
+C {lab_pin.sym} 1020 -300 0 0 {name=l86 lab=vdd}
+T {2J, so a blocked write of up to three FS keeps the bus near the memory Vgs} 845 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MNS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 0 {name=l87 lab=jn}
+C {lab_pin.sym} 1180 -300 0 0 {name=l88 lab=nulb}
+C {lab_pin.sym} 1220 -270 0 0 {name=l89 lab=dn}
+C {lab_pin.sym} 1220 -300 0 0 {name=l90 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MND1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l91 lab=dn}
+C {lab_pin.sym} 780 -100 0 0 {name=l92 lab=dn}
+C {lab_pin.sym} 820 -70 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 820 -100 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MND2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -130 0 0 {name=l95 lab=dn}
+C {lab_pin.sym} 980 -100 0 0 {name=l96 lab=dn}
+C {lab_pin.sym} 1020 -70 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 1020 -100 0 0 {name=l98 lab=vss}
+T {two memory devices: the diode at the memory density} 845 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MNBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 0 {name=l99 lab=dn}
+C {lab_pin.sym} 1180 -100 0 0 {name=l100 lab=nul}
+C {lab_pin.sym} 1220 -70 0 0 {name=l101 lab=bus}
+C {lab_pin.sym} 1220 -100 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MNBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 0 {name=l103 lab=dn}
+C {lab_pin.sym} 1380 -100 0 0 {name=l104 lab=nulb}
+C {lab_pin.sym} 1420 -70 0 0 {name=l105 lab=bus}
+C {lab_pin.sym} 1420 -100 0 0 {name=l106 lab=vdd}
+T {CASCODE BIAS AND HALF RESET BIAS} 800 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MVJ l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 220 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 780 250 0 0 {name=l108 lab=vbp}
+C {lab_pin.sym} 820 280 0 0 {name=l109 lab=vcn}
+C {lab_pin.sym} 820 250 0 0 {name=l110 lab=vdd}
+T {J from vbp, so vcn recovers from cascode kicks in about 20 ns} 845 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RV w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 270 0 0 {name=l990 lab=vcn}
+C {lab_pin.sym} 1000 330 0 0 {name=l991 lab=vq}
+T {12.5 kohm at J lifts vcn 50 mV over the memory Vgs at J, so the memory drain sits near 0.15 V} 1045 285 0 0 0.2 0.2 {} 1000 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MVQ l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l123 lab=vq}
+C {lab_pin.sym} 780 500 0 0 {name=l124 lab=vq}
+C {lab_pin.sym} 820 530 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 820 500 0 0 {name=l126 lab=vss}
+T {memory geometry at J} 845 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CV model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=l127 lab=vcn}
+C {lab_pin.sym} 1000 530 0 0 {name=l128 lab=vss}
+T {0.5 pF holds vcn against the cascodes' channel charge} 1045 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CW model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 1400 470 0 0 {name=l129 lab=bus}
+C {lab_pin.sym} 1400 530 0 0 {name=l130 lab=vss}
+T {bus wire over the bank, until drawn} 1445 485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MHJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 0 {name=l980 lab=vdd}
+C {lab_pin.sym} 1380 700 0 0 {name=l981 lab=vbp}
+C {lab_pin.sym} 1420 730 0 0 {name=l982 lab=vbh}
+C {lab_pin.sym} 1420 700 0 0 {name=l983 lab=vdd}
+T {J/4: the fine halves' own source} 1445 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=MHD l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 0 {name=l984 lab=vbh}
+C {lab_pin.sym} 1380 900 0 0 {name=l985 lab=vbh}
+C {lab_pin.sym} 1420 930 0 0 {name=l986 lab=vss}
+C {lab_pin.sym} 1420 900 0 0 {name=l987 lab=vss}
+T {replica of a fine half: a reset half takes exactly its own J/4 source, whatever its narrow-width shift} 1445 935 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 900 0 0 {name=CH model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 0 {name=l988 lab=vbh}
+C {lab_pin.sym} 1700 930 0 0 {name=l989 lab=vss}
+T {100 fF against reset-switch charge} 1745 885 0 0 0.2 0.2 {}

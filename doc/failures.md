@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs of the
+named bench unless stated otherwise.
+
+## Core
+
+**Bus in the transmission-gate dead zone at ss, 1.08 V, 0 C.** The first memory (W=0.7u L=2.8u) put the bus at
+0.58 to 0.65 V. There the nMOS half of a transmission gate has 0.45 V of gate drive and the pMOS half 0.58 V,
+so both are near threshold and the write and fine steps did not settle (two-step move error 5% FS in a scratch
+bench). Fix: a lower-Vgs memory (W=1u L=1u), which keeps the bus under 0.55 V at that corner.
+
+**Output conductance set the move error.** The bus moves 50 to 160 mV between a register's fine sample and its
+later read, because each step's bus voltage is some other device's Vgs. With unprotected memories this gave
+1.7 to 3.4% FS in the two-step move. Fix: an nMOS cascode on every memory, fine half and multiplier group, biased
+from vcn, which brought the typical corner to 0.13% FS.
+
+**Memory pushed to the edge of triode at +FS.** A cascode of the memory's own geometry needs 0.11 V more Vgs at
+6 uA than at 2 uA, so the memory drain sat at 0.128 V at +FS and a 2 mV kick on vcn moved the stored current
+by tens of nA. The settling bench read 1.08% FS. Fix: a wide, short cascode (W=4u L=0.5u, Vgs moves 50 mV over
+the range) and a vcn generator at J with 0.5 pF, so vcn recovers in about 20 ns.
+
+**First write of a register from 0 V slews.** A register that was never written has its gate at 0 V, and 2 uA
+into 0.9 pF needs 170 ns to reach its Vgs, so the fine half had to take almost the whole input. Fix: every
+program starts with a clear instruction that diode-connects all six registers together with no input.
+
+**Fine half lost its correction when hot.** With 50 fF, switch leakage at ff and 70 C moved a held half's gate
+by 1.2 mV in 500 ns (15 nA). Fix: 150 fF.
+
+**Gate-switched J sources pump charge into vbp.** Found by analysis before simulation. A W=4u L=2u source whose
+gate is pulled to VDD when off and returned to vbp when on carries about 50 fC from VDD into vbp every
+connection, which shifts J with the program. Fix: the sources keep their gates on vbp and are switched at the
+drain.
+
+**Multiplier held gate disturbed at the end of the write.** The gate switch and the write group's sources were
+switched by the same signal, so the units' drains collapsed while the switch was still opening. Fix: the
+sources and the group's connection stay on for about 2 ns after the gate switch opens (three kit delay cells).
+
+## Bias
+
+**J sources gave 3.5 uA instead of 4 uA.** A W=4u single-finger source against a W=1u diode runs at a different
+current density, by the narrow-width effect. Fix: four 1 um fingers, the diode's own finger.
+
+**Comparator copy 3 to 4% away from Iref.** The vbn-to-vbp chain used a quarter-width nMOS and a quarter-width
+pMOS diode, whose ratios came out at 1.15 to 1.21 and 3.4. Fix: the vbp branch carries J through twins of the
+vbn diode and of the J source, so every ratio is one to one.
+
+**Reference followed the supply by 8%.** The weak-inversion pair had 10% more current per 0.2 V of drain
+voltage (drain-induced barrier lowering). Fix: diode cascodes on the pair, leaving 1.4% over 1.08 to 1.32 V.
+
+**Start-up latch stuck on, drawing 20 uA.** The latch's pull-down (L=10u) was stronger than the one-unit sense
+copy. Fix: a two-unit copy and L=20u.
+
+**Reference drift 2.6% over 0 to 70 C.** With the pair deep in weak inversion, delta Vgs rose faster than PTAT
+and the rsil slope did not cancel it. Fix: a moderate density (W/L of 2), leaving 0.16 to 0.43%.
+
+## Readout
+
+**Rf 1.1% low.** Segments sized from the symbol's formula gave 148.3 kohm, because the r3_cmc model is
+voltage-dependent. Fix: l=49u.
+
+**The loop could not be broken at a port.** Rf and the input gate meet inside the cell. Fix: the cell is split
+into a stage and a feedback subcell, and the loop bench joins them with the probe between.
