@@ -1,10 +1,12 @@
 
-Vsupply vdd 0 {vdd}
+Vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * BIAS
 xref vdd 0 vpref ape_ref
-xdac vdd 0 vpref t0 t1 t2 t3 t4 srch iref vbn vbp ihalf ape_trimdac
-Vsense iref vbn 0
+xdac vdd 0 vpref t0 t1 t2 t3 t4 srch vbn vbn vbp ihalf ape_trimdac
+* A J source of the registers' own geometry, its drain held at the bus voltage, reads the trimmed J (Iref)
+xjrep jrep vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 m=1
+Vjrep jrep 0 0.4
 xcmp vdd 0 vbp ihalf srch srch cmp ape_cmp
 Vsrch srch 0 0
 
@@ -26,15 +28,19 @@ xcore vdd 0 iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_
 xtia vdd 0 vbp tia_in vout ape_tia
 Cvout vout 0 0.5p
 
+
+.save i(vjrep)
 .csparam supply={vdd}
 
 .control
 set num_threads=1
 
 * TRIM
-* Iref at the middle code gives the DAC's full scale, and the code nearest 4 uA follows from the gain law
-op
-let iref_mid = i(vsense)
+* The run starts from the supply ramp, so no operating point with floating gates is needed. J at the middle
+* code gives the DAC's full scale at 8 us, and the code nearest 4 uA follows from the gain law.
+stop when time = 8u
+tran 1n $&prog_stop 0 10n
+let iref_mid = i(vjrep)[length(i(vjrep)) - 1]
 let code = floor((4e-6 / iref_mid * (0.693 + 16 * 0.01975) - 0.693) / 0.01975 + 0.5)
 let code = code * (code gt 0)
 let code = code - (code - 31) * (code gt 31)
@@ -50,7 +56,7 @@ alter vt3 dc = bit3 * supply
 alter vt4 dc = bit4 * supply
 echo "iref_mid $&iref_mid" > bias.txt
 echo "code $&code" >> bias.txt
-op
-let iref = i(vsense)
+resume
+meas tran iref find i(vjrep) at=9.9u
 echo "iref $&iref" >> bias.txt
 .endc

@@ -3,9 +3,9 @@
 .include $ROOT/build/programs/hold.inc
 .include $ROOT/benches/core_fixture.inc
 
+.save v(vout) v(xcore.xbank.xr0.g)
+
 .control
-save v(vout) v(xcore.xbank.xr0.g)
-tran 1n $&prog_stop 0 10n
 wrdata wave.txt v(vout) v(xcore.xbank.xr0.g)
 .endc
 .end

@@ -3,9 +3,9 @@
 .include $ROOT/build/programs/move.inc
 .include $ROOT/benches/core_fixture.inc
 
+.save v(vout) v(xcore.xbank.xfb.g) v(xcore.bus)
+
 .control
-save v(vout) v(xcore.xbank.xfb.g) v(xcore.bus)
-tran 1n $&prog_stop 0 10n
 wrdata wave.txt v(vout) v(xcore.xbank.xfb.g) v(xcore.bus)
 .endc
 .end

@@ -3,9 +3,9 @@
 .include $ROOT/build/programs/multiply.inc
 .include $ROOT/benches/core_fixture.inc
 
+.save v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump)
+
 .control
-save v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump)
-tran 1n $&prog_stop 0 10n
 wrdata wave.txt v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump)
 .endc
 .end

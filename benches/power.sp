@@ -3,9 +3,9 @@
 .include $ROOT/build/programs/power.inc
 .include $ROOT/benches/core_fixture.inc
 
+.save v(vout) i(vsupply)
+
 .control
-save v(vout) i(vsupply)
-tran 1n $&prog_stop 0 10n
 wrdata wave.txt v(vout) i(vsupply)
 .endc
 .end

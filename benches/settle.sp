@@ -3,9 +3,9 @@
 .include $ROOT/build/programs/settle.inc
 .include $ROOT/benches/core_fixture.inc
 
+.save v(vout)
+
 .control
-save v(vout)
-tran 1n $&prog_stop 0 10n
 wrdata wave.txt v(vout)
 .endc
 .end

@@ -1,5 +1,3 @@
-"""Shared readers for the APE benches: waveforms, readout schedules, bias records and the readout gain."""
-
 import json
 import math
 import os

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Compile an APE instruction program into bench stimulus and a readout schedule."""
 
 import argparse
 import json
@@ -259,7 +258,7 @@ def schedule(program):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Compile an APE instruction program into bench stimulus and a readout schedule")
     parser.add_argument("program")
     parser.add_argument("stimulus")
     parser.add_argument("schedule")

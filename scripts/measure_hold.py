@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Hold figures: droop between two unchained reads, the held half, and the memory gate-node current."""
 
 import argparse
 import os
@@ -30,7 +29,7 @@ def pairs(reads, first_tag, second_tag, current):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Hold figures: droop between two unchained reads, the held half, and the memory gate-node current")
     parser.add_argument("schedule")
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Two-step move figures: signal-dependent error, offset, unchained reads and the held half's gate."""
 
 import argparse
 import os
@@ -53,7 +52,7 @@ def unchained_errors(reads, current):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Two-step move figures: signal-dependent error, offset, unchained reads and the held half's gate")
     parser.add_argument("schedule")
     parser.add_argument("--mismatch", action="store_true", help="print the signed errors at +FS and -FS")
     args = parser.parse_args(argv)

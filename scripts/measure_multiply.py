@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Multiplier figures: error of B = k A at each factor, with and without the output offset."""
 
 import argparse
 import os
@@ -54,7 +53,7 @@ def factor_errors(found, tag, offset_free=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Multiplier figures: error of B = k A at each factor, with and without the output offset")
     parser.add_argument("schedule")
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Mean supply power over the marked window of a program."""
 
 import argparse
 import os
@@ -24,7 +23,7 @@ def mean(times, values, start, stop):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Mean supply power over the marked window of a program")
     parser.add_argument("schedule")
     args = parser.parse_args(argv)
     try:

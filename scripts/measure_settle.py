@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write settling: a 250 ns write against a 2 us write of the same full-scale step."""
 
 import argparse
 import os
@@ -24,7 +23,7 @@ def settle_errors(reads, current):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write settling: a 250 ns write against a 2 us write of the same full-scale step")
     parser.add_argument("schedule")
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Whole-circuit figures: results outside tolerance, the search outcome and the flag-low bus excursion."""
 
 import argparse
 import os
@@ -38,7 +37,7 @@ def excursion(times, bus, mark):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Whole-circuit figures: results outside tolerance, the search outcome and the flag-low bus excursion")
     parser.add_argument("schedule")
     args = parser.parse_args(argv)
     try:

@@ -1,18 +1,11 @@
-* APE core: register bank, multiplier, input and readout switches, flag gating
 .subckt ape_core vdd vss iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on mw m2 m4 m8 s_in s_ro flag
 
 * REGISTER CONNECT
-xc0 c0 r0 vdd vss sg13g2_buf_1
 xcb0 c0b r0 vdd vss sg13g2_inv_1
-xc1 c1 r1 vdd vss sg13g2_buf_1
 xcb1 c1b r1 vdd vss sg13g2_inv_1
-xc2 c2 r2 vdd vss sg13g2_buf_1
 xcb2 c2b r2 vdd vss sg13g2_inv_1
-xc3 c3 r3 vdd vss sg13g2_buf_1
 xcb3 c3b r3 vdd vss sg13g2_inv_1
-xc4 c4 r4 vdd vss sg13g2_buf_1
 xcb4 c4b r4 vdd vss sg13g2_inv_1
-xc5 c5 r5 vdd vss sg13g2_buf_1
 xcb5 c5b r5 vdd vss sg13g2_inv_1
 
 * FLAG-GATED WRITES
@@ -30,17 +23,13 @@ xwb5 wg5b w5 flag vdd vss sg13g2_nand2_1
 xw5 wg5 wg5b vdd vss sg13g2_inv_1
 
 * FINE HALVES
-xfac fa_c fa_on vdd vss sg13g2_buf_1
 xfacb fa_cb fa_on vdd vss sg13g2_inv_1
 xfasb fa_sb fa_smp flag vdd vss sg13g2_nand2_1
 xfas fa_s fa_sb vdd vss sg13g2_inv_1
-xfar fa_r fa_rst vdd vss sg13g2_buf_1
 xfarb fa_rb fa_rst vdd vss sg13g2_inv_1
-xfbc fb_c fb_on vdd vss sg13g2_buf_1
 xfbcb fb_cb fb_on vdd vss sg13g2_inv_1
 xfbsb fb_sb fb_smp flag vdd vss sg13g2_nand2_1
 xfbs fb_s fb_sb vdd vss sg13g2_inv_1
-xfbr fb_r fb_rst vdd vss sg13g2_buf_1
 xfbrb fb_rb fb_rst vdd vss sg13g2_inv_1
 
 * NULL REGISTER
@@ -66,41 +55,36 @@ xact act mwx m2 m4 m8 vdd vss sg13g2_or4_1
 xactb actb act vdd vss sg13g2_inv_1
 xdw dw actb mwx vdd vss sg13g2_nor2_1
 xdwb dwb dw vdd vss sg13g2_inv_1
-xsh sh m2 vdd vss sg13g2_buf_1
 xshb shb m2 vdd vss sg13g2_inv_1
 xdh dh actb m2 vdd vss sg13g2_nor2_1
 xdhb dhb dh vdd vss sg13g2_inv_1
-xsq sq m4 vdd vss sg13g2_buf_1
 xsqb sqb m4 vdd vss sg13g2_inv_1
 xdq dq actb m4 vdd vss sg13g2_nor2_1
 xdqb dqb dq vdd vss sg13g2_inv_1
-xse se m8 vdd vss sg13g2_buf_1
 xseb seb m8 vdd vss sg13g2_inv_1
 xde de actb m8 vdd vss sg13g2_nor2_1
 xdeb deb de vdd vss sg13g2_inv_1
 
 * INPUT AND READOUT SWITCHES
-xsin sin s_in vdd vss sg13g2_buf_1
 xsinb sinb s_in vdd vss sg13g2_inv_1
-xsro sro s_ro vdd vss sg13g2_buf_1
 xsrob srob s_ro vdd vss sg13g2_inv_1
-xinn iin sin bus vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xinn iin s_in bus vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xinp bus sinb iin vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xron bus sro tia_in vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xron bus s_ro tia_in vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xrop tia_in srob bus vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * BLOCKS
-xbank vdd vss bus vbp vcn c0 c0b wg0 wg0b c1 c1b wg1 wg1b c2 c2b wg2 wg2b c3 c3b wg3 wg3b c4 c4b wg4 wg4b c5 c5b wg5 wg5b fa_c fa_cb fa_s fa_sb fa_r fa_rb fb_c fb_cb fb_s fb_sb fb_r fb_rb nul nulb ape_regbank
-xmult vdd vss bus vbp vcn mwg mwgb act actb mwx mwxb dw dwb sh shb dh dhb sq sqb dq dqb se seb de deb ape_mult
+xbank vdd vss bus vbp vcn r0 c0b wg0 wg0b r1 c1b wg1 wg1b r2 c2b wg2 wg2b r3 c3b wg3 wg3b r4 c4b wg4 wg4b r5 c5b wg5 wg5b fa_on fa_cb fa_s fa_sb fa_rst fa_rb fb_on fb_cb fb_s fb_sb fb_rst fb_rb nul nulb ape_regbank
+xmult vdd vss bus vbp vcn mwg mwgb act actb mwx mwxb dw dwb m2 shb dh dhb m4 sqb dq dqb m8 seb de deb ape_mult
 
 * WIRE LOADS
 * Estimates for the control lines across the bank and for the bus to the readout, until the core is drawn
-xw_c0 c0 vss cparasitic c=10f
-xw_c1 c1 vss cparasitic c=10f
-xw_c2 c2 vss cparasitic c=10f
-xw_c3 c3 vss cparasitic c=10f
-xw_c4 c4 vss cparasitic c=10f
-xw_c5 c5 vss cparasitic c=10f
+xw_r0 r0 vss cparasitic c=10f
+xw_r1 r1 vss cparasitic c=10f
+xw_r2 r2 vss cparasitic c=10f
+xw_r3 r3 vss cparasitic c=10f
+xw_r4 r4 vss cparasitic c=10f
+xw_r5 r5 vss cparasitic c=10f
 xw_c0b c0b vss cparasitic c=10f
 xw_c1b c1b vss cparasitic c=10f
 xw_c2b c2b vss cparasitic c=10f

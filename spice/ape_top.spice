@@ -1,4 +1,3 @@
-* APE top level: core, readout, reference, trim DAC, comparator and the search logic
 .subckt ape_top vdd vss iin vout ibench clk rst_n w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5
 + fa_smp fa_rst fa_on fb_smp fb_rst fb_on mw m2 m4 m8 s_in s_ro flag trim0 trim1 trim2 trim3 trim4 done
 

@@ -179,10 +179,10 @@ C {lab_pin.sym} 780 250 0 0 {name=l108 lab=vbp}
 C {lab_pin.sym} 820 280 0 0 {name=l109 lab=vcn}
 C {lab_pin.sym} 820 250 0 0 {name=l110 lab=vdd}
 T {J from vbp, so vcn recovers from cascode kicks in about 20 ns} 845 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RV w=0.5e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RV w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 270 0 0 {name=l990 lab=vcn}
 C {lab_pin.sym} 1000 330 0 0 {name=l991 lab=vq}
-T {12.5 kohm at J lifts vcn 50 mV over the memory Vgs at J, so the memory drain sits near 0.15 V} 1045 285 0 0 0.2 0.2 {} 1000 240 0 0 0.2 0.2 {}
+T {19 kohm at J lifts vcn 75 mV over the memory Vgs at J, balancing the memory drain at +FS against the cascode drain at -FS} 1045 285 0 0 0.2 0.2 {} 1000 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MVQ l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l123 lab=vq}
 C {lab_pin.sym} 780 500 0 0 {name=l124 lab=vq}

@@ -160,12 +160,12 @@ C {lab_pin.sym} 4220 370 0 1 {name=l900 lab=hsrc}
 C {lab_pin.sym} 4180 400 0 0 {name=l901 lab=hsrc}
 C {lab_pin.sym} 4220 430 0 1 {name=l902 lab=vss}
 C {lab_pin.sym} 4220 400 0 1 {name=l903 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 400 0 0 {name=MHM l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 400 0 0 {name=MHM l=4u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 370 0 1 {name=l904 lab=ihalf}
 C {lab_pin.sym} 4480 400 0 0 {name=l905 lab=hsrc}
 C {lab_pin.sym} 4520 430 0 1 {name=l906 lab=vss}
 C {lab_pin.sym} 4520 400 0 1 {name=l907 lab=vss}
-T {the half step is sunk from the comparator node, so each trial tests the copy less half a step and the search rounds} 4145 460 0 0 0.2 0.2 {}
+T {the half step is sunk from the comparator node, so each trial tests the copy less half a step and the search rounds; 0.4u against 0.5u offsets the higher drain voltage at the node} 4145 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 800 0 0 {name=CR model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 770 0 0 {name=l908 lab=vdd}
 C {lab_pin.sym} 1300 830 0 0 {name=l909 lab=vpref}

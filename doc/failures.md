@@ -45,6 +45,22 @@ current density, by the narrow-width effect. Fix: four 1 um fingers, the diode's
 pMOS diode, whose ratios came out at 1.15 to 1.21 and 3.4. Fix: the vbp branch carries J through twins of the
 vbn diode and of the J source, so every ratio is one to one.
 
+**The search trimmed the copy, not J.** With L=1u, the vbp branch's nMOS saw 0.25 V more drain voltage than the
+vbn diode and ran 2 to 5% above it, and the trim bench judged the DAC current, which the comparator never
+sees (2.85% at tt). Fix: L=4u for both, and the trim is judged on J as a J source of the register geometry
+delivers it at the bus voltage (0.11% at tt).
+
+**The half step pushed the search down.** Sourcing the half step into the comparator node made each trial test
+the copy plus half a step, so the search kept the largest code with J + h under the bench current and ended
+up to three half steps low. Fix: the half step is sunk from the node, so each trial tests J - h and the search
+rounds.
+
+**Half step 30% large.** The nMOS mirror that sinks it sees about 0.15 V more drain voltage than its diode.
+Fix: 0.4u against 0.5u.
+
+**DAC current settled slowly after a code change.** Switching the units kicked vpref, and J was still 0.23% low
+1 us later at sf, 0 C. Fix: 0.5 pF on vpref.
+
 **Reference followed the supply by 8%.** The weak-inversion pair had 10% more current per 0.2 V of drain
 voltage (drain-induced barrier lowering). Fix: diode cascodes on the pair, leaving 1.4% over 1.08 to 1.32 V.
 
@@ -53,6 +69,21 @@ copy. Fix: a two-unit copy and L=20u.
 
 **Reference drift 2.6% over 0 to 70 C.** With the pair deep in weak inversion, delta Vgs rose faster than PTAT
 and the rsil slope did not cancel it. Fix: a moderate density (W/L of 2), leaving 0.16 to 0.43%.
+
+## Benches
+
+**The bench input stole 42 nA.** The input current source had 10 Mohm across it, which draws the bus voltage
+over 10 Mohm from every write and probe, 2% FS. Fix: 1 Gohm, a cascoded current source's impedance.
+
+**No operating point at ss, 0 C.** Held gates have no DC path but switch leakage, and gmin and source stepping
+both failed. Fix: rshunt of 10 Tohm on every node (40 fA at the memory Vgs).
+
+**Icarus cannot be restarted within one ngspice run.** After alterparam and reset, d_cosim reports that the
+simulation has already run and the logic has no ports. Fix: the trim bench runs its three searches in one
+transient with stop, alter and resume.
+
+**ngspice lower-cases the path given to d_cosim.** A path with capitals is not found and the logic outputs
+zeros without an error. Fix: the path is given through $ROOT, which the sign-off links into each run folder.
 
 ## Readout
 

@@ -1,0 +1,104 @@
+# APE datasheet
+
+## Design
+
+The APE stores, sums and scales pixel currents on one current bus. A register is an nMOS memory (W=1u L=1u)
+with a 0.6 pF MIM capacitor on its gate, a cascode (W=4u L=0.5u, gate at vcn), its own pMOS J source and a
+bus switch. Writing diode-connects the memory through a write switch that joins its gate to the bus side of the
+bus switch. Reading connects the memory and its J source to the bus, so the register pulls its stored value
+from the bus and the destination receives the negative. Each register writes and reads through its own J
+source, so source mismatch cancels within the register.
+
+We use the S2I technique with a shared fine memory. Two fine halves (nMOS W=0.25u L=1u at J/4, cascoded, 150 fF)
+alternate. In the coarse step the destination samples the bus while the old half, if the read is chained, still
+cancels the source's error. In the fine step the new half samples what the destination got wrong. A read in the
+instruction after the write connects the old half and is exact to the fine step's own error. Unchained reads
+keep both halves off the bus during the coarse step and carry the source's coarse error.
+
+The bus sits at the memory's Vgs in every step: the destination's diode in the coarse step, the half's diode in
+the fine step (same current density) and the readout's input device (same geometry) in readout. This voltage
+still moves 50 to 170 mV with the signal, which is why every memory, half and multiplier group has a cascode.
+vcn is made in the register bank from J through a diode of the memory's geometry and 25 kohm, so the memory
+drain sits near 0.17 V at +FS over the corners.
+
+The J sources are switched at the drain with their gates held on vbp. Switching the gates would carry about
+50 fC from VDD into vbp at every connection and shift J with the program. vbp is a diode of the J source's own
+geometry at J (about 40 uS) with 0.5 pF, so a kick has died well before the fine sample at 240 ns.
+
+The memory is sized for headroom at 1.08 V. Its Vgs is under 0.55 V at 6 uA at ss and 0 C, so the nMOS half of
+every transmission gate conducts, and near 0.27 V at 2 uA at ff and 70 C, so the cascode still fits.
+
+### Multiplier
+
+Fifteen nMOS units (W=0.15u L=1.2u, memory density at J/8) share one gate with 0.6 pF, each with its own pMOS
+source (W=1u L=4u). Eight units write, and groups of 4, 2 and 1 read, for 1/2, 1/4 and 1/8. All 15 sources stay
+on during every multiplier write and read. Groups that are not selected are steered to a 2J dump diode at the
+bus voltage, so every unit is saturated in both and the held gate sees the same channel charge. The multiplier
+write uses the whole 230 ns window and has no fine step.
+
+### Flag
+
+The flag gates the write and fine-sample controls in kit standard cells ahead of the single switch of each
+path. A blocked destination stays connected with its write switch open, and the null register (2J diode, so
+three FS fit) takes the instruction's current. The null register connects only while the flag is low and a
+write or sample control is high, so a readout with the flag low is unaffected. A read that follows a
+flag-conditional write must be unchained, with the old half off the bus.
+
+### Reference, trim and search
+
+The reference is a beta multiplier with its pair in weak inversion, 1 uA a branch. Its rsil resistor's
++3100 ppm/K cancels the PTAT slope. A latch starts it and then draws only leakage. The DAC scales it by
+0.693 + 0.01975 code and feeds the vbn diode, from which a one-to-one chain makes vbp.
+
+The search waits 128 clocks (64 us) after reset, then decides one bit in two clocks, MSB first. In the first
+clock the trial bit is set and the comparator is auto-zeroed, and in the second the comparator integrates and
+is sampled. The comparator weighs a copy of J less half a step (sunk from its node) against the bench current,
+so each decision rounds instead of truncating. A search that ends at code 0 or 31 has not converged.
+
+### Readout
+
+An nMOS common-source stage at the memory's geometry with a pMOS load at J holds the bus. Rf is 150 kohm of rppd
+in six segments and Cf 80 fF of MIM. The transimpedance is about 120 kohm, 0.24 V per FS.
+
+## Ports of ape_top
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iin | in | Input current onto the bus through s_in |
+| vout | out | Readout output, drives 0.5 pF |
+| ibench | in | Bench current sink for the search, 4 uA |
+| clk, rst_n | in | 2 MHz clock and asynchronous reset of the search |
+| w0..w5 | in | Coarse write of a register |
+| r0..r5 | in | Connect a register (bus switch and its J source) |
+| fa_smp, fa_rst, fa_on | in | Fine half a: sample, reset, connect (fb likewise) |
+| mw | in | Multiplier write |
+| m2, m4, m8 | in | Multiplier read at 1/2, 1/4, 1/8 |
+| s_in, s_ro | in | Input and readout switches |
+| flag | in | Activity flag; low blocks writes and fine samples |
+| trim0..trim4, done | out | Search result |
+
+## Instruction timing
+
+One instruction takes 500 ns. Sources, the destination and the old half connect from 0 to 250 ns. The coarse
+write runs from 10 to 120 ns. The new half connects at 125 ns and samples from 130 to 240 ns. A multiplier write
+holds its gate switch from 10 to 240 ns. A readout samples vout at 240 ns. From 250 to 500 ns the readout holds
+the bus. A program starts with a clear instruction that diode-connects all six registers together, so no first
+write starts from a gate at 0 V.
+
+## Verification
+
+Every bench is a plain ngspice deck run by `signoff`, which supplies the corner models and the leaf netlists.
+The register-level benches run an instruction program (benches/programs) compiled by scripts/apeprog.py into
+control waveforms with 2 ns edges through 1 kohm, and the input current through 1 Gohm. They use the real
+reference, DAC, comparator and readout. Each run starts from a supply ramp, reads J at the middle code at
+8 us, and sets the code nearest 4 uA of J as the search would, because the search itself takes 69 us. The
+program starts at 10 us. Each readout is converted to current by probes
+of known bench currents in the same program. The whole-circuit bench runs the search in ngspice through
+d_cosim and Icarus.
+
+J is read by a J source of the register geometry with its drain held at the bus voltage, in the bench. The
+sign-off adds a 10 Tohm shunt on every node (ngspice's rshunt), because a held gate has no DC path but switch
+leakage. That is 40 fA at the memory Vgs, under 1% of the gate leakage at 70 C.
+
+FIGURES
