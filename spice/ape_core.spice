@@ -44,26 +44,16 @@ xnul nul nulb vdd vss sg13g2_inv_1
 * MULTIPLIER STEERING
 xmwb mwgb mw flag vdd vss sg13g2_nand2_1
 xmw mwg mwgb vdd vss sg13g2_inv_1
-* The write group stays on the bus and its sources stay on for a few ns after the gate switch opens,
-* so the held gate never sees the units' drains collapse
+* The write group leaves the bus for the dump a few ns after the gate switch opens, so the held gate
+* never sees its node step
 xmwd1 mwd1 mwg vdd vss sg13g2_dlygate4sd3_1
 xmwd2 mwd2 mwd1 vdd vss sg13g2_dlygate4sd3_1
 xmwd3 mwd3 mwd2 vdd vss sg13g2_dlygate4sd3_1
 xmwx mwx mwg mwd3 vdd vss sg13g2_or2_1
 xmwxb mwxb mwx vdd vss sg13g2_inv_1
-xact act mwx m2 m4 m8 vdd vss sg13g2_or4_1
-xactb actb act vdd vss sg13g2_inv_1
-xdw dw actb mwx vdd vss sg13g2_nor2_1
-xdwb dwb dw vdd vss sg13g2_inv_1
 xshb shb m2 vdd vss sg13g2_inv_1
-xdh dh actb m2 vdd vss sg13g2_nor2_1
-xdhb dhb dh vdd vss sg13g2_inv_1
 xsqb sqb m4 vdd vss sg13g2_inv_1
-xdq dq actb m4 vdd vss sg13g2_nor2_1
-xdqb dqb dq vdd vss sg13g2_inv_1
 xseb seb m8 vdd vss sg13g2_inv_1
-xde de actb m8 vdd vss sg13g2_nor2_1
-xdeb deb de vdd vss sg13g2_inv_1
 
 * INPUT AND READOUT SWITCHES
 xsinb sinb s_in vdd vss sg13g2_inv_1
@@ -75,7 +65,7 @@ xrop tia_in srob bus vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * BLOCKS
 xbank vdd vss bus vbp vcn r0 c0b wg0 wg0b r1 c1b wg1 wg1b r2 c2b wg2 wg2b r3 c3b wg3 wg3b r4 c4b wg4 wg4b r5 c5b wg5 wg5b fa_on fa_cb fa_s fa_sb fa_rst fa_rb fb_on fb_cb fb_s fb_sb fb_rst fb_rb nul nulb ape_regbank
-xmult vdd vss bus vbp vcn mwg mwgb act actb mwx mwxb dw dwb m2 shb dh dhb m4 sqb dq dqb m8 seb de deb ape_mult
+xmult vdd vss bus vbp vcn mwg mwgb mwx mwxb m2 shb m4 sqb m8 seb ape_mult
 
 * WIRE LOADS
 * Estimates for the control lines across the bank and for the bus to the readout, until the core is drawn

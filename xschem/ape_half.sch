@@ -11,20 +11,21 @@ C {iopin.sym} -400 -120 0 0 {name=p3 lab=bus}
 C {iopin.sym} -400 -100 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=vbn}
 C {iopin.sym} -400 -60 0 0 {name=p6 lab=vcn}
-C {ipin.sym} -400 -40 0 0 {name=p7 lab=c}
-C {ipin.sym} -400 -20 0 0 {name=p8 lab=cb}
-C {ipin.sym} -400 0 0 0 {name=p9 lab=s}
-C {ipin.sym} -400 20 0 0 {name=p10 lab=sb}
-C {ipin.sym} -400 40 0 0 {name=p11 lab=r}
-C {ipin.sym} -400 60 0 0 {name=p12 lab=rb}
+C {iopin.sym} -400 -40 0 0 {name=p99 lab=vcp}
+C {ipin.sym} -400 -20 0 0 {name=p7 lab=c}
+C {ipin.sym} -400 0 0 0 {name=p8 lab=cb}
+C {ipin.sym} -400 20 0 0 {name=p9 lab=s}
+C {ipin.sym} -400 40 0 0 {name=p10 lab=sb}
+C {ipin.sym} -400 60 0 0 {name=p11 lab=r}
+C {ipin.sym} -400 80 0 0 {name=p12 lab=rb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=js}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=js}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=cb}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=sg}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=d}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -77,3 +78,19 @@ T {150 fF: switch leakage at 70 C moves the held correction under 0.5 mV in 500 
 T {bus switch as in the registers} 445 -50 0 0 0.2 0.2 {}
 T {sample switch: small, its charge is the residual error} 445 450 0 0 0.2 0.2 {}
 T {reset to the half-replica bias gives J/4} 845 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -280 0 0 {name=l701 lab=vcp}
+C {lab_pin.sym} -20 -250 0 0 {name=l702 lab=c}
+C {lab_pin.sym} 20 -220 0 0 {name=l703 lab=sg}
+C {lab_pin.sym} 20 -250 0 0 {name=l704 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=MGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 0 {name=l705 lab=vcp}
+C {lab_pin.sym} 180 -250 0 0 {name=l706 lab=cb}
+C {lab_pin.sym} 220 -220 0 0 {name=l707 lab=sg}
+C {lab_pin.sym} 220 -250 0 0 {name=l708 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MGU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -280 0 0 {name=l709 lab=vdd}
+C {lab_pin.sym} 380 -250 0 0 {name=l710 lab=c}
+C {lab_pin.sym} 420 -220 0 0 {name=l711 lab=sg}
+C {lab_pin.sym} 420 -250 0 0 {name=l712 lab=vdd}
+T {cascode gate: vcp while connected, VDD while off} 45 -300 0 0 0.2 0.2 {}

@@ -10,18 +10,19 @@ C {iopin.sym} -400 -140 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=bus}
 C {iopin.sym} -400 -100 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=vcn}
-C {ipin.sym} -400 -60 0 0 {name=p6 lab=c}
-C {ipin.sym} -400 -40 0 0 {name=p7 lab=cb}
-C {ipin.sym} -400 -20 0 0 {name=p8 lab=wr}
-C {ipin.sym} -400 0 0 0 {name=p9 lab=wrb}
+C {iopin.sym} -400 -60 0 0 {name=p99 lab=vcp}
+C {ipin.sym} -400 -40 0 0 {name=p6 lab=c}
+C {ipin.sym} -400 -20 0 0 {name=p7 lab=cb}
+C {ipin.sym} -400 0 0 0 {name=p8 lab=wr}
+C {ipin.sym} -400 20 0 0 {name=p9 lab=wrb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MJ l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=js}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=js}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=cb}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=sg}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=d}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MC l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -47,20 +48,36 @@ C {lab_pin.sym} 620 -30 0 0 {name=l23 lab=d}
 C {lab_pin.sym} 580 0 0 0 {name=l24 lab=cb}
 C {lab_pin.sym} 620 30 0 0 {name=l25 lab=bus}
 C {lab_pin.sym} 620 0 0 0 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MWN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MWN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=l27 lab=g}
 C {lab_pin.sym} 380 400 0 0 {name=l28 lab=wr}
 C {lab_pin.sym} 420 430 0 0 {name=l29 lab=bus}
 C {lab_pin.sym} 420 400 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MWP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MWP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l31 lab=g}
 C {lab_pin.sym} 580 400 0 0 {name=l32 lab=wrb}
 C {lab_pin.sym} 620 430 0 0 {name=l33 lab=bus}
 C {lab_pin.sym} 620 400 0 0 {name=l34 lab=vdd}
 T {J from vbp, four 1 um fingers like the vbp diode; L 2u for output resistance} 45 -50 0 0 0.2 0.2 {}
-T {drain switch keeps vbp free of gate kicks} 245 -50 0 0 0.2 0.2 {}
+T {drain switch and cascode: holds the J source at 0.25 V Vsd whatever the bus does, and keeps vbp free of gate kicks} 245 -50 0 0 0.2 0.2 {}
 T {cascode: wide and short, so its Vgs moves only 50 mV from 2 to 6 uA and it stays saturated at a 0.27 V bus} 45 150 0 0 0.2 0.2 {}
 T {memory: Vgs near 0.5 V at 6 uA ss cold so nMOS switches conduct at 1.08 V, and near 0.3 V at 2 uA ff hot so the cascode fits; 1 um2 gate for hot leakage} 45 440 0 0 0.2 0.2 {}
 T {0.6 pF: under 1% FS droop over 5 us at ff 70 C, coarse step settles to 1% in 110 ns} 245 370 0 0 0.2 0.2 {}
 T {bus switch: nMOS carries the low bus, pMOS helps at high supply} 445 -50 0 0 0.2 0.2 {}
 T {write switch: joins the gate to the bus side; 1 um nMOS settles the coarse step at ss and 1.08 V, the fine step removes its charge} 445 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -280 0 0 {name=l701 lab=vcp}
+C {lab_pin.sym} -20 -250 0 0 {name=l702 lab=c}
+C {lab_pin.sym} 20 -220 0 0 {name=l703 lab=sg}
+C {lab_pin.sym} 20 -250 0 0 {name=l704 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=MGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 0 {name=l705 lab=vcp}
+C {lab_pin.sym} 180 -250 0 0 {name=l706 lab=cb}
+C {lab_pin.sym} 220 -220 0 0 {name=l707 lab=sg}
+C {lab_pin.sym} 220 -250 0 0 {name=l708 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -250 0 0 {name=MGU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -280 0 0 {name=l709 lab=vdd}
+C {lab_pin.sym} 380 -250 0 0 {name=l710 lab=c}
+C {lab_pin.sym} 420 -220 0 0 {name=l711 lab=sg}
+C {lab_pin.sym} 420 -250 0 0 {name=l712 lab=vdd}
+T {cascode gate: vcp while connected, VDD while off} 45 -300 0 0 0.2 0.2 {}

@@ -49,91 +49,13 @@ C {ipin.sym} -600 520 0 0 {name=p42 lab=fb_rb}
 C {ipin.sym} -600 540 0 0 {name=p43 lab=nul}
 C {ipin.sym} -600 560 0 0 {name=p44 lab=nulb}
 C {ape_reg.sym} 0 -200 0 0 {name=xr0}
-C {lab_pin.sym} -80 -280 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -80 -260 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -80 -240 0 0 {name=l3 lab=bus}
-C {lab_pin.sym} -80 -220 0 0 {name=l4 lab=vbp}
-C {lab_pin.sym} -80 -200 0 0 {name=l5 lab=vcn}
-C {lab_pin.sym} -80 -180 0 0 {name=l6 lab=c0}
-C {lab_pin.sym} -80 -160 0 0 {name=l7 lab=c0b}
-C {lab_pin.sym} -80 -140 0 0 {name=l8 lab=w0}
-C {lab_pin.sym} -80 -120 0 0 {name=l9 lab=w0b}
 C {ape_reg.sym} 0 50 0 0 {name=xr1}
-C {lab_pin.sym} -80 -30 0 0 {name=l10 lab=vdd}
-C {lab_pin.sym} -80 -10 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} -80 10 0 0 {name=l12 lab=bus}
-C {lab_pin.sym} -80 30 0 0 {name=l13 lab=vbp}
-C {lab_pin.sym} -80 50 0 0 {name=l14 lab=vcn}
-C {lab_pin.sym} -80 70 0 0 {name=l15 lab=c1}
-C {lab_pin.sym} -80 90 0 0 {name=l16 lab=c1b}
-C {lab_pin.sym} -80 110 0 0 {name=l17 lab=w1}
-C {lab_pin.sym} -80 130 0 0 {name=l18 lab=w1b}
 C {ape_reg.sym} 0 300 0 0 {name=xr2}
-C {lab_pin.sym} -80 220 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} -80 240 0 0 {name=l20 lab=vss}
-C {lab_pin.sym} -80 260 0 0 {name=l21 lab=bus}
-C {lab_pin.sym} -80 280 0 0 {name=l22 lab=vbp}
-C {lab_pin.sym} -80 300 0 0 {name=l23 lab=vcn}
-C {lab_pin.sym} -80 320 0 0 {name=l24 lab=c2}
-C {lab_pin.sym} -80 340 0 0 {name=l25 lab=c2b}
-C {lab_pin.sym} -80 360 0 0 {name=l26 lab=w2}
-C {lab_pin.sym} -80 380 0 0 {name=l27 lab=w2b}
 C {ape_reg.sym} 0 550 0 0 {name=xr3}
-C {lab_pin.sym} -80 470 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} -80 490 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} -80 510 0 0 {name=l30 lab=bus}
-C {lab_pin.sym} -80 530 0 0 {name=l31 lab=vbp}
-C {lab_pin.sym} -80 550 0 0 {name=l32 lab=vcn}
-C {lab_pin.sym} -80 570 0 0 {name=l33 lab=c3}
-C {lab_pin.sym} -80 590 0 0 {name=l34 lab=c3b}
-C {lab_pin.sym} -80 610 0 0 {name=l35 lab=w3}
-C {lab_pin.sym} -80 630 0 0 {name=l36 lab=w3b}
 C {ape_reg.sym} 0 800 0 0 {name=xr4}
-C {lab_pin.sym} -80 720 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} -80 740 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} -80 760 0 0 {name=l39 lab=bus}
-C {lab_pin.sym} -80 780 0 0 {name=l40 lab=vbp}
-C {lab_pin.sym} -80 800 0 0 {name=l41 lab=vcn}
-C {lab_pin.sym} -80 820 0 0 {name=l42 lab=c4}
-C {lab_pin.sym} -80 840 0 0 {name=l43 lab=c4b}
-C {lab_pin.sym} -80 860 0 0 {name=l44 lab=w4}
-C {lab_pin.sym} -80 880 0 0 {name=l45 lab=w4b}
 C {ape_reg.sym} 0 1050 0 0 {name=xr5}
-C {lab_pin.sym} -80 970 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} -80 990 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} -80 1010 0 0 {name=l48 lab=bus}
-C {lab_pin.sym} -80 1030 0 0 {name=l49 lab=vbp}
-C {lab_pin.sym} -80 1050 0 0 {name=l50 lab=vcn}
-C {lab_pin.sym} -80 1070 0 0 {name=l51 lab=c5}
-C {lab_pin.sym} -80 1090 0 0 {name=l52 lab=c5b}
-C {lab_pin.sym} -80 1110 0 0 {name=l53 lab=w5}
-C {lab_pin.sym} -80 1130 0 0 {name=l54 lab=w5b}
 C {ape_half.sym} 400 -200 0 0 {name=xfa}
-C {lab_pin.sym} 320 -310 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 320 -290 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 320 -270 0 0 {name=l57 lab=bus}
-C {lab_pin.sym} 320 -250 0 0 {name=l58 lab=vbp}
-C {lab_pin.sym} 320 -230 0 0 {name=l59 lab=vbh}
-C {lab_pin.sym} 320 -210 0 0 {name=l60 lab=vcn}
-C {lab_pin.sym} 320 -190 0 0 {name=l61 lab=fa_c}
-C {lab_pin.sym} 320 -170 0 0 {name=l62 lab=fa_cb}
-C {lab_pin.sym} 320 -150 0 0 {name=l63 lab=fa_s}
-C {lab_pin.sym} 320 -130 0 0 {name=l64 lab=fa_sb}
-C {lab_pin.sym} 320 -110 0 0 {name=l65 lab=fa_r}
-C {lab_pin.sym} 320 -90 0 0 {name=l66 lab=fa_rb}
 C {ape_half.sym} 400 150 0 0 {name=xfb}
-C {lab_pin.sym} 320 40 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 320 60 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 320 80 0 0 {name=l69 lab=bus}
-C {lab_pin.sym} 320 100 0 0 {name=l70 lab=vbp}
-C {lab_pin.sym} 320 120 0 0 {name=l71 lab=vbh}
-C {lab_pin.sym} 320 140 0 0 {name=l72 lab=vcn}
-C {lab_pin.sym} 320 160 0 0 {name=l73 lab=fb_c}
-C {lab_pin.sym} 320 180 0 0 {name=l74 lab=fb_cb}
-C {lab_pin.sym} 320 200 0 0 {name=l75 lab=fb_s}
-C {lab_pin.sym} 320 220 0 0 {name=l76 lab=fb_sb}
-C {lab_pin.sym} 320 240 0 0 {name=l77 lab=fb_r}
-C {lab_pin.sym} 320 260 0 0 {name=l78 lab=fb_rb}
 T {NULL REGISTER} 800 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MNJ1 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l79 lab=vdd}
@@ -213,3 +135,110 @@ C {sg13g2_pr/cap_cmim.sym} 1700 900 0 0 {name=CH model=cap_cmim w=8e-6 l=8e-6 m=
 C {lab_pin.sym} 1700 870 0 0 {name=l988 lab=vbh}
 C {lab_pin.sym} 1700 930 0 0 {name=l989 lab=vss}
 T {100 fF against reset-switch charge} 1745 885 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 -290 0 0 {name=l2001 lab=vdd}
+C {lab_pin.sym} -80 -270 0 0 {name=l2002 lab=vss}
+C {lab_pin.sym} -80 -250 0 0 {name=l2003 lab=bus}
+C {lab_pin.sym} -80 -230 0 0 {name=l2004 lab=vbp}
+C {lab_pin.sym} -80 -210 0 0 {name=l2005 lab=vcn}
+C {lab_pin.sym} -80 -190 0 0 {name=l2006 lab=vcp}
+C {lab_pin.sym} -80 -170 0 0 {name=l2007 lab=c0}
+C {lab_pin.sym} -80 -150 0 0 {name=l2008 lab=c0b}
+C {lab_pin.sym} -80 -130 0 0 {name=l2009 lab=w0}
+C {lab_pin.sym} -80 -110 0 0 {name=l2010 lab=w0b}
+C {lab_pin.sym} -80 -40 0 0 {name=l2011 lab=vdd}
+C {lab_pin.sym} -80 -20 0 0 {name=l2012 lab=vss}
+C {lab_pin.sym} -80 0 0 0 {name=l2013 lab=bus}
+C {lab_pin.sym} -80 20 0 0 {name=l2014 lab=vbp}
+C {lab_pin.sym} -80 40 0 0 {name=l2015 lab=vcn}
+C {lab_pin.sym} -80 60 0 0 {name=l2016 lab=vcp}
+C {lab_pin.sym} -80 80 0 0 {name=l2017 lab=c1}
+C {lab_pin.sym} -80 100 0 0 {name=l2018 lab=c1b}
+C {lab_pin.sym} -80 120 0 0 {name=l2019 lab=w1}
+C {lab_pin.sym} -80 140 0 0 {name=l2020 lab=w1b}
+C {lab_pin.sym} -80 210 0 0 {name=l2021 lab=vdd}
+C {lab_pin.sym} -80 230 0 0 {name=l2022 lab=vss}
+C {lab_pin.sym} -80 250 0 0 {name=l2023 lab=bus}
+C {lab_pin.sym} -80 270 0 0 {name=l2024 lab=vbp}
+C {lab_pin.sym} -80 290 0 0 {name=l2025 lab=vcn}
+C {lab_pin.sym} -80 310 0 0 {name=l2026 lab=vcp}
+C {lab_pin.sym} -80 330 0 0 {name=l2027 lab=c2}
+C {lab_pin.sym} -80 350 0 0 {name=l2028 lab=c2b}
+C {lab_pin.sym} -80 370 0 0 {name=l2029 lab=w2}
+C {lab_pin.sym} -80 390 0 0 {name=l2030 lab=w2b}
+C {lab_pin.sym} -80 460 0 0 {name=l2031 lab=vdd}
+C {lab_pin.sym} -80 480 0 0 {name=l2032 lab=vss}
+C {lab_pin.sym} -80 500 0 0 {name=l2033 lab=bus}
+C {lab_pin.sym} -80 520 0 0 {name=l2034 lab=vbp}
+C {lab_pin.sym} -80 540 0 0 {name=l2035 lab=vcn}
+C {lab_pin.sym} -80 560 0 0 {name=l2036 lab=vcp}
+C {lab_pin.sym} -80 580 0 0 {name=l2037 lab=c3}
+C {lab_pin.sym} -80 600 0 0 {name=l2038 lab=c3b}
+C {lab_pin.sym} -80 620 0 0 {name=l2039 lab=w3}
+C {lab_pin.sym} -80 640 0 0 {name=l2040 lab=w3b}
+C {lab_pin.sym} -80 710 0 0 {name=l2041 lab=vdd}
+C {lab_pin.sym} -80 730 0 0 {name=l2042 lab=vss}
+C {lab_pin.sym} -80 750 0 0 {name=l2043 lab=bus}
+C {lab_pin.sym} -80 770 0 0 {name=l2044 lab=vbp}
+C {lab_pin.sym} -80 790 0 0 {name=l2045 lab=vcn}
+C {lab_pin.sym} -80 810 0 0 {name=l2046 lab=vcp}
+C {lab_pin.sym} -80 830 0 0 {name=l2047 lab=c4}
+C {lab_pin.sym} -80 850 0 0 {name=l2048 lab=c4b}
+C {lab_pin.sym} -80 870 0 0 {name=l2049 lab=w4}
+C {lab_pin.sym} -80 890 0 0 {name=l2050 lab=w4b}
+C {lab_pin.sym} -80 960 0 0 {name=l2051 lab=vdd}
+C {lab_pin.sym} -80 980 0 0 {name=l2052 lab=vss}
+C {lab_pin.sym} -80 1000 0 0 {name=l2053 lab=bus}
+C {lab_pin.sym} -80 1020 0 0 {name=l2054 lab=vbp}
+C {lab_pin.sym} -80 1040 0 0 {name=l2055 lab=vcn}
+C {lab_pin.sym} -80 1060 0 0 {name=l2056 lab=vcp}
+C {lab_pin.sym} -80 1080 0 0 {name=l2057 lab=c5}
+C {lab_pin.sym} -80 1100 0 0 {name=l2058 lab=c5b}
+C {lab_pin.sym} -80 1120 0 0 {name=l2059 lab=w5}
+C {lab_pin.sym} -80 1140 0 0 {name=l2060 lab=w5b}
+C {lab_pin.sym} 320 -320 0 0 {name=l2061 lab=vdd}
+C {lab_pin.sym} 320 -300 0 0 {name=l2062 lab=vss}
+C {lab_pin.sym} 320 -280 0 0 {name=l2063 lab=bus}
+C {lab_pin.sym} 320 -260 0 0 {name=l2064 lab=vbp}
+C {lab_pin.sym} 320 -240 0 0 {name=l2065 lab=vbh}
+C {lab_pin.sym} 320 -220 0 0 {name=l2066 lab=vcn}
+C {lab_pin.sym} 320 -200 0 0 {name=l2067 lab=vcp}
+C {lab_pin.sym} 320 -180 0 0 {name=l2068 lab=fa_c}
+C {lab_pin.sym} 320 -160 0 0 {name=l2069 lab=fa_cb}
+C {lab_pin.sym} 320 -140 0 0 {name=l2070 lab=fa_s}
+C {lab_pin.sym} 320 -120 0 0 {name=l2071 lab=fa_sb}
+C {lab_pin.sym} 320 -100 0 0 {name=l2072 lab=fa_r}
+C {lab_pin.sym} 320 -80 0 0 {name=l2073 lab=fa_rb}
+C {lab_pin.sym} 320 30 0 0 {name=l2074 lab=vdd}
+C {lab_pin.sym} 320 50 0 0 {name=l2075 lab=vss}
+C {lab_pin.sym} 320 70 0 0 {name=l2076 lab=bus}
+C {lab_pin.sym} 320 90 0 0 {name=l2077 lab=vbp}
+C {lab_pin.sym} 320 110 0 0 {name=l2078 lab=vbh}
+C {lab_pin.sym} 320 130 0 0 {name=l2079 lab=vcn}
+C {lab_pin.sym} 320 150 0 0 {name=l2080 lab=vcp}
+C {lab_pin.sym} 320 170 0 0 {name=l2081 lab=fb_c}
+C {lab_pin.sym} 320 190 0 0 {name=l2082 lab=fb_cb}
+C {lab_pin.sym} 320 210 0 0 {name=l2083 lab=fb_s}
+C {lab_pin.sym} 320 230 0 0 {name=l2084 lab=fb_sb}
+C {lab_pin.sym} 320 250 0 0 {name=l2085 lab=fb_r}
+C {lab_pin.sym} 320 270 0 0 {name=l2086 lab=fb_rb}
+T {CASCODE GATE BIAS} 1900 150 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RP w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 270 0 0 {name=l2100 lab=vdd}
+C {lab_pin.sym} 2000 330 0 0 {name=l2101 lab=vp1}
+T {62 kohm at J: the J sources keep 0.25 V across them} 2045 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MPC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 470 0 0 {name=l2102 lab=vp1}
+C {lab_pin.sym} 1980 500 0 0 {name=l2103 lab=vcp}
+C {lab_pin.sym} 2020 530 0 0 {name=l2104 lab=vcp}
+C {lab_pin.sym} 2020 500 0 0 {name=l2105 lab=vdd}
+T {replica of the register cascode at J} 2045 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MPS l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 0 {name=l2106 lab=vcp}
+C {lab_pin.sym} 1980 700 0 0 {name=l2107 lab=vq}
+C {lab_pin.sym} 2020 730 0 0 {name=l2108 lab=vss}
+C {lab_pin.sym} 2020 700 0 0 {name=l2109 lab=vss}
+T {sinks J, mirrored from the vcn branch's diode} 2045 735 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 700 0 0 {name=CPC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 670 0 0 {name=l2110 lab=vdd}
+C {lab_pin.sym} 2300 730 0 0 {name=l2111 lab=vcp}
+T {0.5 pF against the cascode gates' switching charge} 2345 685 0 0 0.2 0.2 {}

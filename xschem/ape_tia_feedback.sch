@@ -26,7 +26,7 @@ C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R6 w=0.5e-6 l=49e-6 model=rppd body=vss s
 C {lab_pin.sym} 500 -30 0 0 {name=l11 lab=f5}
 C {lab_pin.sym} 500 30 0 0 {name=l12 lab=out}
 T {Rf 150k in six 25k segments to spread the poly's substrate capacitance along Rf} -20 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CF model=cap_cmim w=7.2e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CF model=cap_cmim w=8.9e-6 l=8.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l13 lab=in}
 C {lab_pin.sym} 700 30 0 0 {name=l14 lab=out}
-T {Cf 80f for phase margin, bottom plate on out to keep its substrate load off in} 740 -10 0 0 0.2 0.2 {}
+T {Cf 120f for phase margin at 4J, bottom plate on out to keep its substrate load off in} 740 -10 0 0 0.2 0.2 {}

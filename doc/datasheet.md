@@ -18,12 +18,15 @@ keep both halves off the bus during the coarse step and carry the source's coars
 The bus sits at the memory's Vgs in every step: the destination's diode in the coarse step, the half's diode in
 the fine step (same current density) and the readout's input device (same geometry) in readout. This voltage
 still moves 50 to 170 mV with the signal, which is why every memory, half and multiplier group has a cascode.
-vcn is made in the register bank from J through a diode of the memory's geometry and 25 kohm, so the memory
-drain sits near 0.17 V at +FS over the corners.
+vcn is made in the register bank from J through a diode of the memory's geometry and 19 kohm, which
+balances the memory drain at +FS against the cascode drain at -FS. vcp is J through 62 kohm from VDD and a
+replica of the pMOS cascode.
 
 The J sources are switched at the drain with their gates held on vbp. Switching the gates would carry about
-50 fC from VDD into vbp at every connection and shift J with the program. vbp is a diode of the J source's own
-geometry at J (about 40 uS) with 0.5 pF, so a kick has died well before the fine sample at 240 ns.
+50 fC from VDD into vbp at every connection and shift J with the program. The drain switch is also a pMOS
+cascode: its gate goes to vcp while the register is connected, which holds 0.25 V across the J source
+whatever the bus does. vbp is a diode of the J source's own geometry at J (about 40 uS) with 0.5 pF, so a kick
+has died well before the fine sample at 240 ns.
 
 The memory is sized for headroom at 1.08 V. Its Vgs is under 0.55 V at 6 uA at ss and 0 C, so the nMOS half of
 every transmission gate conducts, and near 0.27 V at 2 uA at ff and 70 C, so the cascode still fits.
@@ -57,8 +60,10 @@ so each decision rounds instead of truncating. A search that ends at code 0 or 3
 
 ### Readout
 
-An nMOS common-source stage at the memory's geometry with a pMOS load at J holds the bus. Rf is 150 kohm of rppd
-in six segments and Cf 80 fF of MIM. The transimpedance is about 120 kohm, 0.24 V per FS.
+An nMOS common-source stage of four memory devices with a pMOS load of four J sources (4J) holds the bus. Its
+input sits at the memory's Vgs at J, and its 1/gm of about 6 kohm keeps the bus within about 30 mV over +-FS,
+so a read sees nearly the drain voltage of the fine sample. Rf is 150 kohm of rppd in six segments and Cf
+120 fF of MIM.
 
 ## Ports of ape_top
 

@@ -36,6 +36,15 @@ drain.
 switched by the same signal, so the units' drains collapsed while the switch was still opening. Fix: the
 sources and the group's connection stay on for about 2 ns after the gate switch opens (three kit delay cells).
 
+**Absolute reads of +FS were 2 to 4% low.** The single-stage readout at J has an input resistance near 45 kohm,
+so a +FS read pulled the bus 90 mV under the level of the fine sample. The J source's output conductance and a
+cascode pushed toward triode turned that into 50 nA. Fix: the readout runs at 4J with four times the devices
+(input resistance near 12 kohm), and the J source's drain switch is now a cascode biased from vcp.
+
+**Unchained reads of +FS 3 to 5% low.** The coarse error at +FS came from the 1 um write switch's charge and
+from the J source seeing the bus move between the coarse and the fine step. Fix: a 0.3 um transmission gate of
+balanced halves and the pMOS cascode above. The write settling at ss, 1.08 V, 0 C stays under 0.5% FS.
+
 ## Bias
 
 **J sources gave 3.5 uA instead of 4 uA.** A W=4u single-finger source against a W=1u diode runs at a different
