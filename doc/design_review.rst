@@ -80,7 +80,8 @@ design took another fix than the one proposed, the reason is given.
    * - D10
      - The readout's loop had 29 to 58 degrees of margin, and vout had no stated load.
      - medium
-     - nMOS common source with a pMOS load at J, Cf of 80 fF, and 0.5 pF on vout in every bench.
+     - nMOS common source at 4J with a pMOS load of four J sources, Cf of 120 fF, and 0.5 pF on vout in
+       every bench.
      - ``tia_loop`` at every corner. The two crossings were run once by hand (listed in the datasheet).
    * - D11
      - The power table missed the reference branches and parked drains.

@@ -99,6 +99,17 @@ def readouts(schedule, times, vout):
     return [dict(entry, value=sample(times, vout, entry["time"])) for entry in schedule["readouts"]]
 
 
+def load_run(schedule_path, columns=1):
+    """The schedule, trim record, waveform and readouts of one bench run in SIGNOFF_DIR."""
+    folder = run_dir()
+    schedule = load_schedule(schedule_path)
+    bias = load_bias(os.path.join(folder, "bias.txt"))
+    times, waves = load_wave(os.path.join(folder, "wave.txt"))
+    if len(waves) < columns:
+        raise MeasureError(f"wave.txt has {len(waves)} value columns, not {columns}")
+    return schedule, bias, times, waves, readouts(schedule, times, waves[0])
+
+
 def readout_gain(reads, tag):
     """Volts per ampere, from the reads of one tag at the largest and smallest expected input."""
     chosen = [read for read in reads if read["tag"] == tag]

@@ -5,8 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from apemeasure import (MeasureError, calibration, figure, load_bias, load_schedule,  # noqa: E402
-                        load_wave, readouts, run_dir, sample)
+from apemeasure import MeasureError, calibration, figure, load_run, sample  # noqa: E402
 
 MEMORY_CAPACITANCE = 0.6e-12  # nominal MIM of a register, for the gate-current estimate
 
@@ -33,14 +32,8 @@ def main(argv=None):
     parser.add_argument("schedule")
     args = parser.parse_args(argv)
     try:
-        folder = run_dir()
-        schedule = load_schedule(args.schedule)
+        schedule, bias, times, columns, reads = load_run(args.schedule, columns=2)
         full_scale = schedule["full_scale"]
-        bias = load_bias(os.path.join(folder, "bias.txt"))
-        times, columns = load_wave(os.path.join(folder, "wave.txt"))
-        if len(columns) < 2:
-            raise MeasureError("wave.txt has no gate voltage column")
-        reads = readouts(schedule, times, columns[0])
         current = calibration(reads)
 
         droops = pairs(reads, "first", "second", current)

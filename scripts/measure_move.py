@@ -5,8 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from apemeasure import (MeasureError, calibration, figure, load_bias, load_schedule,  # noqa: E402
-                        load_wave, readouts, run_dir, sample)
+from apemeasure import MeasureError, calibration, figure, load_run, sample  # noqa: E402
 
 
 def move_errors(reads, current):
@@ -57,12 +56,8 @@ def main(argv=None):
     parser.add_argument("--mismatch", action="store_true", help="print the signed errors at +FS and -FS")
     args = parser.parse_args(argv)
     try:
-        folder = run_dir()
-        schedule = load_schedule(args.schedule)
+        schedule, bias, times, columns, reads = load_run(args.schedule)
         full_scale = schedule["full_scale"]
-        bias = load_bias(os.path.join(folder, "bias.txt"))
-        times, columns = load_wave(os.path.join(folder, "wave.txt"))
-        reads = readouts(schedule, times, columns[0])
         current = calibration(reads)
         pairs = move_errors(reads, current)
 

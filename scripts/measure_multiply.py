@@ -5,8 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from apemeasure import (MeasureError, calibration, figure, load_bias, load_schedule,  # noqa: E402
-                        load_wave, readouts, run_dir)
+from apemeasure import MeasureError, calibration, figure, load_run  # noqa: E402
 
 FACTORS = {"half": 0.5, "quarter": 0.25, "eighth": 0.125}
 
@@ -57,11 +56,7 @@ def main(argv=None):
     parser.add_argument("schedule")
     args = parser.parse_args(argv)
     try:
-        folder = run_dir()
-        schedule = load_schedule(args.schedule)
-        bias = load_bias(os.path.join(folder, "bias.txt"))
-        times, columns = load_wave(os.path.join(folder, "wave.txt"))
-        reads = readouts(schedule, times, columns[0])
+        _, bias, _, _, reads = load_run(args.schedule)
         found = groups(reads, calibration(reads))
         for tag in FACTORS:
             figure(f"error_{tag}_pct", factor_errors(found, tag))

@@ -5,8 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from apemeasure import (MeasureError, calibration, figure, load_bias, load_schedule,  # noqa: E402
-                        load_wave, readouts, run_dir)
+from apemeasure import MeasureError, calibration, figure, load_run  # noqa: E402
 
 
 def tagged(reads, tag, current):
@@ -27,12 +26,8 @@ def main(argv=None):
     parser.add_argument("schedule")
     args = parser.parse_args(argv)
     try:
-        folder = run_dir()
-        schedule = load_schedule(args.schedule)
+        schedule, bias, _, _, reads = load_run(args.schedule)
         full_scale = schedule["full_scale"]
-        bias = load_bias(os.path.join(folder, "bias.txt"))
-        times, columns = load_wave(os.path.join(folder, "wave.txt"))
-        reads = readouts(schedule, times, columns[0])
         errors = settle_errors(reads, calibration(reads))
         figure("error_pct", max(abs(value) for value in errors.values()) / full_scale * 100.0)
         figure("error_up_pct", errors["up"] / full_scale * 100.0)

@@ -93,4 +93,4 @@ C {lab_pin.sym} 420 -280 0 0 {name=l709 lab=vdd}
 C {lab_pin.sym} 380 -250 0 0 {name=l710 lab=c}
 C {lab_pin.sym} 420 -220 0 0 {name=l711 lab=sg}
 C {lab_pin.sym} 420 -250 0 0 {name=l712 lab=vdd}
-T {cascode gate: vcp while connected, VDD while off} 45 -300 0 0 0.2 0.2 {}
+T {cascode gate switches: vcp while connected, VDD while off; minimum size, they only charge the cascode gate} 45 -300 0 0 0.2 0.2 {}

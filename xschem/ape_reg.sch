@@ -64,7 +64,7 @@ T {cascode: wide and short, so its Vgs moves only 50 mV from 2 to 6 uA and it st
 T {memory: Vgs near 0.5 V at 6 uA ss cold so nMOS switches conduct at 1.08 V, and near 0.3 V at 2 uA ff hot so the cascode fits; 1 um2 gate for hot leakage} 45 440 0 0 0.2 0.2 {}
 T {0.6 pF: under 1% FS droop over 5 us at ff 70 C, coarse step settles to 1% in 110 ns} 245 370 0 0 0.2 0.2 {}
 T {bus switch: nMOS carries the low bus, pMOS helps at high supply} 445 -50 0 0 0.2 0.2 {}
-T {write switch: joins the gate to the bus side; 1 um nMOS settles the coarse step at ss and 1.08 V, the fine step removes its charge} 445 450 0 0 0.2 0.2 {}
+T {write switch: joins the gate to the bus side; 0.3 um halves of equal width keep the charge at the coarse budget and still settle at ss and 1.08 V} 445 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l701 lab=vcp}
 C {lab_pin.sym} -20 -250 0 0 {name=l702 lab=c}
@@ -80,4 +80,4 @@ C {lab_pin.sym} 420 -280 0 0 {name=l709 lab=vdd}
 C {lab_pin.sym} 380 -250 0 0 {name=l710 lab=c}
 C {lab_pin.sym} 420 -220 0 0 {name=l711 lab=sg}
 C {lab_pin.sym} 420 -250 0 0 {name=l712 lab=vdd}
-T {cascode gate: vcp while connected, VDD while off} 45 -300 0 0 0.2 0.2 {}
+T {cascode gate switches: vcp while connected, VDD while off; minimum size, they only charge the cascode gate} 45 -300 0 0 0.2 0.2 {}

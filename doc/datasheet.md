@@ -106,4 +106,19 @@ J is read by a J source of the register geometry with its drain held at the bus 
 sign-off adds a 10 Tohm shunt on every node (ngspice's rshunt), because a held gate has no DC path but switch
 leakage. That is 40 fA at the memory Vgs, under 1% of the gate leakage at 70 C.
 
-FIGURES
+## Further figures
+
+These come from the same `.ci/run` of the schematic as the table in the README. The limits are not the
+specification's unless named.
+
+| Figure | Value | Bench |
+|---|---|---|
+| Two-step move, unchained, signal-dependent | 1.4 to 3.4% FS over the corners | move |
+| Bus at the end of the coarse step | 0.29 to 0.52 V over the corners | move |
+| Hold, gate-node current estimate at 70 C | -1.5 to -13.1 pA | hold |
+| Trim search, J under a code boundary | within 1.3% of the bench current | trim |
+| Reference drift at a fixed code, 0 to 70 C | 0.16% at tt | trim_dac |
+| Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
+| Readout phase margin at the crossings (run by hand, 80 fF and 1J readout) | 63 to 70 degrees | tia_loop |
+
+The multiplier is still being reworked, and its figures in the README are those of an unfinished design.
