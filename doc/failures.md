@@ -45,6 +45,20 @@ cascode pushed toward triode turned that into 50 nA. Fix: the readout runs at 4J
 from the J source seeing the bus move between the coarse and the fine step. Fix: a 0.3 um transmission gate of
 balanced halves and the pMOS cascode above. The write settling at ss, 1.08 V, 0 C stays under 0.5% FS.
 
+**Multiplier errors of 20 to 60% with a 30 to 45 nA offset at every factor.** Each multiplier instruction
+switched the drains of 76 um2 of pMOS units and the dump source between VDD and the bus, which kicked vbp by
+25 mV. Every J source was still 17 nA high at 238 ns, and the register written from the bus kept that error,
+whatever the factor. Fix: the units and the dump source stay on between instructions, and an idle group sits on
+the dump.
+
+**Multiplier read group 2 to 4% low.** Each group had a single cascode of another width, so the read group's
+units ran at another drain voltage than the write group's, 0.12 V from triode. Fix: one cascode per unit.
+
+**Multiplier write rings at ss, 1.08 V.** With L=2u units the write bus rises until both halves of the 0.3 um
+gate switch sit near threshold, and the write loop is underdamped (64% at ss_cold). Fix, not yet in this
+revision: L=1.6u units and a 1 um gate switch with dummies on the gate, which reached 2.1 to 2.4% at tt and
+ss_cold in a separate bench run.
+
 ## Bias
 
 **J sources gave 3.5 uA instead of 4 uA.** A W=4u single-finger source against a W=1u diode runs at a different
