@@ -52,7 +52,7 @@ design took another fix than the one proposed, the reason is given.
      - With a pMOS fine half the fine-step bus followed the supply, leaving 1 to 1.5% output-conductance error.
      - high
      - nMOS fine halves and the readout's input device at the memory density. In addition, every memory, fine
-       half and multiplier group has an nMOS cascode, so the 40 to 100 mV bus spread no longer reaches the
+       half and multiplier unit has an nMOS cascode, so the 40 to 100 mV bus spread no longer reaches the
        memory drain.
      - ``move`` at every corner, with the bus voltage at the end of the coarse step, the fine step and the
        readout (``move.bus_*_v``).
@@ -112,8 +112,8 @@ design took another fix than the one proposed, the reason is given.
      - Different multiplier units conduct in write and read, so the held gate loses channel charge that a
        register would get back.
      - high
-     - All 15 unit sources stay on during every multiplier write and read. Groups that are not selected are
-       steered to a 2J dump diode at the bus voltage, so every unit stays saturated.
+     - All 15 units and their sources stay on between and during instructions. Groups that are not selected
+       are steered to a 2J dump diode at the bus voltage, so every unit stays saturated.
      - ``multiply`` at every corner.
    * - R3
      - Large vbp decoupling turns switching kicks into a program-dependent shift of J.

@@ -17,7 +17,7 @@ keep both halves off the bus during the coarse step and carry the source's coars
 
 The bus sits at the memory's Vgs in every step: the destination's diode in the coarse step, the half's diode in
 the fine step (same current density) and the readout's input device (same geometry) in readout. This voltage
-still moves 50 to 170 mV with the signal, which is why every memory, half and multiplier group has a cascode.
+still moves 50 to 170 mV with the signal, which is why every memory, half and multiplier unit has a cascode.
 vcn is made in the register bank from J through a diode of the memory's geometry and 19 kohm, which
 balances the memory drain at +FS against the cascode drain at -FS. vcp is J through 62 kohm from VDD and a
 replica of the pMOS cascode.
@@ -34,9 +34,10 @@ every transmission gate conducts, and near 0.27 V at 2 uA at ff and 70 C, so the
 ### Multiplier
 
 Fifteen nMOS units (W=0.15u L=1.2u, memory density at J/8) share one gate with 0.6 pF, each with its own pMOS
-source (W=1u L=4u). Eight units write, and groups of 4, 2 and 1 read, for 1/2, 1/4 and 1/8. All 15 sources stay
-on during every multiplier write and read. Groups that are not selected are steered to a 2J dump diode at the
-bus voltage, so every unit is saturated in both and the held gate sees the same channel charge. The multiplier
+source (W=1u L=4u) and its own cascode. Eight units write, and groups of 4, 2 and 1 read, for 1/2, 1/4 and 1/8.
+All 15 units and their sources stay on between instructions too, so no pMOS drain swings onto vbp. Groups that
+are not selected are steered to a 2J dump diode at the bus voltage, so every unit is saturated in write and read
+and the held gate sees the same channel charge. The multiplier
 write uses the whole 230 ns window and has no fine step.
 
 ### Flag
