@@ -110,22 +110,6 @@ def load_run(schedule_path, columns=1):
     return schedule, bias, times, waves, readouts(schedule, times, waves[0])
 
 
-def readout_gain(reads, tag):
-    """Volts per ampere, from the reads of one tag at the largest and smallest expected input."""
-    chosen = [read for read in reads if read["tag"] == tag]
-    if len(chosen) < 2:
-        raise MeasureError(f"fewer than two readouts tagged {tag!r} for the gain")
-    high = max(chosen, key=lambda read: read["expected"])
-    low = min(chosen, key=lambda read: read["expected"])
-    span = high["expected"] - low["expected"]
-    if span <= 0:
-        raise MeasureError(f"readouts tagged {tag!r} do not span an input range")
-    gain = (high["value"] - low["value"]) / span
-    if not gain > 0 or math.isnan(gain):
-        raise MeasureError(f"readout gain {gain:.4g} V/A is not positive")
-    return gain
-
-
 def calibration(reads, tag="cal"):
     """Readout voltage to bus current, by interpolation between probes of known bench currents.
 
