@@ -8,10 +8,11 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
 CELLS := ape_regbank ape_mult ape_tia ape_ref ape_trimdac ape_cmp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard benches/programs/*.prog))
+PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard benches/programs/*.prog)) \
+  build/programs/random_program.inc
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists programs logic test check signoff top clean
+.PHONY: all netlists programs logic test check signoff top crossings clean
 
 all: netlists programs logic
 
@@ -34,6 +35,14 @@ programs: $(PROGRAMS)
 build/programs/%.inc: benches/programs/%.prog scripts/apeprog.py
 	@mkdir -p build/programs
 	$(PYTHON) scripts/apeprog.py $< $@ build/programs/$*.json
+
+build/programs/%.inc: tests/cases/%.prog scripts/apeprog.py
+	@mkdir -p build/programs
+	$(PYTHON) scripts/apeprog.py $< $@ build/programs/$*.json
+
+# The random program is committed with its generator; the seed fixes it
+tests/cases/random_program.prog: scripts/make_program.py
+	$(PYTHON) scripts/make_program.py $@ --seed 7 --count 16
 
 # SEARCH LOGIC
 # The wrapper goes first so that its timescale also covers the search module
@@ -58,6 +67,24 @@ check: test signoff
 
 top: all
 	signoff sim signoff/ape.toml top --corner tt
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, run once outside CI (make -j4
+# crossings); a failed run is kept in its log and counted in the summary, never dropped
+
+CROSSING_CORNERS := ss_cold_typical_passives ff_hot_low_supply ff_cold_wcs ss_hot_bcs
+CROSSING_BENCHES := settle multiply trim_dac startup trim tia_loop
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	@grep -h -e '^[a-z_]* [a-z_]*: ' $(CROSSING_RUNS) | sort
+	@failed=$$(grep -L -e '^[a-z_]* [a-z_]*: [a-z_]*=' $(CROSSING_RUNS)); \
+	  if [ -n "$$failed" ]; then echo "runs that printed no figures:"; echo "$$failed"; fi
+
+build/crossings/%.log: all
+	@mkdir -p build/crossings
+	-signoff sim crossings/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	  --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import sys
 
 CONTROLS = ["w0", "w1", "w2", "w3", "w4", "w5", "r0", "r1", "r2", "r3", "r4", "r5",
             "fa_smp", "fa_rst", "fa_on", "fb_smp", "fb_rst", "fb_on",
-            "mw", "m2", "m4", "m8", "s_in", "s_ro", "flag"]
+            "mw", "m2", "m4", "m8", "s_in", "s_ro", "flag", "cw"]
 PERIOD_NS = 500.0
 EDGE_NS = 2.0
 SOURCE_OHM = "1k"
@@ -78,10 +78,15 @@ class Program:
     def write_destination(self, phase, destination, new):
         self.writes.append({"coarse_end": phase["coarse"][1] * 1e-9, "fine_end": phase["sample"][1] * 1e-9})
         self.on(f"r{destination}", *phase["connect"])
-        self.on(f"w{destination}", *phase["coarse"])
+        self.select(phase, destination)
         self.on(f"f{new}_on", *phase["new_on"])
         self.on(f"f{new}_smp", *phase["sample"])
         self.on("s_ro", *phase["hold"])
+
+    def select(self, phase, destination):
+        """The destination is selected for the whole connect window and written in the coarse phase alone."""
+        self.on(f"w{destination}", *phase["connect"])
+        self.on("cw", *phase["coarse"])
 
     def finish(self, phase, length):
         if self.flag:
@@ -119,7 +124,7 @@ class Program:
         elif op == "clear":
             for register in range(6):
                 self.on(f"r{register}", *phase["connect"])
-                self.on(f"w{register}", *phase["coarse"])
+                self.select(phase, register)
                 self.registers[register] = 0.0
             self.on("fa_rst", phase["whole"][0], phase["readout"])
             self.on("fb_rst", phase["whole"][0], phase["readout"])

@@ -26,6 +26,25 @@ def result_errors(reads, current):
     return [(read["tag"], abs(current(read["value"]) - read["expected"])) for read in reads if read["tag"] != "cal"]
 
 
+def flag_changes(reads, current):
+    """Change of each register read after a flag-low instruction, against its last earlier unchained read.
+
+    Both reads take the same unchained path, so the register's own coarse error cancels and only what the
+    blocked instruction did to the held value remains.
+    """
+    changes = []
+    for index, read in enumerate(reads):
+        if not read["tag"].startswith("flag"):
+            continue
+        earlier = [r for r in reads[:index] if r["register"] == read["register"] and r["tag"] != "cal" and not r["chained"]]
+        if read["chained"] or not earlier:
+            raise MeasureError(f"flag read of r{read['register']} has no earlier unchained read to compare with")
+        if abs(earlier[-1]["expected"] - read["expected"]) > 1e-12:
+            raise MeasureError(f"r{read['register']} was rewritten between its reads around the flag-low instruction")
+        changes.append(current(read["value"]) - current(earlier[-1]["value"]))
+    return changes
+
+
 def excursion(times, bus, mark):
     """Largest distance of the bus from its held level during a marked instruction's write window."""
     start, length = mark["start"], mark["length"]
@@ -51,7 +70,8 @@ def main(argv=None):
         if len(columns) < 8:
             raise MeasureError(f"wave.txt has {len(columns)} columns, not 8")
         reads = readouts(schedule, times, columns[COLUMNS["vout"]])
-        errors = result_errors(reads, calibration(reads))
+        current = calibration(reads)
+        errors = result_errors(reads, current)
         misses = sum(1 for _, error in errors if error > TOLERANCE * full_scale)
 
         done, code = search_result(times, columns, schedule["start"], supply)
@@ -60,9 +80,9 @@ def main(argv=None):
         figure("worst_pct", max(error for _, error in errors) / full_scale * 100.0)
         figure("trim_code", code)
         figure("search_done", 1 if done else 0)
-        flag_errors = [error for tag, error in errors if tag.startswith("flag")]
-        if flag_errors:
-            figure("flag_change_pct", max(flag_errors) / full_scale * 100.0)
+        changes = flag_changes(reads, current)
+        if changes:
+            figure("flag_change_pct", max(abs(change) for change in changes) / full_scale * 100.0)
         marks = schedule.get("marks", {})
         bus = columns[COLUMNS["bus"]]
         swings = [excursion(times, bus, marks[name]) for name in ("flag_write", "flag_sum") if name in marks]

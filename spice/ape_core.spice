@@ -1,25 +1,42 @@
 .subckt ape_core vdd vss iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on mw m2 m4 m8 s_in s_ro flag
++ cw
+
+* DESTINATION SELECT
+* w[i] selects the destination for the first half of the instruction and cw is the coarse phase, so a
+* destination that the flag blocks stays off the bus for the whole instruction, not only its write
+xblk0 blk0b flag w0 vdd vss sg13g2_nand2b_1
+xblk1 blk1b flag w1 vdd vss sg13g2_nand2b_1
+xblk2 blk2b flag w2 vdd vss sg13g2_nand2b_1
+xblk3 blk3b flag w3 vdd vss sg13g2_nand2b_1
+xblk4 blk4b flag w4 vdd vss sg13g2_nand2b_1
+xblk5 blk5b flag w5 vdd vss sg13g2_nand2b_1
 
 * REGISTER CONNECT
-xcb0 c0b r0 vdd vss sg13g2_inv_1
-xcb1 c1b r1 vdd vss sg13g2_inv_1
-xcb2 c2b r2 vdd vss sg13g2_inv_1
-xcb3 c3b r3 vdd vss sg13g2_inv_1
-xcb4 c4b r4 vdd vss sg13g2_inv_1
-xcb5 c5b r5 vdd vss sg13g2_inv_1
+xcb0 c0b r0 blk0b vdd vss sg13g2_nand2_1
+xc0 c0 c0b vdd vss sg13g2_inv_1
+xcb1 c1b r1 blk1b vdd vss sg13g2_nand2_1
+xc1 c1 c1b vdd vss sg13g2_inv_1
+xcb2 c2b r2 blk2b vdd vss sg13g2_nand2_1
+xc2 c2 c2b vdd vss sg13g2_inv_1
+xcb3 c3b r3 blk3b vdd vss sg13g2_nand2_1
+xc3 c3 c3b vdd vss sg13g2_inv_1
+xcb4 c4b r4 blk4b vdd vss sg13g2_nand2_1
+xc4 c4 c4b vdd vss sg13g2_inv_1
+xcb5 c5b r5 blk5b vdd vss sg13g2_nand2_1
+xc5 c5 c5b vdd vss sg13g2_inv_1
 
 * FLAG-GATED WRITES
-xwb0 wg0b w0 flag vdd vss sg13g2_nand2_1
+xwb0 wg0b w0 flag cw vdd vss sg13g2_nand3_1
 xw0 wg0 wg0b vdd vss sg13g2_inv_1
-xwb1 wg1b w1 flag vdd vss sg13g2_nand2_1
+xwb1 wg1b w1 flag cw vdd vss sg13g2_nand3_1
 xw1 wg1 wg1b vdd vss sg13g2_inv_1
-xwb2 wg2b w2 flag vdd vss sg13g2_nand2_1
+xwb2 wg2b w2 flag cw vdd vss sg13g2_nand3_1
 xw2 wg2 wg2b vdd vss sg13g2_inv_1
-xwb3 wg3b w3 flag vdd vss sg13g2_nand2_1
+xwb3 wg3b w3 flag cw vdd vss sg13g2_nand3_1
 xw3 wg3 wg3b vdd vss sg13g2_inv_1
-xwb4 wg4b w4 flag vdd vss sg13g2_nand2_1
+xwb4 wg4b w4 flag cw vdd vss sg13g2_nand3_1
 xw4 wg4 wg4b vdd vss sg13g2_inv_1
-xwb5 wg5b w5 flag vdd vss sg13g2_nand2_1
+xwb5 wg5b w5 flag cw vdd vss sg13g2_nand3_1
 xw5 wg5 wg5b vdd vss sg13g2_inv_1
 
 * FINE HALVES
@@ -64,17 +81,17 @@ xron bus s_ro tia_in vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xrop tia_in srob bus vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * BLOCKS
-xbank vdd vss bus vbp vcn r0 c0b wg0 wg0b r1 c1b wg1 wg1b r2 c2b wg2 wg2b r3 c3b wg3 wg3b r4 c4b wg4 wg4b r5 c5b wg5 wg5b fa_on fa_cb fa_s fa_sb fa_rst fa_rb fb_on fb_cb fb_s fb_sb fb_rst fb_rb nul nulb ape_regbank
+xbank vdd vss bus vbp vcn c0 c0b wg0 wg0b c1 c1b wg1 wg1b c2 c2b wg2 wg2b c3 c3b wg3 wg3b c4 c4b wg4 wg4b c5 c5b wg5 wg5b fa_on fa_cb fa_s fa_sb fa_rst fa_rb fb_on fb_cb fb_s fb_sb fb_rst fb_rb nul nulb ape_regbank
 xmult vdd vss bus vbp vcn mwg mwgb mwx mwxb m2 shb m4 sqb m8 seb ape_mult
 
 * WIRE LOADS
 * Estimates for the control lines across the bank and for the bus to the readout, until the core is drawn
-xw_r0 r0 vss cparasitic c=10f
-xw_r1 r1 vss cparasitic c=10f
-xw_r2 r2 vss cparasitic c=10f
-xw_r3 r3 vss cparasitic c=10f
-xw_r4 r4 vss cparasitic c=10f
-xw_r5 r5 vss cparasitic c=10f
+xw_c0 c0 vss cparasitic c=10f
+xw_c1 c1 vss cparasitic c=10f
+xw_c2 c2 vss cparasitic c=10f
+xw_c3 c3 vss cparasitic c=10f
+xw_c4 c4 vss cparasitic c=10f
+xw_c5 c5 vss cparasitic c=10f
 xw_c0b c0b vss cparasitic c=10f
 xw_c1b c1b vss cparasitic c=10f
 xw_c2b c2b vss cparasitic c=10f

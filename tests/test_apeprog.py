@@ -10,7 +10,8 @@ def intervals(text, name):
 
 def test_write_phases_and_readout_time():
     text = "in r0 1u new=b\nread r0 old=b\n"
-    assert intervals(text, "w0") == [(10.0, 120.0)]
+    assert intervals(text, "w0") == [(0.0, 250.0)]
+    assert intervals(text, "cw") == [(10.0, 120.0)]
     assert intervals(text, "fb_smp") == [(130.0, 240.0)]
     assert intervals(text, "fb_on") == [(125.0, 250.0), (500.0, 750.0)]
     assert intervals(text, "r0") == [(0.0, 250.0), (500.0, 750.0)]
@@ -31,6 +32,7 @@ def test_flag_low_keeps_the_destination_and_blocks_the_flag_line():
     text = "in r0 1u new=b\nflag 0\nin r0 -2u new=a\nflag 1\nread r0\n"
     assert compile_text(text)["readouts"][0]["expected"] == pytest.approx(1e-6)
     assert intervals(text, "flag") == [(0.0, 500.0), (1000.0, 1500.0)]
+    assert intervals(text, "w0") == [(0.0, 250.0), (500.0, 750.0)]
 
 
 def test_probe_reads_as_the_opposite_register_value():
@@ -40,7 +42,9 @@ def test_probe_reads_as_the_opposite_register_value():
 
 
 def test_long_write_scales_its_phases():
-    assert intervals("in r0 1u new=b len=4000n\nread r0\n", "w0") == [(10.0, 960.0)]
+    text = "in r0 1u new=b len=4000n\nread r0\n"
+    assert intervals(text, "w0") == [(0.0, 2000.0)]
+    assert intervals(text, "cw") == [(10.0, 960.0)]
 
 
 def test_stimulus_names_every_control():

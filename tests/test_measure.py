@@ -273,3 +273,128 @@ def test_top_counts_misses_and_the_search(run_folder, done, code, miss, expected
 def test_top_fails_on_a_short_wave(run_folder):
     path = write_run(run_folder, top_program(), lambda read: read["expected"], extra=lambda t: [1.2])
     assert run_script("measure_top.py", run_folder, path)[0] == 1
+
+
+# WHOLE PROGRAM
+
+def program_schedule():
+    text = PROBES + "clear\nin r0 2u new=a\nread r0 old=a tag=result\nmove r0 -> r1 new=b\nread r1 old=b tag=result\n"
+    return compile_text(text)
+
+
+@pytest.mark.parametrize("errors", [(40e-9, -10e-9), (-10e-9, 40e-9)])
+def test_program_worst_and_rms(run_folder, errors):
+    schedule = program_schedule()
+    results = iter(errors)
+
+    def current(read):
+        return read["expected"] + (next(results) if read["tag"] == "result" else 0.0)
+
+    path = write_run(run_folder, schedule, current)
+    code, figures, _ = run_script("measure_program.py", run_folder, path)
+    assert code == 0
+    assert figures["worst_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["rms_pct"] == pytest.approx(100 * (850e-18) ** 0.5 / FS, abs=1e-3)
+    assert figures["results"] == 2
+
+
+def test_program_sign_of_the_result_counts(run_folder):
+    schedule = program_schedule()
+    path = write_run(run_folder, schedule, lambda read: -read["expected"] if read["tag"] == "result" else read["expected"])
+    code, figures, _ = run_script("measure_program.py", run_folder, path)
+    assert code == 0
+    assert figures["worst_pct"] == pytest.approx(200.0, abs=1e-2)
+
+
+def test_program_without_results_fails(run_folder):
+    schedule = compile_text(PROBES + "clear\nin r0 1u new=a\nread r0 old=a\n")
+    path = write_run(run_folder, schedule, lambda read: read["expected"])
+    code, _, error = run_script("measure_program.py", run_folder, path)
+    assert code != 0 and "no result" in error
+
+
+def test_program_with_garbled_wave_fails(run_folder):
+    path = write_run(run_folder, program_schedule(), lambda read: read["expected"])
+    with open(run_folder / "wave.txt", "a") as handle:
+        handle.write("1e-3 garbage\n")
+    code, _, _ = run_script("measure_program.py", run_folder, path)
+    assert code != 0
+
+
+# J RECOVERY
+
+def recovery_schedule():
+    return compile_text(PROBES + "clear\nnop mark=reference\nmove r0 -> r1 new=a mark=judge_early\n"
+                        "move r1 -> r2 new=b mark=judge_late\nread r2 old=b\n")
+
+
+def recovery_wave(schedule, kicks):
+    """J of 4 uA with a kick held for 20 ns around each judged coarse sample."""
+    marks = schedule["marks"]
+    windows = [(marks[f"judge_{name}"]["start"] + 110e-9, marks[f"judge_{name}"]["start"] + 130e-9, kick)
+               for name, kick in kicks.items()]
+
+    def extra(time):
+        for start, stop, kick in windows:
+            if start <= time <= stop:
+                return [4e-6 * (1 + kick / 100)]
+        return [4e-6]
+
+    breaks = sorted(t for start, stop, _ in windows for t in (start - 1e-12, start, stop, stop + 1e-12))
+    return extra, breaks
+
+
+@pytest.mark.parametrize("kicks", [{"early": 0.1, "late": -0.3}, {"early": -0.3, "late": 0.1}])
+def test_recovery_known_answer_in_both_orders(run_folder, kicks):
+    schedule = recovery_schedule()
+    extra, breaks = recovery_wave(schedule, kicks)
+    path = write_run(run_folder, schedule, lambda read: read["expected"], extra=extra, breaks=breaks)
+    code, figures, error = run_script("measure_recovery.py", run_folder, path)
+    assert code == 0, error
+    assert figures["early_pct"] == pytest.approx(kicks["early"], abs=1e-4)
+    assert figures["late_pct"] == pytest.approx(kicks["late"], abs=1e-4)
+    assert figures["j_error_pct"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_recovery_without_reference_fails(run_folder):
+    schedule = compile_text(PROBES + "clear\nmove r0 -> r1 new=a mark=judge_early\nread r1 old=a\n")
+    path = write_run(run_folder, schedule, lambda read: read["expected"], extra=lambda time: [4e-6])
+    code, _, error = run_script("measure_recovery.py", run_folder, path)
+    assert code != 0 and "reference" in error
+
+
+def test_recovery_without_j_column_fails(run_folder):
+    path = write_run(run_folder, recovery_schedule(), lambda read: read["expected"])
+    code, _, error = run_script("measure_recovery.py", run_folder, path)
+    assert code != 0 and "J column" in error
+
+
+# FLAG
+
+def flag_program():
+    return compile_text("start 10u\n" + PROBES + "clear\nin r0 2u new=a\nin r1 -1u new=b\nread r0 tag=pattern\n"
+                        "read r1 tag=pattern\nflag 0\nin r0 -2u new=a\nmove r0 -> r1 new=b\nflag 1\n"
+                        "read r0 tag=flag\nread r1 tag=flag\n")
+
+
+@pytest.mark.parametrize("moves", [(30e-9, -12e-9), (-12e-9, 30e-9)])
+def test_flag_change_is_the_held_value_change(run_folder, moves):
+    """Each register carries a coarse error of 50 nA on both reads, which must cancel."""
+    change = dict(zip((0, 1), moves))
+
+    def current(read):
+        if read["tag"] == "cal":
+            return read["expected"]
+        return read["expected"] + 50e-9 + (change[read["register"]] if read["tag"] == "flag" else 0.0)
+
+    path = write_run(run_folder, flag_program(), current, extra=logic_columns(True, 15))
+    result, figures, error = run_script("measure_top.py", run_folder, path)
+    assert result == 0, error
+    assert figures["flag_change_pct"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_flag_read_without_an_earlier_read_fails(run_folder):
+    text = "start 10u\n" + PROBES + "clear\nin r0 2u new=a\nflag 0\nin r0 -2u new=a\nflag 1\nread r0 tag=flag\n"
+    path = write_run(run_folder, compile_text(text), lambda read: read["expected"], extra=logic_columns(True, 15))
+    result, _, error = run_script("measure_top.py", run_folder, path)
+    assert result == 1 and "no earlier" in error
