@@ -50,6 +50,24 @@ def unchained_errors(reads, current):
     return found
 
 
+def eighth_errors(reads, current):
+    """Signed (y_B - y_A / 8) / |y_A / 8| in %, for each multiplier input read and the 1/8 read after it."""
+    found = {}
+    source = None
+    for read in reads:
+        if read["tag"] == "multiplier_input":
+            source = read
+        elif read["tag"] == "eighth":
+            if source is None:
+                raise MeasureError("a 1/8 read has no multiplier input read before it")
+            ideal = current(source["value"]) / 8
+            if ideal == 0.0:
+                raise MeasureError("a multiplier input of zero")
+            found[source["expected"]] = (current(read["value"]) - ideal) / abs(ideal) * 100.0
+            source = None
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Two-step move figures: signal-dependent error, offset, unchained reads and the held half's gate")
     parser.add_argument("schedule")
@@ -64,6 +82,13 @@ def main(argv=None):
         if args.mismatch:
             figure("error_pos_pct", error_at(pairs, full_scale) / full_scale * 100.0)
             figure("error_neg_pct", error_at(pairs, -full_scale) / full_scale * 100.0)
+            unchained = unchained_errors(reads, current)
+            if unchained:
+                figure("unchained_pos_pct", error_at(unchained, full_scale) / full_scale * 100.0)
+                figure("unchained_neg_pct", error_at(unchained, -full_scale) / full_scale * 100.0)
+            eighth = eighth_errors(reads, current)
+            for value, error in sorted(eighth.items()):
+                figure(f"eighth_{'pos' if value > 0 else 'neg'}_pct", error)
         else:
             figure("error_pct", signal_error(pairs, full_scale))
             figure("offset_pct", error_at(pairs, 0.0) / full_scale * 100.0)

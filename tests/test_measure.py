@@ -398,3 +398,39 @@ def test_flag_read_without_an_earlier_read_fails(run_folder):
     path = write_run(run_folder, compile_text(text), lambda read: read["expected"], extra=logic_columns(True, 15))
     result, _, error = run_script("measure_top.py", run_folder, path)
     assert result == 1 and "no earlier" in error
+
+
+# MISMATCH EXTENSIONS
+
+def test_mismatch_prints_unchained_and_eighth_with_their_signs(run_folder):
+    text = PROBES + "clear\n"
+    for value in ("2u", "-2u"):
+        text += (f"in r0 {value} new=b\nread r0 old=b tag=a\nmove r0 -> r2 old=b new=a\n"
+                 "move r2 -> r1 old=a new=b\nread r1 old=b tag=b\n")
+    for value in ("2u", "-2u"):
+        text += f"in r0 {value} new=b\nmove r0 -> r2 new=b\nmove r2 -> r1 old=b new=a\nread r1 old=a tag=unchained\n"
+    for value in ("500n", "-500n"):
+        text += (f"in r0 {value} new=b\nread r0 old=b tag=multiplier_input\nmul r0 old=b\n"
+                 "mread 8 -> r1 new=a\nread r1 old=a tag=eighth\n")
+    schedule = compile_text(text)
+    offsets = {("unchained", 2e-6): 20e-9, ("unchained", -2e-6): -8e-9,
+               ("eighth", 62.5e-9): 1.25e-9, ("eighth", -62.5e-9): 0.625e-9}
+
+    def current(read):
+        return read["expected"] + offsets.get((read["tag"], round(read["expected"], 15)), 0.0)
+
+    code, figures, error = run_script("measure_move.py", run_folder, write_run(run_folder, schedule, current), "--mismatch")
+    assert code == 0, error
+    assert figures["unchained_pos_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["unchained_neg_pct"] == pytest.approx(-0.4, abs=1e-3)
+    assert figures["eighth_pos_pct"] == pytest.approx(2.0, abs=1e-2)
+    assert figures["eighth_neg_pct"] == pytest.approx(1.0, abs=1e-2)
+
+
+def test_eighth_read_without_its_input_fails(run_folder):
+    text = PROBES + ("clear\nin r0 2u new=b\nread r0 old=b tag=a\nmove r0 -> r2 old=b new=a\nmove r2 -> r1 old=a new=b\n"
+                     "read r1 old=b tag=b\nin r0 -2u new=b\nread r0 old=b tag=a\nmove r0 -> r2 old=b new=a\n"
+                     "move r2 -> r1 old=a new=b\nread r1 old=b tag=b\nmul r0\nmread 8 -> r1 new=a\nread r1 old=a tag=eighth\n")
+    code, _, error = run_script("measure_move.py", run_folder,
+                                write_run(run_folder, compile_text(text), lambda read: read["expected"]), "--mismatch")
+    assert code == 1 and "no multiplier input" in error
