@@ -50,23 +50,17 @@ option sparse
 option itl1=1000 itl2=1000
 
 * COARSE STEP AT +FS
-* The memory is a diode on the bus, so its gate moves 1/gm for each ampere of input
-alter iin dc = 2e-6
-op
-let vg_fs = v(xcore.xbank.xr0.g)
-set vg_coarse = "$&vg_fs"
-alter iin dc = 2.01e-6
-op
-let gm = 1e-8 / (v(xcore.xbank.xr0.g) - $vg_coarse)
-set gm_coarse = "$&gm"
+* The memory is a diode on the bus, so the low-frequency gain from the input to the gate is 1/gm
 alter iin dc = 2e-6
 noise v(xcore.xbank.xr0.g) iin dec 10 1 100g
-let coarse_uv = onoise_total * 1e6
-let coarse_na = onoise_total * $gm_coarse * 1e9
-echo "estimate_coarse_gate_uv = $&coarse_uv"
-echo "estimate_coarse_na = $&coarse_na"
-let gm_us = $gm_coarse * 1e6
+let gate_uv = onoise_total * 1e6
+set coarse_gate = "$&gate_uv"
+setplot previous
+let gm_us = inoise_spectrum[0] / onoise_spectrum[0] * 1e6
+let noise_na = $coarse_gate * gm_us * 1e-3
+echo "estimate_coarse_gate_uv = $coarse_gate"
 echo "estimate_coarse_gm_us = $&gm_us"
+echo "estimate_coarse_na = $&noise_na"
 
 * FINE STEP
 * Half a alone takes its own J/4, its state at the end of a fine step that corrects a small error
@@ -76,21 +70,15 @@ alter vcw dc = 0
 alter vfa_on dc = $&supply
 alter vfa_smp dc = $&supply
 alter iin dc = 0
-op
-let vg_zero = v(xcore.xbank.xfa.g)
-set vg_fine = "$&vg_zero"
-alter iin dc = 1e-8
-op
-let gm = 1e-8 / (v(xcore.xbank.xfa.g) - $vg_fine)
-set gm_fine = "$&gm"
-alter iin dc = 0
 noise v(xcore.xbank.xfa.g) iin dec 10 1 100g
-let fine_uv = onoise_total * 1e6
-let fine_na = onoise_total * $gm_fine * 1e9
-echo "estimate_fine_gate_uv = $&fine_uv"
-echo "estimate_fine_na = $&fine_na"
-let gm_us = $gm_fine * 1e6
+let gate_uv = onoise_total * 1e6
+set fine_gate = "$&gate_uv"
+setplot previous
+let gm_us = inoise_spectrum[0] / onoise_spectrum[0] * 1e6
+let noise_na = $fine_gate * gm_us * 1e-3
+echo "estimate_fine_gate_uv = $fine_gate"
 echo "estimate_fine_gm_us = $&gm_us"
+echo "estimate_fine_na = $&noise_na"
 .endc
 .csparam supply={vdd}
 .end
