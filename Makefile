@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard benches/programs/*.prog))
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists programs logic test check signoff top clean
+.PHONY: all netlists programs logic layout pictures test check signoff top clean
 
-all: netlists programs logic
+all: netlists programs logic layout
 
 netlists: $(NETLISTS)
 
@@ -44,6 +44,24 @@ logic: build/logic/ape_sar.vvp
 build/logic/ape_sar.vvp: $(LOGIC_SOURCES)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s ape_sar_cosim -o $@ $(LOGIC_SOURCES)
+
+# LAYOUT
+# KLayout finds the kit's PCells (library SG13_dev) through KLAYOUT_PATH
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := ape_mult
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/gds
+	GDS=$(CURDIR)/$@ $(KLAYOUT) -r $<
+
+# Pictures of the layouts for the documents, committed in doc/
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/png.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/png.py
 
 # TESTS
 

@@ -1,0 +1,19 @@
+import os
+
+import pya
+
+# Renders a built GDS with the kit's layer colours: klayout -zz -rd gds=IN -rd png=OUT -r layout/png.py
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+WIDTH = 900
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)  # noqa: F821 (set by -rd)
+view.load_layer_props(KIT)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+box = view.box()
+height = int(WIDTH * box.height() / box.width())
+view.save_image(png, WIDTH, height)  # noqa: F821
