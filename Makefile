@@ -48,7 +48,7 @@ build/logic/ape_sar.vvp: $(LOGIC_SOURCES)
 # LAYOUT
 # KLayout finds the kit's PCells (library SG13_dev) through KLAYOUT_PATH
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-DRAWN := ape_mult
+DRAWN := ape_mult ape_regbank
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 layout: $(LAYOUTS)

@@ -164,3 +164,80 @@ class Block:
 
     def write(self, path):
         self.layout.write(path)
+
+
+class Rows:
+    """Units of an nMOS row and a pMOS row. Strips drop to Metal2 tracks below their row and gates rise to tracks
+    above it, every track at a fixed slot of its channel, and Metal3 straps join one net's tracks."""
+
+    def __init__(self, block, rows, channels, shared, pitch=0.55, width=0.3, gap=0.8):
+        self.block = block
+        self.rows = rows                # row name: (y of the active bottoms, channel below, channel above)
+        self.channels = channels        # channel name: (y of slot 0, step)
+        self.shared = {(channel, net): slot for (channel, slot), net in shared.items()}
+        self.pitch, self.width, self.gap = pitch, width, gap
+        self.tracks = {}                # (channel, slot, net): [x]
+        self.straps = []                # (net, x, [y])
+        self.labels = {}
+
+    def y(self, channel, slot):
+        base, step = self.channels[channel]
+        return base + step * slot
+
+    def connect(self, channel, slot, net, x):
+        self.tracks.setdefault((channel, slot, net), []).append(x)
+        return self.y(channel, slot)
+
+    def place(self, unit, x0, rename):
+        """Places one unit from its left edge; returns its right edge and the devices by name."""
+        name = lambda net: rename.get(net, net)
+        used = {}
+        devices = {}
+        right = x0
+
+        def slot(channel, net):
+            if (channel, name(net)) in self.shared:
+                return self.shared[(channel, name(net))]
+            return unit["local"][channel][net]
+
+        for row, (row_y, below, above) in self.rows.items():
+            x = x0
+            for label, kind, params, strips, gate in unit[row]:
+                device = self.block.pcell(kind, x, row_y, **params)
+                devices[label] = device
+                x += device.active[2] - device.active[0] + self.gap
+                for k, net in enumerate(strips):
+                    s = slot(below, net)
+                    y = self.connect(below, s, name(net), device.strip_x(k))
+                    self.block.drop(device.strip_x(k), device.strip(k)[1], y)
+                    used.setdefault(net, set()).add((below, s))
+                pad = self.block.gate_contact(device, "top")
+                s = slot(above, gate)
+                y = self.connect(above, s, name(gate), pad[0])
+                self.block.drop(pad[0], pad[1], y)
+                used.setdefault(gate, set()).add((above, s))
+            right = max(right, x)
+        for net, dx in unit["straps"].items():
+            self.strap(name(net), x0 + dx, used[net])
+        return right, devices
+
+    def strap(self, net, x, places, extra=()):
+        ys = list(extra)
+        for channel, slot in places:
+            ys.append(self.connect(channel, slot, net, x))
+            self.block.via(x, self.y(channel, slot), "Metal2", "Metal3", bottom_pad=False)
+        self.straps.append((net, x, ys))
+
+    def draw(self, strap_width=0.4, labels=()):
+        owners = {}
+        for (channel, slot, net), xs in self.tracks.items():
+            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+            for other, (a, b) in owners.get((channel, slot), []):
+                if a < x1 + 0.3 and x0 < b + 0.3:
+                    raise RuntimeError(f"{net} and {other} share slot {slot} of {channel}")
+            owners.setdefault((channel, slot), []).append((net, (x0, x1)))
+            self.block.hwire("Metal2", self.y(channel, slot), x0, x1, self.width)
+            if net in labels:
+                self.block.label("Metal2", x0 + 0.1, self.y(channel, slot), net)
+        for net, x, ys in self.straps:
+            self.block.vwire("Metal3", x, min(ys) - 0.3, max(ys) + 0.3, strap_width)
