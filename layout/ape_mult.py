@@ -93,6 +93,7 @@ def main(path):
     p_right = x_array + (size + 2 * RING) * p_pitch_x - P_COLUMN_GAP
 
     # VERTICAL STRAPS
+    # gm is strapped on the left, between two vss straps, where no other track of the array goes
     left = {"vss_outer": x_array - 2.2, "gm": x_array - 1.4, "vss_inner": x_array - 0.6}
     right_names = [f"u{g}" for g in GROUPS] + ["vcn"] + [f"n{g}" for g in GROUPS] + ["vbp", "vss_right"]
     straps = dict(left)
@@ -117,7 +118,8 @@ def main(path):
             strap_via(strap, y)
 
     # NMOS ARRAY
-    vss_rows = []
+    # Each tile is a unit under its cascode. gm runs under the units with vss below it, and the group tracks
+    # run over the cascodes, so every tile sees the same wiring whatever its group.
     for r in span:
         for c in span:
             x, y = n_origin(r, c)
@@ -137,13 +139,17 @@ def main(path):
                 block.hwire("Metal1", cascode_gate[1], u_x - 0.08, cascode_gate[0] + 0.16, 0.32)
                 block.drop(s_x, unit.strip(1)[3], y + vss_y)
             else:
+                # a narrower cascode than the tracks need gets its strips drawn on in Metal1
+                top = y + max(track_y.values()) + 0.16
+                if top > cascode.strip(0)[3]:
+                    for x_strip in (u_x, n_x):
+                        block.vwire("Metal1", x_strip, cascode.strip(0)[3] - 0.1, top, 0.16)
                 block.via(gate[0], gate[1], "Metal1", "Metal2", top_pad=False)
                 block.drop(s_x, unit.strip(1)[1], y + vss_y)
                 block.via(u_x, y + track_y[f"u{group}"], top_pad=False)
                 block.via(n_x, y + track_y[f"n{group}"], top_pad=False)
                 block.via(cascode_gate[0], cascode_gate[1], top_pad=False)
         x0, y = n_origin(r, -RING)
-        vss_rows.append(y + vss_y)
         track_to("vss", y + vss_y, straps["vss_outer"] - 1.6, straps["vss_right"] + 0.3, WIRE)
         for strap in ("vss_outer", "vss_inner", "vss_right"):
             strap_via(strap, y + vss_y)
@@ -269,13 +275,16 @@ def main(path):
     # The gate switch sits under the left end of the array, next to the gm strap, so the held gate never runs
     # beside a control or the bus. The capacitor's bottom plate (vss) lies between gm and everything above.
     land_y = n_bottom - 2.2
-    switch_p_y = land_y - 2.8
-    switch_n_y = switch_p_y - 2.0
+    n_switch = block.outline("nmos", **GATE_N)
+    p_switch = block.outline("pmos", **GATE_P)
+    switch_p_y = land_y - 2.5 - p_switch[3]
+    switch_n_y = switch_p_y - 1.7 - n_switch[3]
     bus_strap_y = switch_n_y - 1.8
     vdd_strap_y = bus_strap_y - BUS / 2 - 1.0
     x = straps["vss_inner"] + 0.7
-    gate_bus_x = x + 1.8
+    gate_bus_x = x + max(n_switch[2], p_switch[2]) + 1.0
     tap_x = gate_bus_x + 1.6
+    tap_y = switch_p_y + p_switch[3] / 2
     for kind, params, y, side, net in (("nmos", GATE_N, switch_n_y, "bottom", "mw"),
                                        ("pmos", GATE_P, switch_p_y, "top", "mwb")):
         device = block.pcell(kind, x, y, **params)
@@ -292,15 +301,17 @@ def main(path):
         block.vwire("Metal2", pad[0], min(pad[1], end), max(pad[1], end), 0.3)
         block.label("Metal2", pad[0], end, net)
     reach["gm"].append(switch_n_y)
-    block.pcell("ntap1", tap_x - 0.5, switch_p_y - 0.35, **NTAP)
-    block.box("NWell", x - 0.6, switch_p_y - 1.0, tap_x + 1.0, switch_p_y + 1.2)
-    block.via(tap_x, switch_p_y + 0.15, "Metal1", "Metal4")
-    block.vwire("Metal4", tap_x, vdd_strap_y, switch_p_y + 0.15, 0.4)
+    block.pcell("ntap1", tap_x - 0.5, tap_y - 0.5, **NTAP)
+    block.box("NWell", x - 0.6, switch_p_y - 1.0, tap_x + 1.0, switch_p_y + p_switch[3] + 0.9)
+    block.via(tap_x, tap_y, "Metal1", "Metal4")
+    block.vwire("Metal4", tap_x, vdd_strap_y, tap_y, 0.4)
     block.hwire("Metal4", vdd_strap_y, tap_x - 0.2, straps["vdd"] + 0.2, 0.4)
     vdd_low = min(reach["vdd"])
     block.vwire("Metal4", straps["vdd"], vdd_strap_y - 0.2, vdd_low, 0.4)
     block.via(straps["vdd"], vdd_low, "Metal3", "Metal4")
-    block.vwire("Metal3", gate_bus_x, bus_strap_y, switch_p_y + 0.3, 0.4)
+    # The bus reaches the gate switch along the bottom edge, under nothing, rather than across the array where
+    # it would run over gm. This costs about 45 um of its wide strap, a few fF.
+    block.vwire("Metal3", gate_bus_x, bus_strap_y, switch_p_y + p_switch[3], 0.4)
     block.hwire("Metal3", bus_strap_y, gate_bus_x - 0.2, straps["bus"] + BUS / 2, BUS)
     reach["bus"].append(bus_strap_y)
 
@@ -318,10 +329,6 @@ def main(path):
         if ys:
             width = BUS if name == "bus" else STRAP
             block.vwire("Metal3", straps[name], min(ys) - 0.3, max(ys) + 0.3, width)
-    if os.environ.get("DEBUG_LABELS"):
-        for name in straps:
-            if reach[name]:
-                block.label("Metal3", straps[name], min(reach[name]), "dbg_" + name)
     for net, strap in (("vdd", "vdd"), ("vss", "vss_outer"), ("bus", "bus"), ("vbp", "vbp"), ("vcn", "vcn")):
         block.label("Metal3", straps[strap], (min(reach[strap]) + max(reach[strap])) / 2, net)
 

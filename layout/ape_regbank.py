@@ -51,6 +51,9 @@ NTAP = {"w": "1u", "l": "1u"}                       # 1 um for NBL.a
 PITCH = 0.55
 SHARED = {("B1", 2): "bus", ("B1", 4): "vcp", ("B1", 6): "vss", ("B1", 7): "vbh", ("A1", 1): "vcn",
           ("B2", 2): "bus", ("B2", 4): "vcp", ("B2", 6): "vdd", ("B2", 7): "vbh", ("A2", 0): "vbp"}
+# The bus runs the length of the bank once, in B1, and vcp once, in B2. In the other channel each unit has its
+# own piece of them up to its strap, which keeps about 40 fF off the bus.
+PIECES = [("B2", "bus"), ("B1", "vcp")]
 UNIT_GAP = 2.0
 LANDING_DROP = 1.8              # capacitor top plates land this far under the lowest track
 RES_DROP = 2.5
@@ -72,7 +75,7 @@ REGISTER = {
           ("MGU", "pmos", GATE_P, ["vdd", "sg"], "c")],
     "local": {"B1": {"m": 0, "d": 1, "sg": 3, "g": 5}, "A1": {"g": 0, "c": 2, "wr": 3},
               "B2": {"js": 0, "d": 1, "sg": 3, "g": 5}, "A2": {"sg": 1, "cb": 2, "wrb": 3, "c": 4}},
-    "straps": {"g": 2.6, "bus": 5.0, "d": 7.4, "sg": 13.0, "c": 15.4},
+    "straps": {"g": 2.6, "bus": 5.0, "d": 7.4, "vcp": 9.0, "sg": 13.0, "c": 15.4},
     "caps": [(MEMORY_CAP, 0.6, "g", 2.6, "vss", 10.2)],
     "taps": [1.0, 20.0],
 }
@@ -93,7 +96,7 @@ HALF = {
           ("MGU", "pmos", GATE_P, ["vdd", "sg"], "c")],
     "local": {"B1": {"m": 0, "d": 1, "sg": 3, "g": 5}, "A1": {"g": 0, "c": 2, "s": 3, "r": 4},
               "B2": {"js": 0, "d": 1, "sg": 3, "g": 5}, "A2": {"sg": 1, "cb": 2, "sb": 3, "c": 4, "rb": 5}},
-    "straps": {"g": 2.6, "bus": 5.0, "d": 7.4, "sg": 9.8, "c": 11.4},
+    "straps": {"g": 2.6, "bus": 5.0, "d": 7.4, "sg": 9.8, "vcp": 10.6, "c": 11.4},
     "caps": [(HALF_CAP, 0.6, "g", 2.6, "vss", 6.2)],
     "taps": [1.0],
 }
@@ -145,7 +148,7 @@ def main(path):
     p_y = a1_y + a1 * PITCH + 0.15 + 0.45 + 0.15 + b2 * PITCH + 0.55
     a2_y = p_y + row_height("p", units) + 0.18 + 0.30 + PITCH
     channels = {"B1": (n_y - 0.55, -PITCH), "A1": (a1_y, PITCH), "B2": (p_y - 0.55, -PITCH), "A2": (a2_y, PITCH)}
-    rows = Rows(block, {"n": (n_y, "B1", "A1"), "p": (p_y, "B2", "A2")}, channels, SHARED, PITCH)
+    rows = Rows(block, {"n": (n_y, "B1", "A1"), "p": (p_y, "B2", "A2")}, channels, SHARED, PITCH, pieces=PIECES)
     lowest = n_y - 0.55 - b1 * PITCH
     land_y = lowest - LANDING_DROP
     cap_y = land_y + 1.6

@@ -170,13 +170,15 @@ class Rows:
     """Units of an nMOS row and a pMOS row. Strips drop to Metal2 tracks below their row and gates rise to tracks
     above it, every track at a fixed slot of its channel, and Metal3 straps join one net's tracks."""
 
-    def __init__(self, block, rows, channels, shared, pitch=0.55, width=0.3, gap=0.8):
+    def __init__(self, block, rows, channels, shared, pitch=0.55, width=0.3, gap=0.8, pieces=()):
         self.block = block
         self.rows = rows                # row name: (y of the active bottoms, channel below, channel above)
         self.channels = channels        # channel name: (y of slot 0, step)
         self.shared = {(channel, net): slot for (channel, slot), net in shared.items()}
         self.pitch, self.width, self.gap = pitch, width, gap
-        self.tracks = {}                # (channel, slot, net): [x]
+        self.pieces = set(pieces)       # (channel, net) drawn unit by unit, not along the whole bank
+        self.unit = 0
+        self.tracks = {}                # (channel, slot, net): [(x, unit)]
         self.straps = []                # (net, x, [y])
         self.labels = {}
 
@@ -185,12 +187,13 @@ class Rows:
         return base + step * slot
 
     def connect(self, channel, slot, net, x):
-        self.tracks.setdefault((channel, slot, net), []).append(x)
+        self.tracks.setdefault((channel, slot, net), []).append((x, self.unit))
         return self.y(channel, slot)
 
     def place(self, unit, x0, rename):
         """Places one unit from its left edge; returns its right edge and the devices by name."""
         name = lambda net: rename.get(net, net)
+        self.unit += 1
         used = {}
         devices = {}
         right = x0
@@ -230,14 +233,19 @@ class Rows:
 
     def draw(self, strap_width=0.4, labels=()):
         owners = {}
-        for (channel, slot, net), xs in self.tracks.items():
-            x0, x1 = min(xs) - 0.3, max(xs) + 0.3
-            for other, (a, b) in owners.get((channel, slot), []):
-                if a < x1 + 0.3 and x0 < b + 0.3:
-                    raise RuntimeError(f"{net} and {other} share slot {slot} of {channel}")
-            owners.setdefault((channel, slot), []).append((net, (x0, x1)))
-            self.block.hwire("Metal2", self.y(channel, slot), x0, x1, self.width)
-            if net in labels:
-                self.block.label("Metal2", x0 + 0.1, self.y(channel, slot), net)
+        for (channel, slot, net), places in self.tracks.items():
+            if (channel, net) in self.pieces:
+                groups = [[x for x, unit in places if unit == u] for u in sorted({unit for _, unit in places})]
+            else:
+                groups = [[x for x, _ in places]]
+            for xs in groups:
+                x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+                for other, (a, b) in owners.get((channel, slot), []):
+                    if other != net and a < x1 + 0.3 and x0 < b + 0.3:
+                        raise RuntimeError(f"{net} and {other} share slot {slot} of {channel}")
+                owners.setdefault((channel, slot), []).append((net, (x0, x1)))
+                self.block.hwire("Metal2", self.y(channel, slot), x0, x1, self.width)
+                if net in labels:
+                    self.block.label("Metal2", x0 + 0.1, self.y(channel, slot), net)
         for net, x, ys in self.straps:
             self.block.vwire("Metal3", x, min(ys) - 0.3, max(ys) + 0.3, strap_width)

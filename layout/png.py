@@ -13,7 +13,7 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.zoom_fit()
-box = view.box()
-height = int(WIDTH * box.height() / box.width())
-view.save_image(png, WIDTH, height)  # noqa: F821
+box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
+height = max(120, int(WIDTH * box.height() / box.width()))
+view.zoom_box(box)
+view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)  # noqa: F821

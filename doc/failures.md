@@ -115,3 +115,39 @@ voltage-dependent. Fix: l=49u.
 
 **The loop could not be broken at a port.** Rf and the input gate meet inside the cell. Fix: the cell is split
 into a stage and a feedback subcell, and the loop bench joins them with the probe between.
+
+## Layout
+
+Figures in this section are from the extracted layout unless stated otherwise, each from the bench of the
+block's own configuration (signoff/ape_mult.toml, signoff/ape_regbank.toml).
+
+**Multiplier group nodes shorted to the array's tracks.** The first multiplier layout joined each steering row's
+group node to its strap with a Metal2 track, which crossed the array's own Metal2 tracks on their way to the
+neighbouring straps. LVS found nh shorted to nq and ne to vss. Fix: these links run in Metal4.
+
+**Dummy units left with a floating drain.** In the dummy tiles the source drop started under the unit's
+source pad, so the pad and the cascode drain joined to it floated, and LVS kept 21 dummies that it would
+otherwise drop. Fix: the drop starts on the pad.
+
+**Taps against device strips.** The ntap1 cells at the ends of the pMOS rows came within 0.18 um of a unit's
+strip (M1.b), and the first taps of the null register and the bias branches put their vias 0.16 um from a
+device's via (V1.b), and one, moved out of its unit, broke NBL.b. Fix: the taps sit 1 um into each unit, clear
+of the strips that reach the supply tracks.
+
+**Far end of the 120 um resistor on a register's control strap.** RP's vdd end rose into register 2's c strap
+and shorted c2 to vdd. Fix: the script moves the resistor so that its far end lies in a column of a register
+that holds no Metal3.
+
+**Multiplier 1/8 misses at ss_cold.** The 1/8 read of a 25% FS write is 19.3% off at ss_cold (mult_eighth, and
+45.6% on the schematic), against 1.16% at tt and 0.85% at ff_hot. The cause is the write's ringing at ss,
+1.08 V, which the element's multiplier rows show too. Not fixed yet: it needs the schematic's L=1.6u units and
+1 um gate switch.
+
+**Bus load slows the fine step.** On the schematic at tt, a single write and read of one register with a fine
+half (regbank_write) was 1.66% FS off at +FS and 2.48% at -FS with 0.3 pF on the bus outside the bank, and
+0.07% and 0.75% with 0.1 pF, because the half's gm of about 10 uS settles the bus too slowly in the fine step.
+The bench now takes 0.1 pF, which stands for the multiplier's bus (23 fF of extracted wiring) and the input
+and readout switches. The first bank layout had 107 fF of bus wiring against the 60 fF of the schematic's
+estimate, and gave 1.62%, 2.29% and 1.29% FS at -FS at tt, ss_cold and ff_hot (the +FS figure met the 0.5% FS
+row at 0.35% at most). Running the bus and vcp along the bank once each, with short pieces in the other
+channel, brought the bus wiring to 82 fF.

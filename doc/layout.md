@@ -1,0 +1,80 @@
+# Layout of the multiplier and the register bank
+
+The multiplier (ape_mult) and the register bank (ape_regbank) are drawn by two KLayout Python scripts,
+layout/ape_mult.py and layout/ape_regbank.py, with the kit's PCells (library SG13_dev) placed one at a time and
+wired with straight Metal1 to Metal3 and single vias. layout/draw.py holds the shared helpers: placing a PCell,
+a gate contact, a via stack, a wire and a label. `make layout` builds build/gds/ape_mult.gds and
+build/gds/ape_regbank.gds, and `make pictures` redraws the two pictures below from them.
+
+Device sizes, counts, pitches and track orders are named constants at the top of each script. A new W, L or
+finger count needs only its constant, since every pitch follows from the PCells. A new device in a register is
+one line in the register's row, with its nets, and a slot for any new net.
+
+Every port of the schematic's subcircuit is labelled on metal in the top cell. There is one substrate ground
+(vss), tied by ptap1 cells along the vss tracks, and every NWell is tied to vdd by ntap1 cells of 1 um.
+
+## Multiplier
+
+![ape_mult](ape_mult_layout.png)
+
+The 15 nMOS units and one dummy form a 4 by 4 array, each tile being a unit (W=0.15u) under its cascode
+(W=4u). Rows from the bottom:
+
+| Row | Columns 0 to 3 |
+|---|---|
+| 0 | w h w w |
+| 1 | w e q h |
+| 2 | h q d w |
+| 3 | w w h w |
+
+Here w, h, q and e are the groups of 8, 4, 2 and 1 units and d is the dummy. The groups of 8, 4 and 2 have
+their centroid on the array's centre, and the single unit and the dummy sit on either side of it on one
+diagonal. The script checks the centroids. A ring of dummy tiles surrounds the array, with every terminal on
+vss. The 15 pMOS source units, with their dummy and dummy ring (every terminal on vdd), form a second array
+of the same pattern above it.
+
+We kept the held gate (gm) away from every switched net:
+
+- gm runs in Metal2 under each row of units, with a vss track below it and the units above it.
+- The gm strap is on the left of the array between two vss straps, and only gm and vss tracks reach it.
+- The gate switch sits under the left end of the array at the bottom of the gm strap, and its controls (mw,
+  mwb) leave downwards and upwards from it.
+- The 0.6 pF MIM lies over the lower half of the unit array with its bottom plate on vss, so the plate
+  shields gm from the straps above. Its top plate lands on the gm strap under the array.
+
+The steering switches, one row a group, are on the right with their controls (sw to seb) leaving to the right
+edge. Their group nodes join the group straps in Metal4, because the array's own Metal2 tracks pass there. The
+bus is a 1.2 um Metal3 strap beside the switches, and it reaches the gate switch along the bottom edge, which
+is longer than a path across the array but never runs over gm. The dump sources sit beside the first pMOS
+row and the dump diodes under the switches.
+
+## Register bank
+
+![ape_regbank](ape_regbank_layout.png)
+
+The bank is one row, from the left: the null register, the bias branches (vcn, vbh, vcp), the fine halves Fa
+and Fb side by side, and the six registers. Each unit has an nMOS row and a pMOS row. Strips drop to Metal2
+tracks under their row and gates rise to tracks over it, every track at a fixed slot, and Metal3 straps join a
+net's tracks. The shared nets (bus, vcp, vss, vdd, vbh, vcn, vbp) keep one slot over the whole bank.
+
+In a register the memory sits between the write switch and the cascode, and each MIM (20 by 20 um, 10 by 10
+um in a half) lies over its own unit with its bottom plate on vss. The held gate g has its strap next to the
+memory, and its tracks lie between vcp and a supply, or between the memory and vcn, so no switched net runs
+beside it. Its top plate lands on the g strap under the unit. The two rppd resistors of the bias branches lie
+straight (b=0) under the bank, and the far end of the 120 um one rises to vdd in a free column of a register.
+
+## Checks and figures
+
+Each block has its own configuration of kind analog (signoff/ape_mult.toml, signoff/ape_regbank.toml) with
+the corners tt, ss_cold and ff_hot of the element, and one row on a short bench of the block alone. The
+benches feed vbp from a diode of the J source's geometry at 4 uA and hold the bus at the voltage of the write
+outside the writes, as the readout does.
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ape_mult | 1/8 of a 25% FS write, share of the ideal output (mult_eighth) | 2% | 1.16% | 19.3% | 0.85% |
+
+These are extracted figures. On the schematic the multiplier gives 0.69% at tt and 45.6% at ss_cold, where
+its write rings. The multiplier is 5393 um2. DRC finds no error in either block, and the multiplier's LVS
+matches. The register bank's layout matches its schematic but for the schematic's wire-load capacitor on the
+bus (CW), which the LVS refuses as an ideal element.
