@@ -69,8 +69,11 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; OPEN exits 0 with every failure on signoff/pending
+# Every configuration runs, the element's first and then each drawn block's, even when one fails
+CONFIGS := signoff/ape.toml $(filter-out signoff/ape.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/ape.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

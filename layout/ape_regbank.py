@@ -54,13 +54,15 @@ SHARED = {("B1", 2): "bus", ("B1", 4): "vcp", ("B1", 6): "vss", ("B1", 7): "vbh"
 # The bus runs the length of the bank once, in B1, and vcp once, in B2. In the other channel each unit has its
 # own piece of them up to its strap, which keeps about 40 fF off the bus.
 PIECES = [("B2", "bus"), ("B1", "vcp")]
-UNIT_GAP = 2.0
+UNIT_GAP = 2.7                  # room for a vss TopMetal1 shield between two held top plates
 LANDING_DROP = 1.8              # capacitor top plates land this far under the lowest track
 RES_DROP = 2.5
 
 # REGISTER
 # The memory sits beside its write switch and its cascode, with the strap of g between them, so the held gate's
-# tracks stay short. The capacitor covers the whole register.
+# tracks stay short. The strap stands over the memory, 1.3 um from the write switch's control as it rises to its
+# track, because at 0.5 um the two ran side by side for 6 um and put 0.10 fF of w on g against 0.006 fF of wb.
+# The capacitor covers the whole register.
 REGISTER = {
     "n": [("MM", "nmos", MEMORY, ["vss", "m"], "g"),
           ("MWN", "nmos", WRITE_N, ["bus", "g"], "wr"),
@@ -75,8 +77,8 @@ REGISTER = {
           ("MGU", "pmos", GATE_P, ["vdd", "sg"], "c")],
     "local": {"B1": {"m": 0, "d": 1, "sg": 3, "g": 5}, "A1": {"g": 0, "c": 2, "wr": 3},
               "B2": {"js": 0, "d": 1, "sg": 3, "g": 5}, "A2": {"sg": 1, "cb": 2, "wrb": 3, "c": 4}},
-    "straps": {"g": 2.6, "bus": 5.0, "d": 7.4, "vcp": 9.0, "sg": 13.0, "c": 15.4},
-    "caps": [(MEMORY_CAP, 0.6, "g", 2.6, "vss", 10.2)],
+    "straps": {"g": 1.3, "bus": 5.0, "d": 7.4, "vcp": 9.0, "sg": 13.0, "c": 15.4},
+    "caps": [(MEMORY_CAP, 0.6, "g", 1.3, "vss", 10.2)],
     "taps": [1.0, 20.0],
 }
 
@@ -96,8 +98,8 @@ HALF = {
           ("MGU", "pmos", GATE_P, ["vdd", "sg"], "c")],
     "local": {"B1": {"m": 0, "d": 1, "sg": 3, "g": 5}, "A1": {"g": 0, "c": 2, "s": 3, "r": 4},
               "B2": {"js": 0, "d": 1, "sg": 3, "g": 5}, "A2": {"sg": 1, "cb": 2, "sb": 3, "c": 4, "rb": 5}},
-    "straps": {"g": 2.6, "bus": 5.0, "d": 7.4, "sg": 9.8, "vcp": 10.6, "c": 11.4},
-    "caps": [(HALF_CAP, 0.6, "g", 2.6, "vss", 6.2)],
+    "straps": {"g": 1.3, "bus": 5.0, "d": 7.4, "sg": 9.8, "vcp": 10.6, "c": 11.4},
+    "caps": [(HALF_CAP, 0.6, "g", 1.3, "vss", 6.2)],
     "taps": [1.0],
 }
 
@@ -153,6 +155,8 @@ def main(path):
     land_y = lowest - LANDING_DROP
     cap_y = land_y + 1.6
 
+    held = []                   # bottom plates of the capacitors that hold a register's or a half's gate
+
     def unit(definition, x, rename):
         right, devices = rows.place(definition, x, rename)
         name = lambda net: rename.get(net, net)
@@ -166,6 +170,8 @@ def main(path):
             block.via(plate_x, rows.y(plate[0], plate[1]), "Metal2", "Metal5", bottom_pad=False, top_pad=False)
             if land_dx is not None:
                 land(x + land_dx, name(top), cap_y)
+            if top == "g":
+                held.append((x + dx - 0.6, x + dx + size + 0.6))
         for dx in definition["taps"]:
             tap_x = x + dx
             block.pcell("ptap1", tap_x - 0.39, rows.y("B1", 6) - 0.39, **PTAP)
@@ -220,6 +226,20 @@ def main(path):
     if any(strap[0] == "vcn" for strap in rows.straps):
         cv_x = [s for s in rows.straps if s[0] == "vcn"][0][1]
         land(cv_x, "vcn", cap_y)
+
+    # SHIELDS
+    # Neighbouring top plates coupled 0.66 fF from one register's gate to the next, so a write moved the held
+    # gate beside it. A vss strip of TopMetal1 between them takes that charge.
+    # It starts above the top plates' risers and reaches vss through a Metal5 strip between the bottom plates.
+    for (_, left_edge), (right_edge, _) in zip(held, held[1:]):
+        middle = (left_edge + right_edge) / 2
+        bottom = cap_y + 2.0 + 1.64
+        block.box("TopMetal1", middle - 0.82, bottom, middle + 0.82, cap_y + float(MEMORY_CAP["l"].rstrip("u")) + 0.6)
+        vss_y = rows.y("B1", 6)
+        block.via(middle, vss_y, "Metal2", "Metal5", bottom_pad=False)
+        block.box("Metal5", middle - 0.31, vss_y - 0.2, middle + 0.31, bottom + 1.13)
+        block.via(middle, bottom + 0.82, "Metal5", "TopMetal1")
+        rows.connect("B1", 6, "vss", middle)
 
     # WELL AND PORTS
     block.box("NWell", -1.0, rows.y("B2", b2) - 0.6, right + 1.0, p_y + row_height("p", units) + 0.6)

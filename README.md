@@ -18,7 +18,7 @@ SystemVerilog. The array controller, the 2 MHz clock and its phases are outside 
  comparator: copy of J less half a step against ibench -- cmp -- SAR -- trim[4:0], done
 ```
 
-The design notes are in [doc/datasheet.md](doc/datasheet.md), the design review in
+The design notes are in [doc/datasheet.md](doc/datasheet.md), the layout notes in [doc/layout.md](doc/layout.md), the design review in
 [doc/design_review.rst](doc/design_review.rst) and the failures met on the way in
 [doc/failures.md](doc/failures.md).
 
@@ -58,7 +58,7 @@ rows over 30 fixed-seed samples at tt). Rows marked open are on `signoff/pending
 ## Set-up
 
 The project needs the tools of this machine on PATH: ngspice with its XSPICE code models and the Icarus
-bridge (ivlng), xschem, Icarus Verilog, GNU make, Python 3 with pytest, and `signoff`, the project's sign-off
+bridge (ivlng), xschem, KLayout, Icarus Verilog, GNU make, Python 3 with pytest, and `signoff`, the project's sign-off
 command, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from
 `signoff` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI
 prints.
@@ -78,6 +78,7 @@ Build everything, run the tests of the measurement scripts and the whole sign-of
 | `xschem/` | Leaf cells: ape_regbank, ape_mult, ape_tia, ape_ref, ape_trimdac, ape_cmp and their sub-schematics |
 | `spice/` | ape_core, ape_top and the search logic's co-simulation wrapper, above the leaves |
 | `rtl/` | The trim search and its d_cosim wrapper |
+| `layout/` | KLayout scripts that draw ape_mult and ape_regbank from the kit's PCells, and their shared helpers |
 | `benches/` | ngspice testbenches, and `programs/` with the instruction programs they run |
 | `scripts/` | The program compiler and the measurement scripts that the benches call |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
