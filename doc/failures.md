@@ -151,3 +151,12 @@ and readout switches. The first bank layout had 107 fF of bus wiring against the
 estimate, and gave 1.62%, 2.29% and 1.29% FS at -FS at tt, ss_cold and ff_hot (the +FS figure met the 0.5% FS
 row at 0.35% at most). Running the bus and vcp along the bank once each, with short pieces in the other
 channel, brought the bus wiring to 82 fF.
+
+**Held gates coupled to their neighbours and to the write control.** The first bank layout put 0.66 fF between
+the gates of neighbouring registers, through the edges of their MIM top plates, so a write to one register
+moved the gate held beside it by about 0.2 mV (10 nA). It also ran the write switch's control 0.5 um beside the
+g strap for 6 um, which gave 0.10 fF from w to g against 0.006 fF from wb. Fix: a vss strip of TopMetal1
+between neighbouring top plates (0.10 fF left) and the g strap moved over the memory. The extraction still
+finds 0.09 fF from w to g and 0.10 fF from a half's s to its g, beside the nMOS switch's gate, against under
+0.01 fF from the pMOS half, so the sample switch's charge is not balanced on the extracted half (about 0.8 mV
+on 160 fF, or 8 nA). Not fixed yet.

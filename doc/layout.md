@@ -58,9 +58,12 @@ tracks under their row and gates rise to tracks over it, every track at a fixed 
 net's tracks. The shared nets (bus, vcp, vss, vdd, vbh, vcn, vbp) keep one slot over the whole bank.
 
 In a register the memory sits between the write switch and the cascode, and each MIM (20 by 20 um, 10 by 10
-um in a half) lies over its own unit with its bottom plate on vss. The held gate g has its strap next to the
+um in a half) lies over its own unit with its bottom plate on vss. The held gate g has its strap over the
 memory, and its tracks lie between vcp and a supply, or between the memory and vcn, so no switched net runs
-beside it. Its top plate lands on the g strap under the unit. The two rppd resistors of the bias branches lie
+beside it. Its top plate lands on the g strap under the unit. A vss strip of TopMetal1 stands between every
+two neighbouring held top plates, which cuts the coupling from one register's gate to the next from 0.66 fF to
+0.10 fF. The bus runs the length of the bank once, in the channel under the nMOS row, and each unit joins it
+with its own strap, so the drawn bus carries 82 fF of wiring. The two rppd resistors of the bias branches lie
 straight (b=0) under the bank, and the far end of the 120 um one rises to vdd in a free column of a register.
 
 ## Checks and figures
