@@ -69,15 +69,20 @@ straight (b=0) under the bank, and the far end of the 120 um one rises to vdd in
 ## Checks and figures
 
 Each block has its own configuration of kind analog (signoff/ape_mult.toml, signoff/ape_regbank.toml) with
-the corners tt, ss_cold and ff_hot of the element, and one row on a short bench of the block alone. The
-benches feed vbp from a diode of the J source's geometry at 4 uA and hold the bus at the voltage of the write
-outside the writes, as the readout does.
+the corners tt, ss_cold and ff_hot of the element, and rows on a short bench of the block alone. The benches
+feed vbp from a diode of the J source's geometry at 4 uA and hold the bus outside the writes at the voltage of
+the write, as the readout does. mult_eighth writes -FS and then 25% FS into the multiplier and reads the 1/8
+group. regbank_write writes a zero, +FS and -FS into register 0, each with a coarse step and a fine step in
+which the half Fa samples the error, and reads each back with Fa, on 0.1 pF of bus outside the bank.
 
-| Block | Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| ape_mult | 1/8 of a 25% FS write, share of the ideal output (mult_eighth) | 2% | 1.16% | 19.3% | 0.85% |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ape_mult, 1/8 of a 25% FS write, share of the ideal output | 2% | 1.16% | 19.3% | 0.85% |
+| ape_regbank, one register written at +FS and read back | 0.5% FS | 0.27% | 0.19% | 0.06% |
+| ape_regbank, one register written at -FS and read back | 0.5% FS | 1.20% | 1.53% | 0.95% |
 
-These are extracted figures. On the schematic the multiplier gives 0.69% at tt and 45.6% at ss_cold, where
-its write rings. The multiplier is 5393 um2. DRC finds no error in either block, and the multiplier's LVS
-matches. The register bank's layout matches its schematic but for the schematic's wire-load capacitor on the
-bus (CW), which the LVS refuses as an ideal element.
+These are extracted figures, and no mismatch was simulated. On the schematic the multiplier row gives 0.69%
+at tt and 45.6% at ss_cold, where its write rings, and the bank's -FS row 0.75%, 0.75% and 0.63%. Both blocks
+are free of DRC errors. The multiplier (5393 um2) matches its schematic, and a planted fault in its dummies is
+caught by LVS. The register bank (7570 um2) matches its schematic but for the schematic's wire-load capacitor
+on the bus (CW), which the LVS refuses as an ideal element.
