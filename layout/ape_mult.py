@@ -134,7 +134,7 @@ def main(path):
                 # every terminal of a dummy on vss
                 block.vwire("Metal1", u_x, gate[1] - 0.16, y + 0.1, 0.16)
                 block.hwire("Metal1", gate[1], u_x - 0.08, s_x + 0.08, 0.32)
-                block.box("Metal1", n_x - 0.08, y + 0.02, s_x + 0.08, y + cascode_dy + 0.1)
+                block.box("Metal1", min(n_x, s_x) - 0.08, y + 0.02, max(n_x, s_x) + 0.08, y + cascode_dy + 0.1)
                 block.vwire("Metal1", u_x, y + cascode_dy, cascode_gate[1] + 0.16, 0.16)
                 block.hwire("Metal1", cascode_gate[1], u_x - 0.08, cascode_gate[0] + 0.16, 0.32)
                 block.drop(s_x, unit.strip(1)[3], y + vss_y)
@@ -148,7 +148,7 @@ def main(path):
                 block.drop(s_x, unit.strip(1)[1], y + vss_y)
                 block.via(u_x, y + track_y[f"u{group}"], top_pad=False)
                 block.via(n_x, y + track_y[f"n{group}"], top_pad=False)
-                block.via(cascode_gate[0], cascode_gate[1], top_pad=False)
+                block.drop(cascode_gate[0], cascode_gate[1], y + vcn_y)
         x0, y = n_origin(r, -RING)
         track_to("vss", y + vss_y, straps["vss_outer"] - 1.6, straps["vss_right"] + 0.3, WIRE)
         for strap in ("vss_outer", "vss_inner", "vss_right"):
