@@ -157,7 +157,8 @@ class Block:
 
     def drop(self, x, y_from, y_to, width=0.16, via_to="Metal2", top_pad=False):
         """A Metal1 line from a device terminal to a crossing wire, with a via up to it."""
-        self.vwire("Metal1", x, min(y_from, y_to), max(y_from, y_to), width)
+        if abs(y_from - y_to) > 0.001:
+            self.vwire("Metal1", x, min(y_from, y_to), max(y_from, y_to), width)
         self.via(x, y_to, "Metal1", via_to, top_pad=top_pad)
 
     # OUTPUT
