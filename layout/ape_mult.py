@@ -71,7 +71,10 @@ def main(path):
     n_pitch_x = n_width + N_COLUMN_GAP
     p_pitch_x = p_box[2] + P_COLUMN_GAP
     cascode_dy = unit_box[3] + N_STACK_GAP
-    group_tracks = [f"{kind}{g}" for g in GROUPS for kind in ("n", "u")]
+    # The quiet cascode sources take the tracks nearest the units, and the group nodes, which swing between bus
+    # and dump, the far ones.
+    group_tracks = [f"u{g}" for g in GROUPS] + [f"n{g}" for g in GROUPS]
+    shield_y = (unit_box[3] + cascode_dy) / 2
     track_y = {name: cascode_dy + 0.25 + TRACK_PITCH * k for k, name in enumerate(group_tracks)}
     contact = 0.30                                # gate contact beyond the poly end
     vcn_y = max(cascode_dy + block.outline("nmos", "GatPoly", **CASCODE)[3] + contact, track_y[group_tracks[-1]] + 0.6)
@@ -118,8 +121,9 @@ def main(path):
             strap_via(strap, y)
 
     # NMOS ARRAY
-    # Each tile is a unit under its cascode. gm runs under the units with vss below it, and the group tracks
-    # run over the cascodes, so every tile sees the same wiring whatever its group.
+    # Each tile is a unit under its cascode. gm runs under the units with vss below it, a vss track lies between
+    # the units and the cascodes, and the group tracks run over the cascodes, so every tile sees the same wiring
+    # whatever its group.
     for r in span:
         for c in span:
             x, y = n_origin(r, c)
@@ -163,6 +167,10 @@ def main(path):
             for name in group_tracks:
                 track_to(name, y + track_y[name], core_left, straps[name] + 0.3, TRACK, name)
             track_to("vcn", y + vcn_y, core_left, straps["vcn"] + 0.3, WIRE, "vcn")
+            # vss between the units and the group tracks, since 80 um of nw beside gm's row gave 1.7 fF
+            track_to("vss", y + shield_y, straps["vss_inner"] - 0.3, straps["vss_right"] + 0.3, TRACK)
+            for strap in ("vss_inner", "vss_right"):
+                strap_via(strap, y + shield_y)
 
     # PMOS ARRAY
     for r in span:
@@ -318,6 +326,10 @@ def main(path):
     cap_x = straps["vss_outer"] + 0.1
     cap_y = n_bottom + 1.0
     block.pcell("cmim", cap_x, cap_y, **CAP)
+    # A vss plane of Metal4 under the capacitor. Magic hands the fringe of the tracks under a MIM to its top
+    # plate (1.8 fF from nw to gm in the first layout), where in silicon the bottom plate takes it.
+    size = float(CAP["w"].rstrip("u"))
+    block.box("Metal4", cap_x, cap_y, cap_x + size, cap_y + size)
     block.box("TopMetal1", straps["gm"] - 0.82, land_y - 0.82, straps["gm"] + 0.82, cap_y + 2.0)
     block.via(straps["gm"], land_y, "Metal3", "TopMetal1")
     reach["gm"].append(land_y)
