@@ -326,10 +326,6 @@ def main(path):
     cap_x = straps["vss_outer"] + 0.1
     cap_y = n_bottom + 1.0
     block.pcell("cmim", cap_x, cap_y, **CAP)
-    # A vss plane of Metal4 under the capacitor. Magic hands the fringe of the tracks under a MIM to its top
-    # plate (1.8 fF from nw to gm in the first layout), where in silicon the bottom plate takes it.
-    size = float(CAP["w"].rstrip("u"))
-    block.box("Metal4", cap_x, cap_y, cap_x + size, cap_y + size)
     block.box("TopMetal1", straps["gm"] - 0.82, land_y - 0.82, straps["gm"] + 0.82, cap_y + 2.0)
     block.via(straps["gm"], land_y, "Metal3", "TopMetal1")
     reach["gm"].append(land_y)

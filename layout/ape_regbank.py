@@ -163,8 +163,6 @@ def main(path):
         for params, dx, top, land_dx, bottom, plate_dx in definition["caps"]:
             cap = block.pcell("cmim", x + dx, cap_y, **params)
             size = float(params["w"].rstrip("u"))
-            # a plane on the bottom plate's net takes the fringe of the tracks below, which Magic gives the top plate
-            block.box("Metal4", x + dx, cap_y, x + dx + size, cap_y + size)
             right = max(right, x + dx + size + 0.6)
             plate = [key for key in rows.tracks if key[2] == name(bottom) and key[0] in ("B1", "B2")][0]
             plate_x = x + plate_dx
