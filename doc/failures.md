@@ -160,3 +160,10 @@ between neighbouring top plates (0.10 fF left) and the g strap moved over the me
 finds 0.09 fF from w to g and 0.10 fF from a half's s to its g, beside the nMOS switch's gate, against under
 0.01 fF from the pMOS half, so the sample switch's charge is not balanced on the extracted half (about 0.8 mV
 on 160 fF, or 8 nA). Not fixed yet.
+
+**Multiplier gate coupled to the write group's node.** The first multiplier layout put the write group's track
+(nw) nearest the units, 1.75 um from gm's row, and the extraction found 1.7 fF from nw to gm over the four rows
+(1.3 fF more to vcn). nw swings between the bus and the dump when the write group leaves the bus, right after
+the gate switch opens. Fix: a vss track between the units and the cascodes, and the quiet cascode-source
+tracks nearest the units, which leave under 0.1 fF from any group node to gm. The 1.25 fF to vcn, from the
+cascode gates beside the units' gates, remains.

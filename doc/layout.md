@@ -35,7 +35,9 @@ of the same pattern above it.
 
 We kept the held gate (gm) away from every switched net:
 
-- gm runs in Metal2 under each row of units, with a vss track below it and the units above it.
+- gm runs in Metal2 under each row of units, with a vss track below it and the units above it. Another vss
+  track separates the units from the cascodes, over which the group tracks run, the quiet cascode sources
+  nearest and the group nodes, which swing between bus and dump, furthest away.
 - The gm strap is on the left of the array between two vss straps, and only gm and vss tracks reach it.
 - The gate switch sits under the left end of the array at the bottom of the gm strap, and its controls (mw,
   mwb) leave downwards and upwards from it.
