@@ -138,8 +138,9 @@ of the strips that reach the supply tracks.
 and shorted c2 to vdd. Fix: the script moves the resistor so that its far end lies in a column of a register
 that holds no Metal3.
 
-**Multiplier 1/8 misses at ss_cold.** The 1/8 read of a 25% FS write is 19.3% off at ss_cold (mult_eighth, and
-45.6% on the schematic), against 1.16% at tt and 0.85% at ff_hot. The cause is the write's ringing at ss,
+**Multiplier 1/8 misses at ss_cold.** The 1/8 read of a 25% FS write was 19.3% off at ss_cold on the first
+layout (mult_eighth, and 45.6% on the schematic), against 1.16% at tt and 0.85% at ff_hot. With the gate row
+shielded it is 36.7% at ss_cold, 0.50% at tt and 0.73% at ff_hot. The cause is the write's ringing at ss,
 1.08 V, which the element's multiplier rows show too. Not fixed yet: it needs the schematic's L=1.6u units and
 1 um gate switch.
 
