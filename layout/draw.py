@@ -1,5 +1,3 @@
-"""Placement and wiring helpers shared by the layout scripts of the APE blocks."""
-
 import pya
 
 # GDS LAYERS

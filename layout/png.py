@@ -2,7 +2,6 @@ import os
 
 import pya
 
-# Renders a built GDS with the kit's layer colours: klayout -zz -rd gds=IN -rd png=OUT -r layout/png.py
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 WIDTH = 900
 
