@@ -93,7 +93,9 @@ let bus_j_v = vj
 let pos_error_pct = 100 * abs((idle_pos - read_pos) - 2e-6) / 2e-6
 let neg_error_pct = 100 * abs((idle_neg - read_neg) + 2e-6) / 2e-6
 print bus_j_v
+let write_error_pct = pos_error_pct * (pos_error_pct ge neg_error_pct) + neg_error_pct * (neg_error_pct gt pos_error_pct)
 print pos_error_pct
 print neg_error_pct
+print write_error_pct
 .endc
 .end

@@ -80,10 +80,10 @@ which the half Fa samples the error, and reads each back with Fa, on 0.1 pF of b
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ape_mult, 1/8 of a 25% FS write, share of the ideal output | 2% | 0.50% | 36.7% | 0.73% |
-| ape_regbank, one register written at +FS and read back | 0.5% FS | 0.27% | 0.19% | 0.06% |
-| ape_regbank, one register written at -FS and read back | 0.5% FS | 1.20% | 1.53% | 0.95% |
+| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 1.20% | 1.53% | 0.95% |
 
-These are extracted figures, and no mismatch was simulated. On the schematic the multiplier row gives 0.69%
+These are extracted figures, and no mismatch was simulated. The worst of the bank's row is always at -FS, and
+the +FS reads alone are 0.27%, 0.19% and 0.06% FS. On the schematic the multiplier row gives 0.69%
 at tt and 45.6% at ss_cold, where its write rings (the extracted ss_cold figure was 19.3% before the gate
 row's shielding, and moves with any change of wiring), and the bank's -FS row 0.75%, 0.75% and 0.63%. Both blocks
 are free of DRC errors. The multiplier (5393 um2) matches its schematic, and a planted fault in its dummies is
