@@ -12,9 +12,9 @@ PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard b
   build/programs/random_program.inc
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists programs logic test check signoff top crossings clean
+.PHONY: all netlists programs logic layout pictures test check signoff top crossings clean
 
-all: netlists programs logic
+all: netlists programs logic layout
 
 netlists: $(NETLISTS)
 
@@ -54,14 +54,35 @@ build/logic/ape_sar.vvp: $(LOGIC_SOURCES)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s ape_sar_cosim -o $@ $(LOGIC_SOURCES)
 
+# LAYOUT
+# KLayout finds the kit's PCells (library SG13_dev) through KLAYOUT_PATH
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := ape_mult ape_regbank
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/gds
+	GDS=$(CURDIR)/$@ $(KLAYOUT) -r $<
+
+# Pictures of the layouts for the documents, committed in doc/
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/png.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/png.py
+
 # TESTS
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; OPEN exits 0 with every failure on signoff/pending
+# Every configuration runs, the element's first and then each drawn block's, even when one fails
+CONFIGS := signoff/ape.toml $(filter-out signoff/ape.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/ape.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
