@@ -135,26 +135,22 @@ C {lab_pin.sym} -20 800 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 20 830 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l72 lab=vss}
 T {takes J; L 4u so that the mirror below matches it with 0.25 V more drain voltage} -60 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MQ l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MQ l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l73 lab=vbp}
 C {lab_pin.sym} 280 800 0 0 {name=l74 lab=vbn}
 C {lab_pin.sym} 320 830 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l76 lab=vss}
-T {twin of MN: the vbp branch carries J, so the ratio is one to one} 240 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MP l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two fingers of MN: the vbp branch carries 2J, for twice the gm on vbp} 240 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MP l=2u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 620 830 0 1 {name=l79 lab=vbp}
 C {lab_pin.sym} 620 800 0 1 {name=l80 lab=vdd}
-T {J source geometry at J: every J source copies it one to one, and 40 uS recovers a kick in 25 ns} 540 860 0 0 0.2 0.2 {}
+T {two J sources at 2J: every J source still copies it one to one; about 70 uS with no decoupling capacitor brings J back within 0.05% by the coarse sample, where 40 uS on 0.5 pF plus the gates left 0.96%} 540 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=CN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 770 0 1 {name=l81 lab=vbn}
 C {lab_pin.sym} 900 830 0 1 {name=l82 lab=vss}
 T {small, kick recovery goes as C/gm} 840 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 800 0 0 {name=CP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 770 0 1 {name=l83 lab=vbp}
-C {lab_pin.sym} 1100 830 0 1 {name=l84 lab=vdd}
-T {0.5 pF: drain-switch kicks under 20 mV, gone by the fine sample} 1040 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 400 0 0 {name=MHD l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 370 0 1 {name=l900 lab=hsrc}
 C {lab_pin.sym} 4180 400 0 0 {name=l901 lab=hsrc}

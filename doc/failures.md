@@ -168,3 +168,13 @@ on 160 fF, or 8 nA). Not fixed yet.
 the gate switch opens. Fix: a vss track between the units and the cascodes, and the quiet cascode-source
 tracks nearest the units, which leave under 0.1 fF from any group node to gm. The 1.25 fF to vcn, from the
 cascode gates beside the units' gates, remains.
+
+## J recovery
+
+**J 0.3 to 0.96% high at every coarse sample.** The recovery bench showed J 0.65% high at 120 ns after a
+move at tt, after idle and after busy instructions alike. A J source switched at its drain goes from triode
+(off) to saturation (on), and its channel gives up about a third of its gate charge into vbp, 5 to 8 fC for a
+register. vbp carried about 3 pF of gates and a 0.5 pF capacitor against the 40 uS of one J diode, a time
+constant near 70 ns, which is close to the worst choice for a sample 120 ns later. Fix: the vbp branch runs at
+2J through two J diodes and the capacitor is gone, so J is back within 0.044% of its idle value at 120 ns
+(recovery bench, tt). The trim rows are unchanged (trim_dac at tt), and the branch costs 4 uA.
