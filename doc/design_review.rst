@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. A second
-review of the plan added cases R1 to R6. Each finding below names the bench or test that covers it. Where the
-design took another fix than the one proposed, the reason is given.
+review of the plan added cases R1 to R6. The landed circuit was then run whole at the five corners and probed
+register by register (L1 to L8), and the plan revised after it was reviewed again (P1 to P5). Each finding
+below names the bench or test that covers it. Where the design took another fix than the one proposed, the
+reason is given.
 
 .. list-table::
    :header-rows: 1
@@ -59,12 +61,12 @@ design took another fix than the one proposed, the reason is given.
    * - D7
      - A series flag switch shared charge onto the gate, and a blocked destination still sank its current.
      - high
-     - The flag gates the write and sample controls in kit standard cells ahead of the single switch. A blocked
-       destination stays on the bus with its write switch open, and the null register (2J, so three FS fit)
-       takes the instruction's current. This keeps the destination's connect signal ungated, which the array
-       controller shares between elements.
+     - The flag gates the write and sample controls in kit standard cells ahead of the single switch. The
+       destination's write control is a select level held over the connect window, with a global coarse
+       phase (cw), so the flag also keeps a blocked destination off the bus for the whole instruction. The
+       null register (2J, so three FS fit) takes the instruction's current.
      - ``top`` with a full-scale write into a register holding full scale and a sum of two -FS values, both
-       blocked (``top.flag_change_pct``, ``top.flag_bus_excursion_mv``).
+       blocked (``top.flag_change_pct``, ``top.flag_bus_excursion_mv``, rows of their own at every corner).
    * - D8
      - The multiplier write had only the 110 ns coarse step and settled to 6.4%.
      - high
@@ -80,9 +82,9 @@ design took another fix than the one proposed, the reason is given.
    * - D10
      - The readout's loop had 29 to 58 degrees of margin, and vout had no stated load.
      - medium
-     - nMOS common source at 4J with a pMOS load of four J sources, Cf of 120 fF, and 0.5 pF on vout in
+     - nMOS common source at 2J with a pMOS load of two J sources, Cf of 120 fF, and 0.5 pF on vout in
        every bench.
-     - ``tia_loop`` at every corner. The two crossings were run once by hand (listed in the datasheet).
+     - ``tia_loop`` at every corner, and at the crossings by ``make crossings`` (doc/crossings.md).
    * - D11
      - The power table missed the reference branches and parked drains.
      - medium
@@ -106,8 +108,9 @@ design took another fix than the one proposed, the reason is given.
      - high
      - An unchained read keeps both halves off the bus in the coarse step, and only the new half connects, in
        the fine step. Multiplier reads are unchained in this way.
-     - The unchained reads in ``move`` and every multiplier read. The mismatch run does not yet include an
-       unchained move or a 1/8 multiply (listed on the pending list).
+     - The unchained reads in ``move`` and every multiplier read. The mismatch run includes an unchained move
+       at +-FS and a 1/8 multiply at +-25% FS (``mismatch.unchained_*_pct``, ``mismatch.eighth_*_pct``,
+       printed and not gated).
    * - R2
      - Different multiplier units conduct in write and read, so the held gate loses channel charge that a
        register would get back.
@@ -118,9 +121,10 @@ design took another fix than the one proposed, the reason is given.
    * - R3
      - Large vbp decoupling turns switching kicks into a program-dependent shift of J.
      - medium
-     - J sources are switched at the drain, so no gate charge is pumped into vbp. The vbp diode carries J
-       (about 40 uS) with 0.5 pF, so a kick dies in about 25 ns, well before the fine sample at 240 ns.
-     - Not yet a bench of its own: J after idle and after busy instructions (listed on the pending list).
+     - J sources are switched at the drain, so no gate charge is pumped into vbp. Their channel charge still
+       moves when they leave triode, so vbp runs at 2J through two J diodes with no decoupling capacitor.
+     - ``recovery``: J at the coarse sample after a long idle and after busy moves, sums and multiplies,
+       against its idle value (``recovery.j_error_pct``, a row of 0.1% of J at every corner).
    * - R4
      - A PTAT reference leaves the 2% window when the die warms or cools after the search.
      - high
@@ -137,3 +141,84 @@ design took another fix than the one proposed, the reason is given.
      - Controller rule: a read that follows a flag-conditional write is unchained in every element, with the
        old half off the bus.
      - ``top`` runs a blocked write followed by an unchained move.
+   * - L1
+     - Unchained reads were 1.4 to 3.4% FS off (offset up to 2.9% at ss_cold): about 0.3 uS of register output
+       conductance over the 55 to 64 mV bus step from coarse step to read, write-switch charge, and coarse
+       residue on 0.6 pF.
+     - high
+     - The register's cascode is regulated by a pMOS-input booster that holds the memory drain at vref and is
+       on only while the register is connected. C_M is 0.29 pF, sized from coarse settling, and the write
+       switch has half-size dummies.
+     - ``move`` prints ``move.unchained_error_pct`` and ``move.unchained_offset_pct``, rows of 1% FS at every
+       corner.
+   * - L2
+     - A blocked write moved the held destination, since the destination stayed on the bus while the bus swung
+       into the null diode.
+     - high
+     - The destination leaves the bus for the whole instruction (D7). The first figure compared the read with
+       the ideal value and so also carried the register's unchained error. It now compares the register with
+       its own read before the blocked instruction. The null register's switch is 2 um and 4 um wide.
+     - ``top``: ``top.flag_change_pct`` (0.5% FS) and ``top.flag_bus_excursion_mv`` (100 mV), every corner.
+   * - L3
+     - The multiplier write rang at ss, 1.08 V, 0 C (64 to 68%), with a gain error of 2 to 5.5% and an offset
+       of 0.6 to 9 nA at 1/8 elsewhere.
+     - high
+     - Budget chain of the Multiplier section. A fresh ``mul`` comes before each factor, and the bench also
+       reads the multiplier straight through the readout (``mprobe``).
+     - The three locked multiplier rows at every corner; ``multiply.probe_*_pct`` gates nothing.
+   * - L4
+     - 71.1 uW at tt: standing multiplier, readout at 4J and bias branches at J.
+     - high
+     - men enables the multiplier from a ``mul`` to its last read, the readout runs at 2J and the vcn and vcp
+       branches at J/4. vbp runs at 2J for recovery (R3), which costs 4 uA back.
+     - ``power`` (locked row at tt) and ``recovery``.
+   * - L5
+     - The two-step move's sigma at +FS was 0.57% FS, cause untraced.
+     - high
+     - The regulated cascode of L1 removes the output conductance that the cascode's mismatch varied.
+     - ``mismatch`` over 30 fixed seeds (locked sigma rows).
+   * - L6
+     - Write settling was 0.46% FS against 0.5% at fs_hot before any wiring.
+     - medium
+     - Settling is judged with the drawn bank's extracted bus where the bank is drawn.
+     - ``settle`` at every corner.
+   * - L7
+     - A random 18-instruction program was off by 3.8% FS worst at tt and 14.8% at ss_cold.
+     - high
+     - Follows from L1. The program is generated by ``scripts/make_program.py`` (seed 7) into
+       ``tests/cases/random_program.prog`` with the controller's chaining rules.
+     - ``program``: 22 instructions of loads, moves, sums and multiplies, each result read out
+       (``program.worst_pct``, a row of 3% FS at every corner).
+   * - L8
+     - No estimate of the sampled noise.
+     - medium
+     - ``.noise`` at the coarse step (+FS) and the fine step, integrated on the held gate and taken through gm.
+       Transient benches stay noiseless, so this is an estimate and is stated as one.
+     - ``noise`` prints ``noise.estimate_*`` at every corner; it gates nothing.
+   * - P1
+     - The coarse step left 1 to 2% of a full-scale step at 0.6 pF, which an unchained read carries.
+     - high
+     - C_M is 0.29 pF, so a full-scale coarse step leaves under 0.4% FS after 110 ns.
+     - Unchained rows of L1, ``settle``.
+   * - P2
+     - A plain cascode cannot give 0.1 uS at +FS under the read bus.
+     - high
+     - Regulated cascode (L1), judged at ff_hot and fs_hot as well as ss_cold.
+     - Unchained rows of L1 at every corner.
+   * - P3
+     - The fine half's gm is about 10 uS, so a larger C_f slows the fine step.
+     - high
+     - The fine halves keep 150 fF at J/4. ``noise`` prints the half's gm (9.4 uS at tt).
+     - Multiplier rows, ``settle``.
+   * - P4
+     - The multiplier chain had no line for the droop of the destination and of the shared gate.
+     - high
+     - A read follows its write: every factor gets a fresh ``mul``.
+     - Multiplier rows at ff_hot and fs_hot.
+   * - P5
+     - With men, the multiplier's first write after idle starts from an unsettled bias and gate.
+     - medium
+     - men rises one instruction ahead of the ``mul``, the gate is preset while men is high and before the
+       write, and the multiplier's own bias branch stays on.
+     - ``multiply`` prints ``multiply.idle_error_eighth_pct``, the first ``mul`` after a long idle, at every
+       corner (ff_hot is the case).
