@@ -24,8 +24,8 @@ L 4 -80 -30 -60 -30 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=vbp dir=inout}
 T {vbp} -55 -35 0 0 0.15 0.15 {}
 L 4 -80 -10 -60 -10 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=vcn dir=inout}
-T {vcn} -55 -15 0 0 0.15 0.15 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=vref dir=inout}
+T {vref} -55 -15 0 0 0.15 0.15 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vcp dir=inout}
 T {vcp} -55 5 0 0 0.15 0.15 {}

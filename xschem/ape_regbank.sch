@@ -95,26 +95,26 @@ C {lab_pin.sym} 1380 -100 0 0 {name=l104 lab=nulb}
 C {lab_pin.sym} 1420 -70 0 0 {name=l105 lab=bus}
 C {lab_pin.sym} 1420 -100 0 0 {name=l106 lab=vdd}
 T {CASCODE BIAS AND HALF RESET BIAS} 800 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MVJ l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MVJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 780 250 0 0 {name=l108 lab=vbp}
 C {lab_pin.sym} 820 280 0 0 {name=l109 lab=vcn}
 C {lab_pin.sym} 820 250 0 0 {name=l110 lab=vdd}
-T {J from vbp, so vcn recovers from cascode kicks in about 20 ns} 845 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RV w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {J/4 from vbp: one finger of the J source} 845 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RV w=0.5e-6 l=144e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 270 0 0 {name=l990 lab=vcn}
 C {lab_pin.sym} 1000 330 0 0 {name=l991 lab=vq}
-T {19 kohm at J lifts vcn 75 mV over the memory Vgs at J, balancing the memory drain at +FS against the cascode drain at -FS} 1045 285 0 0 0.2 0.2 {} 1000 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MVQ l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {75 kohm at J/4 lifts vcn 75 mV over the memory Vgs, balancing the plain cascodes' memory drain at +FS against their drain at -FS} 1045 285 0 0 0.2 0.2 {} 1000 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MVQ l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l123 lab=vq}
 C {lab_pin.sym} 780 500 0 0 {name=l124 lab=vq}
 C {lab_pin.sym} 820 530 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 820 500 0 0 {name=l126 lab=vss}
-T {memory geometry at J} 845 545 0 0 0.2 0.2 {}
+T {fine-half memory at J/4: the memory density, within 30 mV of the register memory's Vgs at every corner} 845 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CV model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 470 0 0 {name=l127 lab=vcn}
 C {lab_pin.sym} 1000 530 0 0 {name=l128 lab=vss}
-T {0.5 pF holds vcn against the cascodes' channel charge} 1045 485 0 0 0.2 0.2 {}
+T {0.5 pF: kicks from the halves and the multiplier stay small, and with about 180 kohm behind it vcn recovers to 0.1% of J by 120 ns} 1045 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CW model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 1400 470 0 0 {name=l129 lab=bus}
 C {lab_pin.sym} 1400 530 0 0 {name=l130 lab=vss}
@@ -139,7 +139,7 @@ C {lab_pin.sym} -80 -290 0 0 {name=l2001 lab=vdd}
 C {lab_pin.sym} -80 -270 0 0 {name=l2002 lab=vss}
 C {lab_pin.sym} -80 -250 0 0 {name=l2003 lab=bus}
 C {lab_pin.sym} -80 -230 0 0 {name=l2004 lab=vbp}
-C {lab_pin.sym} -80 -210 0 0 {name=l2005 lab=vcn}
+C {lab_pin.sym} -80 -210 0 0 {name=l2005 lab=vref}
 C {lab_pin.sym} -80 -190 0 0 {name=l2006 lab=vcp}
 C {lab_pin.sym} -80 -170 0 0 {name=l2007 lab=c0}
 C {lab_pin.sym} -80 -150 0 0 {name=l2008 lab=c0b}
@@ -149,7 +149,7 @@ C {lab_pin.sym} -80 -40 0 0 {name=l2011 lab=vdd}
 C {lab_pin.sym} -80 -20 0 0 {name=l2012 lab=vss}
 C {lab_pin.sym} -80 0 0 0 {name=l2013 lab=bus}
 C {lab_pin.sym} -80 20 0 0 {name=l2014 lab=vbp}
-C {lab_pin.sym} -80 40 0 0 {name=l2015 lab=vcn}
+C {lab_pin.sym} -80 40 0 0 {name=l2015 lab=vref}
 C {lab_pin.sym} -80 60 0 0 {name=l2016 lab=vcp}
 C {lab_pin.sym} -80 80 0 0 {name=l2017 lab=c1}
 C {lab_pin.sym} -80 100 0 0 {name=l2018 lab=c1b}
@@ -159,7 +159,7 @@ C {lab_pin.sym} -80 210 0 0 {name=l2021 lab=vdd}
 C {lab_pin.sym} -80 230 0 0 {name=l2022 lab=vss}
 C {lab_pin.sym} -80 250 0 0 {name=l2023 lab=bus}
 C {lab_pin.sym} -80 270 0 0 {name=l2024 lab=vbp}
-C {lab_pin.sym} -80 290 0 0 {name=l2025 lab=vcn}
+C {lab_pin.sym} -80 290 0 0 {name=l2025 lab=vref}
 C {lab_pin.sym} -80 310 0 0 {name=l2026 lab=vcp}
 C {lab_pin.sym} -80 330 0 0 {name=l2027 lab=c2}
 C {lab_pin.sym} -80 350 0 0 {name=l2028 lab=c2b}
@@ -169,7 +169,7 @@ C {lab_pin.sym} -80 460 0 0 {name=l2031 lab=vdd}
 C {lab_pin.sym} -80 480 0 0 {name=l2032 lab=vss}
 C {lab_pin.sym} -80 500 0 0 {name=l2033 lab=bus}
 C {lab_pin.sym} -80 520 0 0 {name=l2034 lab=vbp}
-C {lab_pin.sym} -80 540 0 0 {name=l2035 lab=vcn}
+C {lab_pin.sym} -80 540 0 0 {name=l2035 lab=vref}
 C {lab_pin.sym} -80 560 0 0 {name=l2036 lab=vcp}
 C {lab_pin.sym} -80 580 0 0 {name=l2037 lab=c3}
 C {lab_pin.sym} -80 600 0 0 {name=l2038 lab=c3b}
@@ -179,7 +179,7 @@ C {lab_pin.sym} -80 710 0 0 {name=l2041 lab=vdd}
 C {lab_pin.sym} -80 730 0 0 {name=l2042 lab=vss}
 C {lab_pin.sym} -80 750 0 0 {name=l2043 lab=bus}
 C {lab_pin.sym} -80 770 0 0 {name=l2044 lab=vbp}
-C {lab_pin.sym} -80 790 0 0 {name=l2045 lab=vcn}
+C {lab_pin.sym} -80 790 0 0 {name=l2045 lab=vref}
 C {lab_pin.sym} -80 810 0 0 {name=l2046 lab=vcp}
 C {lab_pin.sym} -80 830 0 0 {name=l2047 lab=c4}
 C {lab_pin.sym} -80 850 0 0 {name=l2048 lab=c4b}
@@ -189,7 +189,7 @@ C {lab_pin.sym} -80 960 0 0 {name=l2051 lab=vdd}
 C {lab_pin.sym} -80 980 0 0 {name=l2052 lab=vss}
 C {lab_pin.sym} -80 1000 0 0 {name=l2053 lab=bus}
 C {lab_pin.sym} -80 1020 0 0 {name=l2054 lab=vbp}
-C {lab_pin.sym} -80 1040 0 0 {name=l2055 lab=vcn}
+C {lab_pin.sym} -80 1040 0 0 {name=l2055 lab=vref}
 C {lab_pin.sym} -80 1060 0 0 {name=l2056 lab=vcp}
 C {lab_pin.sym} -80 1080 0 0 {name=l2057 lab=c5}
 C {lab_pin.sym} -80 1100 0 0 {name=l2058 lab=c5b}
@@ -222,23 +222,34 @@ C {lab_pin.sym} 320 230 0 0 {name=l2084 lab=fb_sb}
 C {lab_pin.sym} 320 250 0 0 {name=l2085 lab=fb_r}
 C {lab_pin.sym} 320 270 0 0 {name=l2086 lab=fb_rb}
 T {CASCODE GATE BIAS} 1900 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RP w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RP w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 270 0 0 {name=l2100 lab=vdd}
 C {lab_pin.sym} 2000 330 0 0 {name=l2101 lab=vp1}
-T {62 kohm at J: the J sources keep 0.25 V across them} 2045 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MPC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {248 kohm at J/4: the J sources keep 0.25 V across them} 2045 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MPC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 0 {name=l2102 lab=vp1}
 C {lab_pin.sym} 1980 500 0 0 {name=l2103 lab=vcp}
 C {lab_pin.sym} 2020 530 0 0 {name=l2104 lab=vcp}
 C {lab_pin.sym} 2020 500 0 0 {name=l2105 lab=vdd}
-T {replica of the register cascode at J} 2045 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MPS l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {quarter of the register's J-source cascode at J/4, the same density} 2045 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MPS l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 670 0 0 {name=l2106 lab=vcp}
 C {lab_pin.sym} 1980 700 0 0 {name=l2107 lab=vq}
 C {lab_pin.sym} 2020 730 0 0 {name=l2108 lab=vss}
 C {lab_pin.sym} 2020 700 0 0 {name=l2109 lab=vss}
-T {sinks J, mirrored from the vcn branch's diode} 2045 735 0 0 0.2 0.2 {}
+T {sinks J/4, a twin of the vcn branch's diode} 2045 735 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 700 0 0 {name=CPC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 670 0 0 {name=l2110 lab=vdd}
 C {lab_pin.sym} 2300 730 0 0 {name=l2111 lab=vcp}
 T {0.5 pF against the cascode gates' switching charge} 2345 685 0 0 0.2 0.2 {}
+T {BOOSTER REFERENCE} 1900 850 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 950 0 0 {name=MRJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 920 0 0 {name=l2120 lab=vdd}
+C {lab_pin.sym} 1980 950 0 0 {name=l2121 lab=vbp}
+C {lab_pin.sym} 2020 980 0 0 {name=l2122 lab=vref}
+C {lab_pin.sym} 2020 950 0 0 {name=l2123 lab=vdd}
+T {J/4 from vbp} 2045 905 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1100 0 0 {name=RR w=0.5e-6 l=384e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1070 0 0 {name=l2124 lab=vref}
+C {lab_pin.sym} 2000 1130 0 0 {name=l2125 lab=vss}
+T {200 kohm: vref near 0.2 V, where the memory drain clears the memory's saturation at +FS and leaves the cascode 0.09 V under a 0.28 V bus at ff_hot. No capacitor, so a booster's start kicks vref for a few ns only} 2045 1085 0 0 0.2 0.2 {}
