@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=js}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.25u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=js}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=sg}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=d}
@@ -75,7 +75,8 @@ T {J/4: same geometry as the vbp diode} 45 -50 0 0 0.2 0.2 {}
 T {quarter of the register cascode} 45 150 0 0 0.2 0.2 {}
 T {memory density at J/4, so the bus stays at the memory Vgs in the fine step} 45 440 0 0 0.2 0.2 {}
 T {150 fF: switch leakage at 70 C moves the held correction under 0.5 mV in 500 ns} 245 370 0 0 0.2 0.2 {}
-T {bus switch as in the registers} 445 -50 0 0 0.2 0.2 {}
+T {bus switch: carries only the correction, so the registers' old 0.5 um nMOS is enough} 445 -50 0 0 0.2 0.2 {}
+T {drain switch and cascode: a quarter of the register's, at the same density} 245 -50 0 0 0.2 0.2 {}
 T {sample switch: small, its charge is the residual error} 445 450 0 0 0.2 0.2 {}
 T {reset to the half-replica bias gives J/4} 845 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

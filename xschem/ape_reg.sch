@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=js}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=js}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=sg}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=d}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 580 400 0 0 {name=l32 lab=wrb}
 C {lab_pin.sym} 620 430 0 0 {name=l33 lab=bus}
 C {lab_pin.sym} 620 400 0 0 {name=l34 lab=vdd}
 T {J from vbp, four 1 um fingers like the vbp diode; L 2u for output resistance} 45 -50 0 0 0.2 0.2 {}
-T {drain switch and cascode: holds the J source at 0.25 V Vsd whatever the bus does, and keeps vbp free of gate kicks} 245 -50 0 0 0.2 0.2 {}
+T {drain switch and cascode: holds the J source at 0.25 V Vsd whatever the bus does, and keeps vbp free of gate kicks; 0.25 um2 of gate, so each connection kicks vcp a quarter as hard as the first 1 um2} 245 -50 0 0 0.2 0.2 {}
 T {cascode: wide and short, so its Vgs moves only 50 mV from 2 to 6 uA; its gate comes from the booster, which holds the memory drain at vref} 45 150 0 0 0.2 0.2 {}
 T {memory: Vgs near 0.5 V at 6 uA ss cold so nMOS switches conduct at 1.08 V, and near 0.3 V at 2 uA ff hot so the cascode fits; 1 um2 gate for hot leakage} 45 440 0 0 0.2 0.2 {}
 T {0.29 pF: a full-scale coarse step leaves under 0.4% FS after 110 ns at fs_hot with 0.2 pF of bus; hot leakage droops under 1% FS in 5 us} 245 370 0 0 0.2 0.2 {}

@@ -226,7 +226,7 @@ C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RP w=0.5e-6 l=480e-6 model=rppd body=v
 C {lab_pin.sym} 2000 270 0 0 {name=l2100 lab=vdd}
 C {lab_pin.sym} 2000 330 0 0 {name=l2101 lab=vp1}
 T {248 kohm at J/4: the J sources keep 0.25 V across them} 2045 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MPC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MPC l=0.25u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 0 {name=l2102 lab=vp1}
 C {lab_pin.sym} 1980 500 0 0 {name=l2103 lab=vcp}
 C {lab_pin.sym} 2020 530 0 0 {name=l2104 lab=vcp}

@@ -3,8 +3,8 @@
 ## Design
 
 The APE stores, sums and scales pixel currents on one current bus. A register is an nMOS memory (W=1u L=1u)
-with a 0.6 pF MIM capacitor on its gate, a cascode (W=4u L=0.5u, gate at vcn), its own pMOS J source and a
-bus switch. Writing diode-connects the memory through a write switch that joins its gate to the bus side of the
+with a 0.29 pF MIM capacitor on its gate, a regulated cascode (W=4u L=0.5u), its own pMOS J source and a bus
+switch. Writing diode-connects the memory through a write switch that joins its gate to the bus side of the
 bus switch. Reading connects the memory and its J source to the bus, so the register pulls its stored value
 from the bus and the destination receives the negative. Each register writes and reads through its own J
 source, so source mismatch cancels within the register.
@@ -17,19 +17,33 @@ keep both halves off the bus during the coarse step and carry the source's coars
 
 The bus sits at the memory's Vgs in every step: the destination's diode in the coarse step, the half's diode in
 the fine step (same current density) and the readout's input device (same geometry) in readout. This voltage
-still moves 50 to 170 mV with the signal, which is why every memory, half and multiplier unit has a cascode.
-vcn is made in the register bank from J through a diode of the memory's geometry and 19 kohm, which
-balances the memory drain at +FS against the cascode drain at -FS. vcp is J through 62 kohm from VDD and a
-replica of the pMOS cascode.
+still moves 50 to 170 mV with the signal. An unchained read carries the register's output conductance over that
+step, so each register's cascode is regulated. A booster holds the memory drain at vref (about 0.2 V) and drives
+the cascode gate. Its input pair is pMOS (W=0.3u L=2u), because the drain sits too low for an nMOS input, and its
+load is an nMOS mirror (W=0.5u L=2u). Its J/4 tail hangs from vbp and is switched at the drain by the connect
+signal, so the booster draws nothing while its register holds, and the cascode gate is pulled to ground
+meanwhile. The booster comes up within about 20 ns of the connection. The register's output conductance is then
+15 to 50 nS over a 0.35 to 0.50 V bus at every corner in a single-register bench, most of it from the J source.
+
+C_M is sized by the coarse step. With 0.2 pF of bus, a full-scale step leaves under 0.4% FS after 110 ns at every
+corner in the same bench. The write switch (1 um halves) keeps the write loop damped at ss, 1.08 V, where a
+0.3 um switch rings against C_M, and half-size dummies in antiphase on the gate side bring the gate step on
+opening to under 30 uV.
+
+The plain cascodes of the halves and the multiplier take vcn, made in the register bank from J/4 through a
+diode of the fine half's geometry and 75 kohm, which balances the memory drain at +FS against the cascode drain
+at -FS. vcp is J/4 through 248 kohm from VDD and a quarter-size replica of the pMOS cascode. vref is J/4 through
+200 kohm of rppd, with no capacitor.
 
 The J sources are switched at the drain with their gates held on vbp. Switching the gates would carry about
 50 fC from VDD into vbp at every connection and shift J with the program. The drain switch is also a pMOS
 cascode: its gate goes to vcp while the register is connected, which holds 0.25 V across the J source
-whatever the bus does. vbp is a diode of the J source's own geometry at J (about 40 uS) with 0.5 pF, so a kick
-has died well before the fine sample at 240 ns.
+whatever the bus does. It has 0.25 um2 of gate, which limits the charge that each connection carries into vcp.
+vbp is a diode of the J source's own geometry at J (about 40 uS) with 0.5 pF.
 
 The memory is sized for headroom at 1.08 V. Its Vgs is under 0.55 V at 6 uA at ss and 0 C, so the nMOS half of
-every transmission gate conducts, and near 0.27 V at 2 uA at ff and 70 C, so the cascode still fits.
+every transmission gate conducts, and near 0.28 V at 2 uA at ff and 70 C, where the regulated cascode still
+holds the drain.
 
 ### Multiplier
 
