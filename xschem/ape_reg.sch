@@ -93,12 +93,12 @@ C {lab_pin.sym} 1020 430 0 0 {name=l807 lab=g}
 C {lab_pin.sym} 1020 400 0 0 {name=l808 lab=vdd}
 T {half-size dummies on the gate side, driven in antiphase, take back the switch's overlap and gate-side channel charge: under 30 uV on opening} 845 450 0 0 0.2 0.2 {}
 T {BOOSTER} 1200 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MTS l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MTS l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 0 {name=l811 lab=vdd}
 C {lab_pin.sym} 1180 -150 0 0 {name=l812 lab=vbp}
 C {lab_pin.sym} 1220 -120 0 0 {name=l813 lab=ts}
 C {lab_pin.sym} 1220 -150 0 0 {name=l814 lab=vdd}
-T {J/4 tail: one finger of the J source} 1245 -200 0 0 0.2 0.2 {}
+T {tail near J/4 from vbp: W/L of one J-source finger on 0.18 um2 of gate, because its channel charge lands on vbp at every connection and the tail current need not be exact} 1245 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -150 0 0 {name=MTW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -180 0 0 {name=l815 lab=ts}
 C {lab_pin.sym} 1380 -150 0 0 {name=l816 lab=cb}

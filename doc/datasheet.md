@@ -20,10 +20,10 @@ the fine step (same current density) and the readout's input device (same geomet
 still moves 50 to 170 mV with the signal. An unchained read carries the register's output conductance over that
 step, so each register's cascode is regulated. A booster holds the memory drain at vref (about 0.2 V) and drives
 the cascode gate. Its input pair is pMOS (W=0.3u L=2u), because the drain sits too low for an nMOS input, and its
-load is an nMOS mirror (W=0.5u L=2u). Its J/4 tail hangs from vbp and is switched at the drain by the connect
+load is an nMOS mirror (W=0.5u L=2u). Its tail (near J/4, on a small gate) hangs from vbp and is switched at the drain by the connect
 signal, so the booster draws nothing while its register holds, and the cascode gate is pulled to ground
 meanwhile. The booster comes up within about 20 ns of the connection. The register's output conductance is then
-15 to 50 nS over a 0.35 to 0.50 V bus at every corner in a single-register bench, most of it from the J source.
+25 to 75 nS over a 0.35 to 0.50 V bus at every corner in a single-register bench, most of it from the J source.
 
 C_M is sized by the coarse step. With 0.2 pF of bus, a full-scale step leaves under 0.4% FS after 110 ns at every
 corner in the same bench. The write switch (1 um halves) keeps the write loop damped at ss, 1.08 V, where a

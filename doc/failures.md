@@ -59,7 +59,50 @@ gate switch sit near threshold, and the write loop is underdamped (64% at ss_col
 revision: L=1.6u units and a 1 um gate switch with dummies on the gate, which reached 2.1 to 2.4% at tt and
 ss_cold in a separate bench run.
 
+**Unchained reads 1.4 to 3.4% FS off.** The plain cascode (gain near 25) left the register's output conductance
+near 0.3 uS, and the bus moves 55 to 64 mV between the coarse step and a read. The move bench gave 1.74% FS
+signal-dependent and 0.42% offset at tt. Fix: a regulated cascode, with a pMOS-input booster on only while the
+register is connected. With its pair and load at L=1u the booster's gain was near 13 and the memory drain still
+moved 0.6 mV over a 150 mV bus sweep. L=2u brought the output conductance to 25 to 75 nS at every corner in a
+single-register bench, most of it from the J source.
+
+**Write loop rang at ss, 1.08 V, 0 C.** With C_M cut to 0.38 pF, the 0.3 um write switch sits near threshold at a
+0.5 V bus and forms a second pole with C_M, and the 0.5 um bus nMOS dropped 100 mV at 2 uA. A +FS write after
+-FS was 313 nA off after 110 ns in the single-register bench, and a 0.6 um switch still left 34 nA. Fix: 1 um
+write-switch halves and a 1.5 um bus nMOS, which left 1.7 nA.
+
+**Coarse residue after a full-scale step.** With 0.2 pF of bus, a +FS to -FS write left 6 to 16 nA after 110 ns
+with C_M of 0.38 pF (0.8% FS at fs_hot, where the memory's gm at 2 uA is lowest), and 11.5 nA with 0.34 pF.
+Fix: 0.29 pF, which leaves 7.3 nA (0.37% FS) at fs_hot. The hold bench reads 0.41% FS at ff_hot with it.
+
+**Write-switch charge with the wider switch.** The 1 um switch alone would step the gate by about 2 mV. Half-size
+dummies in antiphase on the gate side leave 5 to 29 uV with 0.1 ns control edges at every corner. With 1 ns
+edges the nMOS channel charge splits unevenly and left -118 uV at ff_hot and -FS.
+
+**Booster reference from a diode.** A weak-inversion diode (W=4u L=1u at J/4) tracks the bus over the corners
+and is less sensitive to J than a resistor, but it put the memory drain at 0.15 to 0.28 V. At ss the booster
+ran out of headroom (a +FS write 273 nA off), and at ff the memory went into triode (92 nS). Fix: vref from
+J/4 through 200 kohm of rppd, which holds the drain at 0.19 V at every corner.
+
+**Chained move worse with the regulated cascode.** The move error rose from 0.15% FS to 0.87% at tt and 1.31% at
+fs_hot, as a gain error of about 0.2% for each copy (e(x) grows linearly with x). The booster alone (C_M back at
+0.6 pF and the old switches) gave 0.65% at tt. The new C_M and switches without the booster gave 0.26%. An
+ideal vref changed nothing, and regulating the fine halves as well brought it to 0.54%. Sense sources on every
+bus switch show the fine step leaving 3 to 14 nA unsettled at 240 ns, with the sign of the destination's new
+value (2 to 12 nA in the first landing). Not fixed yet: the figure stays within 1.5% FS at every corner, with
+little margin at fs_hot.
+
+**J drifts within an instruction.** The same sense sources show every J source moving by 15 to 19 nA (0.4 to
+0.5% of J) between 120 and 240 ns, as vbp recovers from the connections at 0 ns, in the first landing too. vcp
+at J/4 recovered about 7 mV short at 120 ns after the register connections, and J moves about 1 nA per mV of
+vcp. Fix for vcp: J-source drain cascodes of a quarter of the gate area (W=1u L=0.25u), which cut the charge
+of each connection by four. The vbp recovery is not fixed yet.
+
 ## Bias
+
+**vcn diode at J/4.** A diode of the fine half's geometry (W=0.25u L=1u) at J/4 gives vq within +13 to -30 mV
+of the W=1u L=1u memory at J over the corners. W=1u L=4u was 40 to 50 mV low and W=0.5u L=2u about 20 mV low.
+Kept W=0.25u L=1u, which is exactly the fine half's memory.
 
 **J sources gave 3.5 uA instead of 4 uA.** A W=4u single-finger source against a W=1u diode runs at a different
 current density, by the narrow-width effect. Fix: four 1 um fingers, the diode's own finger.
