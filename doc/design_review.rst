@@ -137,3 +137,10 @@ design took another fix than the one proposed, the reason is given.
      - Controller rule: a read that follows a flag-conditional write is unchained in every element, with the
        old half off the bus.
      - ``top`` runs a blocked write followed by an unchained move.
+   * - L1
+     - Unchained reads were 1.4 to 3.4% FS off: about 0.3 uS of register output conductance over the 55 to
+       64 mV bus step between the coarse step and a read, write-switch charge, and coarse residue.
+     - high
+     - A regulated register cascode with a pMOS-input booster, on only while the register is connected.
+       C_M of 0.29 pF for the coarse residue, and a 1 um write switch with half-size dummies.
+     - ``move`` prints ``move.unchained_error_pct`` and ``move.unchained_offset_pct`` at every corner.

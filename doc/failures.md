@@ -100,6 +100,15 @@ of each connection by four. The vbp recovery is not fixed yet.
 
 ## Bias
 
+**Write settling at fs_hot rose to 0.85% FS.** With the regulated cascode the settle bench read 0.85% FS at
+fs_hot (0.46% in the first landing), all of it on the rising step. A probe of the run shows vbp still 0.22 mV
+short of its settled value at the fine sample of a 250 ns write, after the kick of the connections at 0 ns
+(2.6 mV at 5 ns, recovering with about 95 ns). A long write samples the settled vbp, and J with the half's
+J/4 moves about 66 nA per mV of vbp, which gives the 16 nA between the two reads. Most of the kick is the J
+sources' own channel charge as they leave triode at connection. The booster tails added about a quarter more
+on 2 um2 gates. Fix, partial: tails on 0.18 um2 (W=0.3u L=0.6u), which gave 0.79%. Not fixed yet: the kick of
+the J sources themselves and the recovery of vbp.
+
 **vcn diode at J/4.** A diode of the fine half's geometry (W=0.25u L=1u) at J/4 gives vq within +13 to -30 mV
 of the W=1u L=1u memory at J over the corners. W=1u L=4u was 40 to 50 mV low and W=0.5u L=2u about 20 mV low.
 Kept W=0.25u L=1u, which is exactly the fine half's memory.
