@@ -24,7 +24,7 @@ Rt4 t4_drive t4 1k
 
 * CORE AND READOUT
 xcore vdd 0 iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on
-+ mw m2 m4 m8 s_in s_ro flag ape_core
++ mw m2 m4 m8 men s_in s_ro flag ape_core
 xtia vdd 0 vbp tia_in vout ape_tia
 Cvout vout 0 0.5p
 

@@ -16,7 +16,7 @@ Ibench ibench 0 dc 4u
 Rbench ibench 0 100meg
 
 xdut vdd 0 iin vout ibench clk rst_n w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on
-+ mw m2 m4 m8 s_in s_ro flag trim0 trim1 trim2 trim3 trim4 done ape_top
++ mw m2 m4 m8 men s_in s_ro flag trim0 trim1 trim2 trim3 trim4 done ape_top
 Cvout vout 0 0.5p
 Cdone done 0 20f
 Ctrim0 trim0 0 20f

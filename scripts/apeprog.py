@@ -7,7 +7,7 @@ import sys
 
 CONTROLS = ["w0", "w1", "w2", "w3", "w4", "w5", "r0", "r1", "r2", "r3", "r4", "r5",
             "fa_smp", "fa_rst", "fa_on", "fb_smp", "fb_rst", "fb_on",
-            "mw", "m2", "m4", "m8", "s_in", "s_ro", "flag"]
+            "mw", "m2", "m4", "m8", "men", "s_in", "s_ro", "flag"]
 PERIOD_NS = 500.0
 EDGE_NS = 2.0
 SOURCE_OHM = "1k"
@@ -49,6 +49,7 @@ class Program:
         self.stop_ns = None
         self.marks = {}
         self.writes = []
+        self.multiplier_sequences = []
 
     def on(self, name, start, stop):
         self.intervals[name].append((start, stop))
@@ -83,6 +84,21 @@ class Program:
         self.on(f"f{new}_smp", *phase["sample"])
         self.on("s_ro", *phase["hold"])
 
+    def use_multiplier(self, op, line_number):
+        if op == "mul":
+            self.multiplier_sequences.append([self.time_ns, None])
+        elif not self.multiplier_sequences:
+            raise ProgramError(f"line {line_number}: {op} before any mul")
+
+    def multiplier_read_ends(self, stop_ns):
+        if self.multiplier_sequences:
+            self.multiplier_sequences[-1][1] = stop_ns
+
+    def enable_multiplier(self):
+        """men rises one instruction ahead of each mul and falls at the end of its last read."""
+        for mul_ns, last_read_ns in self.multiplier_sequences:
+            self.on("men", max(0.0, mul_ns - PERIOD_NS), last_read_ns)
+
     def finish(self, phase, length):
         if self.flag:
             self.on("flag", *phase["whole"])
@@ -109,6 +125,9 @@ class Program:
         for half in (old, new):
             if half not in (None, "a", "b"):
                 raise ProgramError(f"line {line_number}: half must be a or b")
+
+        if op in ("mul", "mread", "mprobe"):
+            self.use_multiplier(op, line_number)
 
         if op == "start":
             self.time_ns = self.start_ns = round(parse_value(plain[1]) * 1e9, 6)
@@ -157,6 +176,7 @@ class Program:
             self.on("s_ro", *phase["hold"])
             if self.flag:
                 self.multiplier = -self.registers[source]
+            self.multiplier_read_ends(phase["whole"][1])
             self.finish(phase, length)
         elif op == "mread":
             factor = int(plain[1])
@@ -167,6 +187,20 @@ class Program:
             self.write_destination(phase, destination, new)
             if self.flag:
                 self.registers[destination] = -self.multiplier / factor
+            self.multiplier_read_ends(phase["whole"][1])
+            self.finish(phase, length)
+        elif op == "mprobe":
+            factor = int(plain[1])
+            if factor not in (2, 4, 8) or len(plain) != 2:
+                raise ProgramError(f"line {line_number}: mprobe 2|4|8")
+            self.on(f"m{factor}", *phase["whole"])
+            self.on("s_ro", *phase["whole"])
+            self.readouts.append({"tag": tag or f"mprobe{factor}",
+                                  "time": phase["readout"] * 1e-9,
+                                  "register": None,
+                                  "expected": self.multiplier / factor,
+                                  "chained": False})
+            self.multiplier_read_ends(phase["whole"][1])
             self.finish(phase, length)
         elif op == "read":
             source = parse_register(plain[1])
@@ -232,6 +266,7 @@ def compile_program(text):
     if not program.readouts:
         raise ProgramError("the program reads nothing out")
     program.stop_ns = program.time_ns
+    program.enable_multiplier()
     return program
 
 

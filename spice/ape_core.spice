@@ -1,4 +1,4 @@
-.subckt ape_core vdd vss iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on mw m2 m4 m8 s_in s_ro flag
+.subckt ape_core vdd vss iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on mw m2 m4 m8 men s_in s_ro flag
 
 * REGISTER CONNECT
 xcb0 c0b r0 vdd vss sg13g2_inv_1
@@ -55,6 +55,15 @@ xshb shb m2 vdd vss sg13g2_inv_1
 xsqb sqb m4 vdd vss sg13g2_inv_1
 xseb seb m8 vdd vss sg13g2_inv_1
 
+* MULTIPLIER ENABLE AND GATE PRESET
+* The latch clears while men is low and sets on the first mw, so the gate is preset from men rising to that
+* write and then holds through every read of the sequence
+xmenb menb men vdd vss sg13g2_inv_1
+xmlq mlq menb mlqb vdd vss sg13g2_nor2_1
+xmlqb mlqb mw mlq vdd vss sg13g2_nor2_1
+xpreb preb men mlqb vdd vss sg13g2_nand2_1
+xpre pre preb vdd vss sg13g2_inv_1
+
 * INPUT AND READOUT SWITCHES
 xsinb sinb s_in vdd vss sg13g2_inv_1
 xsrob srob s_ro vdd vss sg13g2_inv_1
@@ -65,7 +74,7 @@ xrop tia_in srob bus vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * BLOCKS
 xbank vdd vss bus vbp vcn r0 c0b wg0 wg0b r1 c1b wg1 wg1b r2 c2b wg2 wg2b r3 c3b wg3 wg3b r4 c4b wg4 wg4b r5 c5b wg5 wg5b fa_on fa_cb fa_s fa_sb fa_rst fa_rb fb_on fb_cb fb_s fb_sb fb_rst fb_rb nul nulb ape_regbank
-xmult vdd vss bus vbp vcn mwg mwgb mwx mwxb m2 shb m4 sqb m8 seb ape_mult
+xmult vdd vss bus vbp vcn mwg mwgb mwx mwxb m2 shb m4 sqb m8 seb men menb pre preb ape_mult
 
 * WIRE LOADS
 * Estimates for the control lines across the bank and for the bus to the readout, until the core is drawn

@@ -39,6 +39,27 @@ def test_probe_reads_as_the_opposite_register_value():
     assert read["register"] is None
 
 
+def test_multiplier_enable_spans_each_sequence():
+    text = ("in r0 1u new=b\nread r0 old=b\nmul r0 old=b\nmread 2 -> r1 new=a\nread r1 old=a\n"
+            "mread 8 -> r2 new=b\nread r2 old=b\nread r0\nread r0\nmul r0\nmprobe 4\nread r0\n")
+    assert intervals(text, "men") == [(500.0, 3000.0), (4000.0, 5500.0)]
+    assert intervals("read r0\nin r0 1u new=a\nread r0\n", "men") == []
+
+
+def test_multiplier_enable_rises_an_instruction_ahead_of_a_first_mul():
+    assert intervals("mul r0\nmread 2 -> r1 new=a\nread r1\n", "men") == [(0.0, 1000.0)]
+
+
+def test_mprobe_reads_the_multiplier_through_the_readout():
+    text = "in r0 1u new=b\nmul r0 old=b\nmprobe 4 tag=p\n"
+    read = compile_text(text)["readouts"][0]
+    assert read["tag"] == "p"
+    assert read["time"] == pytest.approx(1240e-9)
+    assert read["expected"] == pytest.approx(-0.25e-6)
+    assert intervals(text, "m4") == [(1000.0, 1500.0)]
+    assert intervals(text, "s_ro") == [(250.0, 500.0), (750.0, 1500.0)]
+
+
 def test_long_write_scales_its_phases():
     assert intervals("in r0 1u new=b len=4000n\nread r0\n", "w0") == [(10.0, 960.0)]
 
@@ -60,6 +81,9 @@ def test_stimulus_names_every_control():
     "in r0 1u new=a colour=red\nread r0\n",
     "in r0\n",
     "in r0 1u new=a\n",
+    "mread 2 -> r1 new=a\nread r1\n",
+    "in r0 1u new=a\nmul r0\nmprobe 3\n",
+    "in r0 1u new=a\nmul r0\nmprobe 2 -> r1\n",
 ])
 def test_bad_programs_fail(text):
     with pytest.raises(apeprog.ProgramError):

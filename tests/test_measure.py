@@ -159,6 +159,53 @@ def test_multiply_fails_on_a_missing_factor(run_folder):
     assert run_script("measure_multiply.py", run_folder, path)[0] == 1
 
 
+def fresh_multiply_program(inputs, idle=True):
+    text = PROBES + "clear\n"
+    if idle:
+        text += "in r0 500n new=b\nread r0 old=b tag=idle_a\nmul r0 old=b\nmread 8 -> r1 new=a\nread r1 old=a tag=idle_eighth\n"
+    for value in inputs:
+        text += f"in r0 {value} new=b\nread r0 old=b tag=a\n"
+        for factor, tag in [(2, "half"), (4, "quarter"), (8, "eighth")]:
+            text += f"mul r0 old=b\nmread {factor} -> r1 new=a\nread r1 old=a tag={tag}\nmprobe {factor} tag=probe_{tag}\n"
+    return compile_text(text)
+
+
+def test_multiply_probe_reads_the_opposite_sign(run_folder):
+    schedule = fresh_multiply_program(["500n", "-500n", "2u", "0"])
+
+    def current(read):
+        return read["expected"] + (2.5e-9 if read["tag"] == "probe_quarter" else 0.0)
+
+    code, figures, _ = run_script("measure_multiply.py", run_folder, write_run(run_folder, schedule, current))
+    assert code == 0
+    assert figures["probe_quarter_error_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["probe_half_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["error_quarter_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["idle_error_eighth_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_multiply_idle_case_alone(run_folder, sign):
+    schedule = fresh_multiply_program(["500n", "-500n", "0"])
+
+    def current(read):
+        return read["expected"] + (sign * 6.25e-9 if read["tag"] == "idle_eighth" else 0.0)
+
+    code, figures, _ = run_script("measure_multiply.py", run_folder, write_run(run_folder, schedule, current))
+    assert code == 0
+    assert figures["idle_error_eighth_pct"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["error_eighth_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_multiply_fails_on_an_idle_case_without_its_output(run_folder):
+    schedule = fresh_multiply_program(["500n", "0"])
+    schedule["readouts"] = [read for read in schedule["readouts"] if read["tag"] != "idle_eighth"]
+    path = write_run(run_folder, schedule, lambda read: read["expected"])
+    code, _, error = run_script("measure_multiply.py", run_folder, path)
+    assert code == 1
+    assert "no idle_eighth read" in error
+
+
 # HOLD
 
 def hold_program():
