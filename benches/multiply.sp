@@ -3,9 +3,9 @@
 .include $ROOT/build/programs/multiply.inc
 .include $ROOT/benches/core_fixture.inc
 
-.save v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump) v(xcore.xmult.vbm) v(vbp) v(xcore.vcn)
+.save v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump) v(xcore.xmult.vbm) v(vbp) v(xcore.vcn) v(xcore.xmult.vcm)
 
 .control
-wrdata wave.txt v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump) v(xcore.xmult.vbm) v(vbp) v(xcore.vcn)
+wrdata wave.txt v(vout) v(xcore.xmult.gm) v(xcore.bus) v(xcore.xmult.dump) v(xcore.xmult.vbm) v(vbp) v(xcore.vcn) v(xcore.xmult.vcm)
 .endc
 .end

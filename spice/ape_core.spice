@@ -74,7 +74,7 @@ xrop tia_in srob bus vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * BLOCKS
 xbank vdd vss bus vbp vcn r0 c0b wg0 wg0b r1 c1b wg1 wg1b r2 c2b wg2 wg2b r3 c3b wg3 wg3b r4 c4b wg4 wg4b r5 c5b wg5 wg5b fa_on fa_cb fa_s fa_sb fa_rst fa_rb fb_on fb_cb fb_s fb_sb fb_rst fb_rb nul nulb ape_regbank
-xmult vdd vss bus vbp vcn mwg mwgb mwx mwxb m2 shb m4 sqb m8 seb men menb pre preb ape_mult
+xmult vdd vss bus vbp mwg mwgb mwx mwxb m2 shb m4 sqb m8 seb men menb pre preb ape_mult
 
 * WIRE LOADS
 * Estimates for the control lines across the bank and for the bus to the readout, until the core is drawn

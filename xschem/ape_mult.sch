@@ -9,21 +9,20 @@ C {iopin.sym} -600 -480 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -460 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -440 0 0 {name=p3 lab=bus}
 C {iopin.sym} -600 -420 0 0 {name=p4 lab=vbp}
-C {iopin.sym} -600 -400 0 0 {name=p5 lab=vcn}
-C {ipin.sym} -600 -380 0 0 {name=p6 lab=mw}
-C {ipin.sym} -600 -360 0 0 {name=p7 lab=mwb}
-C {ipin.sym} -600 -340 0 0 {name=p8 lab=sw}
-C {ipin.sym} -600 -320 0 0 {name=p9 lab=swb}
-C {ipin.sym} -600 -300 0 0 {name=p10 lab=sh}
-C {ipin.sym} -600 -280 0 0 {name=p11 lab=shb}
-C {ipin.sym} -600 -260 0 0 {name=p12 lab=sq}
-C {ipin.sym} -600 -240 0 0 {name=p13 lab=sqb}
-C {ipin.sym} -600 -220 0 0 {name=p14 lab=se}
-C {ipin.sym} -600 -200 0 0 {name=p15 lab=seb}
-C {ipin.sym} -600 -180 0 0 {name=p16 lab=men}
-C {ipin.sym} -600 -160 0 0 {name=p17 lab=menb}
-C {ipin.sym} -600 -140 0 0 {name=p18 lab=pre}
-C {ipin.sym} -600 -120 0 0 {name=p19 lab=preb}
+C {ipin.sym} -600 -400 0 0 {name=p5 lab=mw}
+C {ipin.sym} -600 -380 0 0 {name=p6 lab=mwb}
+C {ipin.sym} -600 -360 0 0 {name=p7 lab=sw}
+C {ipin.sym} -600 -340 0 0 {name=p8 lab=swb}
+C {ipin.sym} -600 -320 0 0 {name=p9 lab=sh}
+C {ipin.sym} -600 -300 0 0 {name=p10 lab=shb}
+C {ipin.sym} -600 -280 0 0 {name=p11 lab=sq}
+C {ipin.sym} -600 -260 0 0 {name=p12 lab=sqb}
+C {ipin.sym} -600 -240 0 0 {name=p13 lab=se}
+C {ipin.sym} -600 -220 0 0 {name=p14 lab=seb}
+C {ipin.sym} -600 -200 0 0 {name=p15 lab=men}
+C {ipin.sym} -600 -180 0 0 {name=p16 lab=menb}
+C {ipin.sym} -600 -160 0 0 {name=p17 lab=pre}
+C {ipin.sym} -600 -140 0 0 {name=p18 lab=preb}
 T {Outside a multiply sequence men is low: the unit and dump sources are cut at their drains and only the bias branch draws current. Their gates sit on vbm, not vbp, so enabling them kicks no register's J.} -600 -60 0 0 0.2 0.2 {}
 T {WRITE GROUP, 8 UNITS} 0 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -31,9 +30,9 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbm}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=pw}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MC0 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MC0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=nw}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vcn}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vcm}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=uw}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN0 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -46,9 +45,9 @@ C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=vbm}
 C {lab_pin.sym} 220 30 0 0 {name=l15 lab=pw}
 C {lab_pin.sym} 220 0 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MC1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MC1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l17 lab=nw}
-C {lab_pin.sym} 180 200 0 0 {name=l18 lab=vcn}
+C {lab_pin.sym} 180 200 0 0 {name=l18 lab=vcm}
 C {lab_pin.sym} 220 230 0 0 {name=l19 lab=uw}
 C {lab_pin.sym} 220 200 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -61,9 +60,9 @@ C {lab_pin.sym} 420 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=vbm}
 C {lab_pin.sym} 420 30 0 0 {name=l27 lab=pw}
 C {lab_pin.sym} 420 0 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MC2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MC2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=nw}
-C {lab_pin.sym} 380 200 0 0 {name=l30 lab=vcn}
+C {lab_pin.sym} 380 200 0 0 {name=l30 lab=vcm}
 C {lab_pin.sym} 420 230 0 0 {name=l31 lab=uw}
 C {lab_pin.sym} 420 200 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MN2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -76,9 +75,9 @@ C {lab_pin.sym} 620 -30 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=vbm}
 C {lab_pin.sym} 620 30 0 0 {name=l39 lab=pw}
 C {lab_pin.sym} 620 0 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MC3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MC3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l41 lab=nw}
-C {lab_pin.sym} 580 200 0 0 {name=l42 lab=vcn}
+C {lab_pin.sym} 580 200 0 0 {name=l42 lab=vcm}
 C {lab_pin.sym} 620 230 0 0 {name=l43 lab=uw}
 C {lab_pin.sym} 620 200 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MN3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -91,9 +90,9 @@ C {lab_pin.sym} 820 -30 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l50 lab=vbm}
 C {lab_pin.sym} 820 30 0 0 {name=l51 lab=pw}
 C {lab_pin.sym} 820 0 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MC4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MC4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l53 lab=nw}
-C {lab_pin.sym} 780 200 0 0 {name=l54 lab=vcn}
+C {lab_pin.sym} 780 200 0 0 {name=l54 lab=vcm}
 C {lab_pin.sym} 820 230 0 0 {name=l55 lab=uw}
 C {lab_pin.sym} 820 200 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MN4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -106,9 +105,9 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l62 lab=vbm}
 C {lab_pin.sym} 1020 30 0 0 {name=l63 lab=pw}
 C {lab_pin.sym} 1020 0 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MC5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MC5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l65 lab=nw}
-C {lab_pin.sym} 980 200 0 0 {name=l66 lab=vcn}
+C {lab_pin.sym} 980 200 0 0 {name=l66 lab=vcm}
 C {lab_pin.sym} 1020 230 0 0 {name=l67 lab=uw}
 C {lab_pin.sym} 1020 200 0 0 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MN5 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -121,9 +120,9 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l74 lab=vbm}
 C {lab_pin.sym} 1220 30 0 0 {name=l75 lab=pw}
 C {lab_pin.sym} 1220 0 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MC6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MC6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l77 lab=nw}
-C {lab_pin.sym} 1180 200 0 0 {name=l78 lab=vcn}
+C {lab_pin.sym} 1180 200 0 0 {name=l78 lab=vcm}
 C {lab_pin.sym} 1220 230 0 0 {name=l79 lab=uw}
 C {lab_pin.sym} 1220 200 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MN6 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -136,9 +135,9 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l86 lab=vbm}
 C {lab_pin.sym} 1420 30 0 0 {name=l87 lab=pw}
 C {lab_pin.sym} 1420 0 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MC7 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MC7 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l89 lab=nw}
-C {lab_pin.sym} 1380 200 0 0 {name=l90 lab=vcn}
+C {lab_pin.sym} 1380 200 0 0 {name=l90 lab=vcm}
 C {lab_pin.sym} 1420 230 0 0 {name=l91 lab=uw}
 C {lab_pin.sym} 1420 200 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MN7 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -147,7 +146,7 @@ C {lab_pin.sym} 1380 400 0 0 {name=l94 lab=gm}
 C {lab_pin.sym} 1420 430 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l96 lab=vss}
 T {pMOS unit: J/8 from vbm, L 4u for output resistance} 45 -45 0 0 0.2 0.2 {}
-T {cascode per unit, so every group has the same cascode; wide and long, so the unit drain hardly moves with the bus between write and read} 45 235 0 0 0.2 0.2 {}
+T {cascode per unit on the multiplier own vcm, so every group has the same cascode and no men edge reaches the registers vcn; 2 um2, so vcm settles within an instruction} 45 235 0 0 0.2 0.2 {}
 T {nMOS unit: L 2u puts its Vgs at J/8 on the memory's at J, so the write bus sits where the reads hold it; 0.3 um2 for little gate leakage} 45 435 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MEw l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l97 lab=pw}
@@ -187,9 +186,9 @@ C {lab_pin.sym} 20 770 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l122 lab=vbm}
 C {lab_pin.sym} 20 830 0 0 {name=l123 lab=ph}
 C {lab_pin.sym} 20 800 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MC8 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MC8 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l125 lab=nh}
-C {lab_pin.sym} -20 1000 0 0 {name=l126 lab=vcn}
+C {lab_pin.sym} -20 1000 0 0 {name=l126 lab=vcm}
 C {lab_pin.sym} 20 1030 0 0 {name=l127 lab=uh}
 C {lab_pin.sym} 20 1000 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MN8 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -202,9 +201,9 @@ C {lab_pin.sym} 220 770 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 180 800 0 0 {name=l134 lab=vbm}
 C {lab_pin.sym} 220 830 0 0 {name=l135 lab=ph}
 C {lab_pin.sym} 220 800 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MC9 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MC9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l137 lab=nh}
-C {lab_pin.sym} 180 1000 0 0 {name=l138 lab=vcn}
+C {lab_pin.sym} 180 1000 0 0 {name=l138 lab=vcm}
 C {lab_pin.sym} 220 1030 0 0 {name=l139 lab=uh}
 C {lab_pin.sym} 220 1000 0 0 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MN9 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -217,9 +216,9 @@ C {lab_pin.sym} 420 770 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 380 800 0 0 {name=l146 lab=vbm}
 C {lab_pin.sym} 420 830 0 0 {name=l147 lab=ph}
 C {lab_pin.sym} 420 800 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC10 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MC10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l149 lab=nh}
-C {lab_pin.sym} 380 1000 0 0 {name=l150 lab=vcn}
+C {lab_pin.sym} 380 1000 0 0 {name=l150 lab=vcm}
 C {lab_pin.sym} 420 1030 0 0 {name=l151 lab=uh}
 C {lab_pin.sym} 420 1000 0 0 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MN10 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -232,9 +231,9 @@ C {lab_pin.sym} 620 770 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l158 lab=vbm}
 C {lab_pin.sym} 620 830 0 0 {name=l159 lab=ph}
 C {lab_pin.sym} 620 800 0 0 {name=l160 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MC11 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MC11 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l161 lab=nh}
-C {lab_pin.sym} 580 1000 0 0 {name=l162 lab=vcn}
+C {lab_pin.sym} 580 1000 0 0 {name=l162 lab=vcm}
 C {lab_pin.sym} 620 1030 0 0 {name=l163 lab=uh}
 C {lab_pin.sym} 620 1000 0 0 {name=l164 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MN11 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -280,9 +279,9 @@ C {lab_pin.sym} 20 1570 0 0 {name=l193 lab=vdd}
 C {lab_pin.sym} -20 1600 0 0 {name=l194 lab=vbm}
 C {lab_pin.sym} 20 1630 0 0 {name=l195 lab=pq}
 C {lab_pin.sym} 20 1600 0 0 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MC12 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MC12 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l197 lab=nq}
-C {lab_pin.sym} -20 1800 0 0 {name=l198 lab=vcn}
+C {lab_pin.sym} -20 1800 0 0 {name=l198 lab=vcm}
 C {lab_pin.sym} 20 1830 0 0 {name=l199 lab=uq}
 C {lab_pin.sym} 20 1800 0 0 {name=l200 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MN12 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -295,9 +294,9 @@ C {lab_pin.sym} 220 1570 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 180 1600 0 0 {name=l206 lab=vbm}
 C {lab_pin.sym} 220 1630 0 0 {name=l207 lab=pq}
 C {lab_pin.sym} 220 1600 0 0 {name=l208 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MC13 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MC13 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l209 lab=nq}
-C {lab_pin.sym} 180 1800 0 0 {name=l210 lab=vcn}
+C {lab_pin.sym} 180 1800 0 0 {name=l210 lab=vcm}
 C {lab_pin.sym} 220 1830 0 0 {name=l211 lab=uq}
 C {lab_pin.sym} 220 1800 0 0 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=MN13 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -343,9 +342,9 @@ C {lab_pin.sym} 20 2370 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} -20 2400 0 0 {name=l242 lab=vbm}
 C {lab_pin.sym} 20 2430 0 0 {name=l243 lab=pe}
 C {lab_pin.sym} 20 2400 0 0 {name=l244 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MC14 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MC14 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 0 {name=l245 lab=ne}
-C {lab_pin.sym} -20 2600 0 0 {name=l246 lab=vcn}
+C {lab_pin.sym} -20 2600 0 0 {name=l246 lab=vcm}
 C {lab_pin.sym} 20 2630 0 0 {name=l247 lab=ue}
 C {lab_pin.sym} 20 2600 0 0 {name=l248 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MN14 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -396,7 +395,7 @@ C {lab_pin.sym} 220 3170 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 180 3200 0 0 {name=l282 lab=vbm}
 C {lab_pin.sym} 220 3230 0 0 {name=l283 lab=pd}
 C {lab_pin.sym} 220 3200 0 0 {name=l284 lab=vdd}
-T {2J from vbm, the vbp diode's geometry} 45 3155 0 0 0.2 0.2 {}
+T {2J from vbm in the vbp diode geometry: during a 1/8 read 14 idle units dump up to 1.75 FS} 45 3155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MEd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 3170 0 0 {name=l285 lab=pd}
 C {lab_pin.sym} 380 3200 0 0 {name=l286 lab=menb}
@@ -418,66 +417,81 @@ C {lab_pin.sym} 220 3370 0 0 {name=l297 lab=dump}
 C {lab_pin.sym} 180 3400 0 0 {name=l298 lab=dump}
 C {lab_pin.sym} 220 3430 0 0 {name=l299 lab=vss}
 C {lab_pin.sym} 220 3400 0 0 {name=l300 lab=vss}
-T {2J diode at the memory density: idle units dump up to 15/8 FS into it, which keeps each device between 2 and 6 uA and the dump within the bus range} 45 3435 0 0 0.2 0.2 {}
+T {2J diode at the memory density: each device stays between 2 and 6 uA, so the dump stays within the bus range and every idle unit saturated} 45 3435 0 0 0.2 0.2 {}
 T {BIAS BRANCH} 0 3700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=MBA l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3770 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} -20 3800 0 0 {name=l302 lab=vbp}
-C {lab_pin.sym} 20 3830 0 0 {name=l303 lab=vnm}
+C {lab_pin.sym} 20 3830 0 0 {name=l303 lab=vcm}
 C {lab_pin.sym} 20 3800 0 0 {name=l304 lab=vdd}
 T {J/8 from vbp, the unit geometry; always on} 45 3755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 4000 0 0 {name=MBB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 3970 0 0 {name=l305 lab=vnm}
-C {lab_pin.sym} 180 4000 0 0 {name=l306 lab=vnm}
-C {lab_pin.sym} 220 4030 0 0 {name=l307 lab=vss}
-C {lab_pin.sym} 220 4000 0 0 {name=l308 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4000 0 0 {name=MBC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 3970 0 0 {name=l309 lab=vbm}
-C {lab_pin.sym} 380 4000 0 0 {name=l310 lab=vnm}
-C {lab_pin.sym} 420 4030 0 0 {name=l311 lab=vss}
-C {lab_pin.sym} 420 4000 0 0 {name=l312 lab=vss}
-T {1:1 mirror, L 4u; its ratio error only scales the unit bias, which cancels between write and read} 245 4035 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3800 0 0 {name=MBD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 3770 0 0 {name=l313 lab=vdd}
-C {lab_pin.sym} 380 3800 0 0 {name=l314 lab=vbm}
-C {lab_pin.sym} 420 3830 0 0 {name=l315 lab=vbm}
-C {lab_pin.sym} 420 3800 0 0 {name=l316 lab=vdd}
-T {vbm diode: unit geometry at J/8, so every unit and the dump run at the registers' density} 445 3755 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 3900 0 0 {name=RB w=0.5e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3870 0 0 {name=l305 lab=vcm}
+C {lab_pin.sym} 200 3930 0 0 {name=l306 lab=vnm}
+T {about 0.1 V at J/8: vcm holds the unit drains near 0.2 V, where the unit is saturated and the cascode still is at the lowest write bus} 245 3885 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4100 0 0 {name=MBB l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4070 0 0 {name=l307 lab=vnm}
+C {lab_pin.sym} 180 4100 0 0 {name=l308 lab=vnm}
+C {lab_pin.sym} 220 4130 0 0 {name=l309 lab=vss}
+C {lab_pin.sym} 220 4100 0 0 {name=l310 lab=vss}
+T {unit replica diode, so vcm tracks the unit Vgs} 245 4135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4100 0 0 {name=MBC1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 4070 0 0 {name=l311 lab=vbm}
+C {lab_pin.sym} 380 4100 0 0 {name=l312 lab=vnm}
+C {lab_pin.sym} 420 4130 0 0 {name=l313 lab=vss}
+C {lab_pin.sym} 420 4100 0 0 {name=l314 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4100 0 0 {name=MBC2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 4070 0 0 {name=l315 lab=vbm}
+C {lab_pin.sym} 580 4100 0 0 {name=l316 lab=vnm}
+C {lab_pin.sym} 620 4130 0 0 {name=l317 lab=vss}
+C {lab_pin.sym} 620 4100 0 0 {name=l318 lab=vss}
+T {two unit replicas: J/4 into the vbm diodes} 445 4135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3800 0 0 {name=MBD1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3770 0 0 {name=l319 lab=vdd}
+C {lab_pin.sym} 380 3800 0 0 {name=l320 lab=vbm}
+C {lab_pin.sym} 420 3830 0 0 {name=l321 lab=vbm}
+C {lab_pin.sym} 420 3800 0 0 {name=l322 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3800 0 0 {name=MBD2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3770 0 0 {name=l323 lab=vdd}
+C {lab_pin.sym} 580 3800 0 0 {name=l324 lab=vbm}
+C {lab_pin.sym} 620 3830 0 0 {name=l325 lab=vbm}
+C {lab_pin.sym} 620 3800 0 0 {name=l326 lab=vdd}
+T {vbm diodes, two units at J/8 each: twice the unit gm, so vbm recovers from the enable within the instruction ahead of the write} 445 3755 0 0 0.2 0.2 {}
 T {GATE} 0 4300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4400 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4370 0 0 {name=l317 lab=gm}
-C {lab_pin.sym} -20 4400 0 0 {name=l318 lab=mw}
-C {lab_pin.sym} 20 4430 0 0 {name=l319 lab=bus}
-C {lab_pin.sym} 20 4400 0 0 {name=l320 lab=vss}
+C {lab_pin.sym} 20 4370 0 0 {name=l327 lab=gm}
+C {lab_pin.sym} -20 4400 0 0 {name=l328 lab=mw}
+C {lab_pin.sym} 20 4430 0 0 {name=l329 lab=bus}
+C {lab_pin.sym} 20 4400 0 0 {name=l330 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 4400 0 0 {name=MGP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4370 0 0 {name=l321 lab=gm}
-C {lab_pin.sym} 180 4400 0 0 {name=l322 lab=mwb}
-C {lab_pin.sym} 220 4430 0 0 {name=l323 lab=bus}
-C {lab_pin.sym} 220 4400 0 0 {name=l324 lab=vdd}
+C {lab_pin.sym} 220 4370 0 0 {name=l331 lab=gm}
+C {lab_pin.sym} 180 4400 0 0 {name=l332 lab=mwb}
+C {lab_pin.sym} 220 4430 0 0 {name=l333 lab=bus}
+C {lab_pin.sym} 220 4400 0 0 {name=l334 lab=vdd}
 T {gate switch: 1u halves keep the write loop damped at ss, 1.08 V, where the bus sits near both thresholds} 45 4325 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4400 0 0 {name=MGND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 4370 0 0 {name=l325 lab=gm}
-C {lab_pin.sym} 380 4400 0 0 {name=l326 lab=mwb}
-C {lab_pin.sym} 420 4430 0 0 {name=l327 lab=gm}
-C {lab_pin.sym} 420 4400 0 0 {name=l328 lab=vss}
+C {lab_pin.sym} 420 4370 0 0 {name=l335 lab=gm}
+C {lab_pin.sym} 380 4400 0 0 {name=l336 lab=mwb}
+C {lab_pin.sym} 420 4430 0 0 {name=l337 lab=gm}
+C {lab_pin.sym} 420 4400 0 0 {name=l338 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 4400 0 0 {name=MGPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 4370 0 0 {name=l329 lab=gm}
-C {lab_pin.sym} 580 4400 0 0 {name=l330 lab=mw}
-C {lab_pin.sym} 620 4430 0 0 {name=l331 lab=gm}
-C {lab_pin.sym} 620 4400 0 0 {name=l332 lab=vdd}
+C {lab_pin.sym} 620 4370 0 0 {name=l339 lab=gm}
+C {lab_pin.sym} 580 4400 0 0 {name=l340 lab=mw}
+C {lab_pin.sym} 620 4430 0 0 {name=l341 lab=gm}
+C {lab_pin.sym} 620 4400 0 0 {name=l342 lab=vdd}
 T {half-size dummies on opposite phases take back the switch's channel charge} 445 4355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 4400 0 0 {name=MSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 4370 0 0 {name=l333 lab=gm}
-C {lab_pin.sym} 780 4400 0 0 {name=l334 lab=pre}
-C {lab_pin.sym} 820 4430 0 0 {name=l335 lab=nw}
-C {lab_pin.sym} 820 4400 0 0 {name=l336 lab=vss}
+C {lab_pin.sym} 820 4370 0 0 {name=l343 lab=gm}
+C {lab_pin.sym} 780 4400 0 0 {name=l344 lab=pre}
+C {lab_pin.sym} 820 4430 0 0 {name=l345 lab=nw}
+C {lab_pin.sym} 820 4400 0 0 {name=l346 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4400 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 4370 0 0 {name=l337 lab=gm}
-C {lab_pin.sym} 980 4400 0 0 {name=l338 lab=preb}
-C {lab_pin.sym} 1020 4430 0 0 {name=l339 lab=nw}
-C {lab_pin.sym} 1020 4400 0 0 {name=l340 lab=vdd}
+C {lab_pin.sym} 1020 4370 0 0 {name=l347 lab=gm}
+C {lab_pin.sym} 980 4400 0 0 {name=l348 lab=preb}
+C {lab_pin.sym} 1020 4430 0 0 {name=l349 lab=nw}
+C {lab_pin.sym} 1020 4400 0 0 {name=l350 lab=vdd}
 T {preset: joins the gate to the write group on the dump from men rising to the write, so a write never starts from a leaked gate} 845 4355 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 4430 0 0 {name=CM model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 4400 0 0 {name=l341 lab=gm}
-C {lab_pin.sym} 1400 4460 0 0 {name=l342 lab=vss}
+C {lab_pin.sym} 1400 4400 0 0 {name=l351 lab=gm}
+C {lab_pin.sym} 1400 4460 0 0 {name=l352 lab=vss}
 T {0.4 pF: with the bus, the write settles in 230 ns at 2 uA at every corner, and the gate droops under 0.1 mV before its read} 1445 4415 0 0 0.2 0.2 {}

@@ -33,12 +33,23 @@ every transmission gate conducts, and near 0.27 V at 2 uA at ff and 70 C, so the
 
 ### Multiplier
 
-Fifteen nMOS units (W=0.15u L=1.2u, memory density at J/8) share one gate with 0.6 pF, each with its own pMOS
-source (W=1u L=4u) and its own cascode. Eight units write, and groups of 4, 2 and 1 read, for 1/2, 1/4 and 1/8.
-All 15 units and their sources stay on between instructions too, so no pMOS drain swings onto vbp. Groups that
-are not selected are steered to a 2J dump diode at the bus voltage, so every unit is saturated in write and read
-and the held gate sees the same channel charge. The multiplier
-write uses the whole 230 ns window and has no fine step.
+Fifteen nMOS units (W=0.15u L=2u, memory density at J/8) share one gate with 0.4 pF, each with its own
+degenerated pMOS source (W=1u L=4u over 0.2 V of rhigh) and its own cascode. Eight units write, and groups of 4,
+2 and 1 read, for 1/2, 1/4 and 1/8. The write uses the whole 230 ns window and has no fine step. The gate switch is
+a 1 um transmission gate with half-size dummies on the opposite phases, which keeps the write loop damped at
+ss, 1.08 V and 0 C. Groups that are not selected sit on a dump diode near the bus voltage, so every unit stays
+saturated.
+
+The multiplier is on only inside a multiply sequence. The men input cuts every unit and the dump at their
+drains, and only the multiplier's bias branch stays on. That branch takes J/8 from vbp and makes the units' gate
+bias vbm (1 uA) and the cascode bias vcm, so the enable edges reach neither the registers' J nor their vcn. A
+latch in the core presets the gate from men rising until the first write of the sequence, joining it to the write
+group on the dump, so no write starts from a gate that leakage has moved. The program compiler raises men one
+instruction ahead of each `mul` and lowers it at the end of the last multiplier read that follows.
+
+Every multiply in the benches writes the multiplier afresh before each factor (`mul` then `mread`), so a read is
+never more than 500 ns after its write. `mprobe K` reads the multiplier's group K straight into the readout, with
+no destination register.
 
 ### Flag
 
@@ -80,6 +91,7 @@ so a read sees nearly the drain voltage of the fine sample. Rf is 150 kohm of rp
 | fa_smp, fa_rst, fa_on | in | Fine half a: sample, reset, connect (fb likewise) |
 | mw | in | Multiplier write |
 | m2, m4, m8 | in | Multiplier read at 1/2, 1/4, 1/8 |
+| men | in | Multiplier enable, from one instruction ahead of a `mul` to the end of its last read |
 | s_in, s_ro | in | Input and readout switches |
 | flag | in | Activity flag; low blocks writes and fine samples |
 | trim0..trim4, done | out | Search result |
@@ -88,7 +100,8 @@ so a read sees nearly the drain voltage of the fine sample. Rf is 150 kohm of rp
 
 One instruction takes 500 ns. Sources, the destination and the old half connect from 0 to 250 ns. The coarse
 write runs from 10 to 120 ns. The new half connects at 125 ns and samples from 130 to 240 ns. A multiplier write
-holds its gate switch from 10 to 240 ns. A readout samples vout at 240 ns. From 250 to 500 ns the readout holds
+holds its gate switch from 10 to 240 ns. An `mprobe` connects its read group and the readout for the whole
+instruction. A readout samples vout at 240 ns. From 250 to 500 ns the readout holds
 the bus. A program starts with a clear instruction that diode-connects all six registers together, so no first
 write starts from a gate at 0 V.
 

@@ -55,9 +55,42 @@ the dump.
 units ran at another drain voltage than the write group's, 0.12 V from triode. Fix: one cascode per unit.
 
 **Multiplier write rings at ss, 1.08 V.** With L=2u units the write bus rises until both halves of the 0.3 um
-gate switch sit near threshold, and the write loop is underdamped (64% at ss_cold). Fix, not yet in this
-revision: L=1.6u units and a 1 um gate switch with dummies on the gate, which reached 2.1 to 2.4% at tt and
-ss_cold in a separate bench run.
+gate switch sit near threshold, and the write loop is underdamped (64% at ss_cold, committed design; 3.0, 2.7
+and 2.0% at tt in /tmp/helper-mult/base_tt). Fix: a 1 um gate switch with half-size dummies and 0.4 pF, so
+(C_M + bus)/gm stays near 25 ns and the loop is damped. The multiply bench at ss_cold then read 0.92, 0.95 and
+2.74% (attempt 1).
+
+**Multiplier gate drifts before its later reads.** Reading 1/2, 1/4 and 1/8 from one write left the 1/8 read
+3 us after the write, and the gate moved up to 0.38 mV at ff_hot in that time. Fix: every factor gets a fresh
+`mul` just before its `mread`, so no read is more than 500 ns from its write.
+
+**Standing multiplier current.** The 15 units and the 2J dump drew 15.5 uA between instructions. Fix: the men
+enable cuts every unit and dump source at its drain outside a multiply sequence. The units' gates moved to their
+own vbm, made by a branch from vbp that stays on, so the enable edges never reach the registers' J.
+
+**Multiplier units kicked the registers' vcn when disabled.** With the unit cascodes on vcn (120 um2 of gate), the
+units turning off at the end of a sequence pulled vcn 10 mV low for more than 240 ns, and the next register read
+was 23 nA off: the first-multiply-after-idle case read 37% at tt and 49% at ff_hot (attempt 1). Fix: the
+multiplier cascodes take their own vcm from the multiplier's bias branch, which brought that case to 11% at tt
+(attempt 2, where the dummy change below added its own offset).
+
+**Gate switch dummy timed after the switch.** Driving the nMOS dummy from a signal one gate later than the
+switch, and dropping the pMOS dummy, overcompensated. The held gate stepped up 1.4 mV when the switch opened,
+giving a 6.5 nA offset at 1/8 and 9 to 10% at tt (attempt 2). Fix: the dummies went back to the opposite phases
+of the switch, where the gate step was under 0.05 mV at tt.
+
+**Multiplier gain error from the source register's output conductance.** The multiplier write has no fine step,
+so the bus sits at the write group's own Vgs, which moves 45 mV at +FS (tt) and 70 mV at ff_hot away from the
+readout's bus. A register holding +FS delivers about 1 uS times that difference, so M is about 2% small at tt
+and 4% at ff_hot (attempt 1; a run with the multiplier written from the bench input instead of a register showed
+the register's own read of +FS to be 11% off against the input, the same mechanism). Not fixed yet: it needs the
+register output conductance of 0.1 uS that Coarse accuracy in the architecture asks for, or a write bus held
+at the read bus.
+
+**Multiplier unit bias moved between write and read.** vbp kicks at each instruction reach vbm through the bias
+branch, and vbm recovers in about 150 ns, so it stood 0.1 to 0.2 mV apart at the write's end and at the read,
+about 1 nA at 1/8 through one unit's gm (attempts 1 and 2). Fix in attempt 3: a 0.2 V source resistor on every
+pMOS unit and on the vbm diodes cuts the unit's sensitivity to vbm fourfold.
 
 ## Bias
 
