@@ -273,6 +273,7 @@ C {lab_pin.sym} 3020 970 0 0 {name=l189 lab=nh}
 C {lab_pin.sym} 2980 1000 0 0 {name=l190 lab=sh}
 C {lab_pin.sym} 3020 1030 0 0 {name=l191 lab=dump}
 C {lab_pin.sym} 3020 1000 0 0 {name=l192 lab=vdd}
+T {steering as in the write group; the same switch in every group, which carries only its group's net current} 2845 755 0 0 0.2 0.2 {}
 T {QUARTER GROUP, 2 UNITS} 0 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP12 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l193 lab=vdd}
@@ -336,6 +337,7 @@ C {lab_pin.sym} 3020 1770 0 0 {name=l237 lab=nq}
 C {lab_pin.sym} 2980 1800 0 0 {name=l238 lab=sq}
 C {lab_pin.sym} 3020 1830 0 0 {name=l239 lab=dump}
 C {lab_pin.sym} 3020 1800 0 0 {name=l240 lab=vdd}
+T {steering as in the write group; the same switch in every group, which carries only its group's net current} 2845 1555 0 0 0.2 0.2 {}
 T {EIGHTH GROUP, 1 UNIT} 0 2300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP14 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l241 lab=vdd}
@@ -384,6 +386,7 @@ C {lab_pin.sym} 3020 2570 0 0 {name=l273 lab=ne}
 C {lab_pin.sym} 2980 2600 0 0 {name=l274 lab=se}
 C {lab_pin.sym} 3020 2630 0 0 {name=l275 lab=dump}
 C {lab_pin.sym} 3020 2600 0 0 {name=l276 lab=vdd}
+T {steering as in the write group; the same switch in every group, which carries only its group's net current} 2845 2355 0 0 0.2 0.2 {}
 T {DUMP} 0 3100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MDJ1 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l277 lab=vdd}

@@ -89,8 +89,23 @@ at the read bus.
 
 **Multiplier unit bias moved between write and read.** vbp kicks at each instruction reach vbm through the bias
 branch, and vbm recovers in about 150 ns, so it stood 0.1 to 0.2 mV apart at the write's end and at the read,
-about 1 nA at 1/8 through one unit's gm (attempts 1 and 2). Fix in attempt 3: a 0.2 V source resistor on every
-pMOS unit and on the vbm diodes cuts the unit's sensitivity to vbm fourfold.
+about 1 nA at 1/8 through one unit's gm (attempts 1 and 2). A 0.2 V source resistor on every pMOS unit and on the
+vbm diodes (attempt 3) cut the unit's sensitivity fourfold but slowed vbm by the same factor, so the first write
+after the enable missed by 16% at tt and 8% at ff_hot. Taken out again. The vbm diodes now carry J/4 (two units),
+which halves vbm's recovery time. Not fully fixed: vbm still moves by about 0.1 mV within an instruction.
+
+**Dump starved at -FS.** With the dump cut to 3 uA, the 14 idle units of a 1/8 read could dump up to 1.75 FS,
+more than the dump source, and the -2u input missed by 21% at tt (attempt 4). Fix: the dump keeps its 2J source
+and 2J diode.
+
+**First write of a new value short by 2 to 5%.** With the fresh `mul` before each factor, the 1/2 read follows
+the first write of a new input and the 1/4 and 1/8 reads follow a repeat write of the same input. At tt the 1/2
+figure was 3.7% against 2.1% and 1.6% (ss_cold 5.1% against 1.1% and 3.9%), so the 230 ns write leaves a few
+per mille of its step. Raising men two instructions ahead did not help (4.6% at tt, 5.4% at ss_cold), which
+rules out the enable. A multiplier write of two clocks (`mul ... len=1000n`, 470 ns) made it worse (6.1, 5.2
+and 3.8% at tt, 5.5, 3.8 and 1.2% at ss_cold), so the write's own settling is not the cause. Not fixed yet: the
+likeliest cause is the source register, whose delivered current keeps moving with the write bus after a large
+step (see the gain error above).
 
 ## Bias
 
