@@ -137,3 +137,27 @@ design took another fix than the one proposed, the reason is given.
      - Controller rule: a read that follows a flag-conditional write is unchained in every element, with the
        old half off the bus.
      - ``top`` runs a blocked write followed by an unchained move.
+   * - L3
+     - The multiplier write rang at ss, 1.08 V, 0 C (64 to 68%), with 2 to 5.5% gain error elsewhere and a 0.6
+       to 9 nA offset at 1/8.
+     - high
+     - A 1 um gate switch with half-size dummies and 0.4 pF end the ringing (1.1 to 5.1% at ss_cold). The gain
+       error that is left comes from the source register's output conductance over the write bus, and the
+       offset from the destination's single-step offset; both are listed as open.
+     - ``multiply`` at every corner, with ``multiply.probe_*_error_pct`` for the multiplier alone.
+   * - L4
+     - 71.1 uW at tt, 15.5 uA of it a multiplier that stayed on between instructions.
+     - high
+     - The men input cuts the units and the dump outside a multiply sequence. 54.2 uW at tt.
+     - ``power`` at tt.
+   * - P4
+     - The multiplier gate drooped between its write and a 1/8 read 3 us later.
+     - high
+     - Every factor gets a fresh ``mul`` just before its ``mread``.
+     - ``multiply`` at ff_hot and fs_hot.
+   * - P5
+     - After men rises, the unit bias and the shared gate start from wherever they were left.
+     - medium
+     - The unit bias branch stays on, men rises one instruction ahead of the ``mul``, and a latch presets the
+       gate to the write group on the dump until the write starts.
+     - ``multiply.idle_error_eighth_pct``, the first multiply since power-up, at every corner.

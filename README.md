@@ -11,7 +11,7 @@ SystemVerilog. The array controller, the 2 MHz clock and its phases are outside 
 ```
  iin --s_in--+
              |            +-- fine halves Fa, Fb (nMOS at J/4, cascoded, own J/4 source)
- R0..R5 -----+---- BUS ---+-- multiplier: 15 units, groups of 8 (write), 4, 2, 1 (read), dump diode
+ R0..R5 -----+---- BUS ---+-- multiplier: 15 units, groups of 8 (write), 4, 2, 1 (read), dump diode, men
  (cascoded nMOS memory,   +-- null register (2J diode), on the bus only while the flag blocks a write
   0.6 pF MIM, own J)      +--s_ro-- TIA (nMOS common source at 4J, Rf 150 kohm, Cf 120 fF) -- vout
  reference (beta multiplier, rsil) -- trim DAC (0.693 to 1.305 of J) -- vbn, vbp, vcn
@@ -31,9 +31,9 @@ rows over 30 fixed-seed samples at tt). Rows marked open are on `signoff/pending
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
 | Two-step move A to C to B, signal-dependent error over +-FS | at most 1.5 % FS | 0.86752 % FS at ss_cold | met |
-| Multiplier error at 1/2, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 64.4 % at ss_cold | open |
-| Multiplier error at 1/4, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 65.463 % at ss_cold | open |
-| Multiplier error at 1/8, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 67.69 % at ss_cold | open |
+| Multiplier error at 1/2, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 8.2787 % at ff_hot | open |
+| Multiplier error at 1/4, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 7.733 % at ff_hot | open |
+| Multiplier error at 1/8, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 10.864 % at ff_hot | open |
 | Stored value after a 250 ns write (coarse and fine steps) against a long write, worst FS step | at most 0.5 % FS | 0.45849 % FS at fs_hot | met |
 | Change of a held value over 5 us at 70 C | at most 2 % FS | 0.19139 % FS at ff_hot temp=70 | met |
 | Sigma of the two-step move error at +FS, offset included | at most 0.5 % FS | 0.5720232 % FS at tt, sigma of 30 samples | open |
@@ -42,7 +42,7 @@ rows over 30 fixed-seed samples at tt). Rows marked open are on `signoff/pending
 | Reference current at the lowest trim code (30% under the 4 uA target) | at most 2.8 uA | 2.77864 uA at tt | met |
 | Reference current at the highest trim code (30% over the 4 uA target) | at least 5.2 uA | 5.23465 uA at tt | met |
 | Largest step between adjacent trim codes, share of the 4 uA target | at most 2 % | 1.98758 % at tt | met |
-| Power of the whole IP over a repeating move sequence | at most 60 uW | 71.131 uW at tt | open |
+| Power of the whole IP over a repeating move sequence | at most 60 uW | 54.206 uW at tt | met |
 | Model against transistors, two-step move error, largest difference over the input sweep | at most 0.3 % FS | not built yet | open |
 | Model's 3x3 Sobel edge map on a 16x16 image, RMS distance from exact arithmetic | at most 2 % FS | not measured (no model yet) | stretch, gates nothing |
 | Whole IP from power-up: trim search, register pattern, move, add, multiply, flag; results outside tolerance | at most 0 results | 0 results at tt | met |
@@ -54,6 +54,9 @@ rows over 30 fixed-seed samples at tt). Rows marked open are on `signoff/pending
 | Routing and antenna violations after the kit's stock OpenROAD flow | at most 0 violations | not built yet | open |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | not built yet | open |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | not built yet | open |
+
+The three multiplier rows and the power row come from single-bench runs (`signoff sim`) of the current
+multiplier at each corner, not yet from a whole sign-off run.
 
 ## Set-up
 

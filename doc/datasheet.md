@@ -135,4 +135,21 @@ specification's unless named.
 | Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
 | Readout phase margin at the crossings (run by hand, 80 fF and 1J readout) | 63 to 70 degrees | tia_loop |
 
-The multiplier is still being reworked, and its figures in the README are those of an unfinished design.
+The multiplier is still being reworked. Its figures from the multiply bench, one `signoff sim` run a corner, are
+below. The rows are y_B - k y_A with the offset included, the probe is the multiplier read straight into the
+readout (`mprobe`), and the idle case is the first multiply since power-up, read at 1/8 from a 25% FS input.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Error at 1/2, % | 3.73 | 5.05 | 8.28 | 4.26 | 7.45 |
+| Error at 1/4, % | 2.07 | 1.14 | 7.73 | 1.04 | 6.54 |
+| Error at 1/8, % | 1.63 | 3.90 | 10.86 | 4.21 | 9.30 |
+| Output offset at 1/8, nA | -0.62 | -2.09 | 5.91 | -2.96 | 5.63 |
+| Probe error at 1/2, 1/4, 1/8, % | 2.75, 1.67, 1.43 | 3.94, 1.75, 1.69 | 6.87, 5.75, 6.03 | 2.20, 0.30, 0.50 | 6.09, 4.64, 4.74 |
+| Probe offset at 1/8, nA | 0.95 | -0.01 | -0.32 | 0.37 | 0.16 |
+| First multiply after idle, error at 1/8, % | 2.25 | 1.69 | 6.33 | 4.63 | 5.69 |
+
+The multiplier's own offset (probe) is within 1 nA at 1/8 at every corner. What the rows add to it is the
+destination's single-step offset, 2 to 3 nA cold and 5.5 nA hot against the 0.25 nA of its budget line. The gain
+error of the probe, largest at ff_hot and fs_hot, follows the source register's output conductance over the
+write bus, which sits at the write group's Vgs and moves 45 to 70 mV with the signal.
