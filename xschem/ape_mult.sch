@@ -146,7 +146,7 @@ C {lab_pin.sym} 1380 400 0 0 {name=l94 lab=gm}
 C {lab_pin.sym} 1420 430 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l96 lab=vss}
 T {pMOS unit: J/8 from vbm, L 4u for output resistance} 45 -45 0 0 0.2 0.2 {}
-T {cascode per unit on the multiplier own vcm, so every group has the same cascode and no men edge reaches the registers vcn; 2 um2, so vcm settles within an instruction} 45 235 0 0 0.2 0.2 {}
+T {cascode per unit on the multiplier's own vcm, so every group has the same cascode and no men edge reaches the registers' vcn; 2 um2, so vcm settles within an instruction} 45 235 0 0 0.2 0.2 {}
 T {nMOS unit: L 2u puts its Vgs at J/8 on the memory's at J, so the write bus sits where the reads hold it; 0.3 um2 for little gate leakage} 45 435 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MEw l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l97 lab=pw}
@@ -497,4 +497,4 @@ T {preset: joins the gate to the write group on the dump from men rising to the 
 C {sg13g2_pr/cap_cmim.sym} 1400 4430 0 0 {name=CM model=cap_cmim w=16.3e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 4400 0 0 {name=l351 lab=gm}
 C {lab_pin.sym} 1400 4460 0 0 {name=l352 lab=vss}
-T {0.4 pF: with the bus, the write settles in 230 ns at 2 uA at every corner, and the gate droops under 0.1 mV before its read} 1445 4415 0 0 0.2 0.2 {}
+T {0.4 pF: with the bus, (C_M + bus)/gm is near 25 ns at 2 uA, and hot leakage moves the gate under 0.1 mV in the 500 ns before its read} 1445 4415 0 0 0.2 0.2 {}

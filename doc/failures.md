@@ -55,10 +55,11 @@ the dump.
 units ran at another drain voltage than the write group's, 0.12 V from triode. Fix: one cascode per unit.
 
 **Multiplier write rings at ss, 1.08 V.** With L=2u units the write bus rises until both halves of the 0.3 um
-gate switch sit near threshold, and the write loop is underdamped (64% at ss_cold, committed design; 3.0, 2.7
-and 2.0% at tt in /tmp/helper-mult/base_tt). Fix: a 1 um gate switch with half-size dummies and 0.4 pF, so
-(C_M + bus)/gm stays near 25 ns and the loop is damped. The multiply bench at ss_cold then read 0.92, 0.95 and
-2.74% (attempt 1).
+gate switch sit near threshold, and the write loop is underdamped (64% at ss_cold; 3.0, 2.7 and 2.0% at tt
+in a rerun of that design). Fix: a 1 um gate switch with half-size dummies and 0.4 pF, so (C_M + bus)/gm stays
+near 25 ns and the loop is damped. The multiply bench at ss_cold then read 0.92, 0.95 and
+2.74% (attempt 1, which read 2.15, 2.78 and 2.50% at tt and 3.8, 4.1 and 6.7% at ff_hot on a shortened
+program).
 
 **Multiplier gate drifts before its later reads.** Reading 1/2, 1/4 and 1/8 from one write left the 1/8 read
 3 us after the write, and the gate moved up to 0.38 mV at ff_hot in that time. Fix: every factor gets a fresh
@@ -106,6 +107,20 @@ rules out the enable. A multiplier write of two clocks (`mul ... len=1000n`, 470
 and 3.8% at tt, 5.5, 3.8 and 1.2% at ss_cold), so the write's own settling is not the cause. Not fixed yet: the
 likeliest cause is the source register, whose delivered current keeps moving with the write bus after a large
 step (see the gain error above).
+
+Attempts at the three multiplier rows, from the multiply bench (errors at 1/2, 1/4 and 1/8 in %, offset
+included). A shortened program keeps the idle case and the inputs 25% and +-100% FS and zero.
+
+| Attempt | Change | Corner and program | Figures |
+|---|---|---|---|
+| 0 | Design before this work | tt, full | 3.02, 2.75, 1.99 |
+| 1 | 1 um gate switch, 0.4 pF, men with preset, fresh `mul` per factor | tt, ss_cold full; ff_hot short | 2.15, 2.78, 2.50; 0.92, 0.95, 2.74; 3.83, 4.05, 6.72 |
+| 2 | Own vcm and vbm at J/4, dummy one gate late | tt, ff_hot short | 9.07, 8.73, 9.84; 9.86, 5.98, 3.63 |
+| 3 | Dummies back, degenerated pMOS units | tt, ff_hot short | 15.8, 7.18, 2.41; 8.15, 4.05, 5.57 |
+| 4 | No degeneration, 3 uA dump | tt, ff_hot short | 18.1, 21.8, 20.6; 10.0, 6.95, 6.73 |
+| 5 | 2J dump (the design as it stands) | tt, ss_cold, ff_hot, sf_cold, fs_hot, full | 3.73, 2.07, 1.63; 5.05, 1.14, 3.90; 8.28, 7.73, 10.9; 4.26, 1.04, 4.21; 7.45, 6.54, 9.30 |
+| 6 | men two instructions ahead | tt, ss_cold full | 4.65, 2.06, 1.61; 5.41, 1.24, 4.12 |
+| 7 | Two-clock multiplier write | tt, ss_cold full | 6.09, 5.17, 3.85; 5.52, 3.85, 1.18 |
 
 ## Bias
 
