@@ -163,8 +163,10 @@ reason is given.
      - The multiplier write rang at ss, 1.08 V, 0 C (64 to 68%), with a gain error of 2 to 5.5% and an offset
        of 0.6 to 9 nA at 1/8 elsewhere.
      - high
-     - Budget chain of the Multiplier section. A fresh ``mul`` comes before each factor, and the bench also
-       reads the multiplier straight through the readout (``mprobe``).
+     - A 1 um gate switch with half-size dummies and 0.4 pF end the ringing. A fresh ``mul`` comes before each
+       factor, and the bench also reads the multiplier straight through the readout (``mprobe``). The gain
+       error that is left comes from the write bus's swing against the source register, and the offset from
+       the destination's single-step offset.
      - The three locked multiplier rows at every corner; ``multiply.probe_*_pct`` gates nothing.
    * - L4
      - 71.1 uW at tt: standing multiplier, readout at 4J and bias branches at J.

@@ -47,12 +47,23 @@ holds the drain.
 
 ### Multiplier
 
-Fifteen nMOS units (W=0.15u L=1.2u, memory density at J/8) share one gate with 0.6 pF, each with its own pMOS
-source (W=1u L=4u) and its own cascode. Eight units write, and groups of 4, 2 and 1 read, for 1/2, 1/4 and 1/8.
-All 15 units and their sources stay on between instructions too, so no pMOS drain swings onto vbp. Groups that
-are not selected are steered to a 2J dump diode at the bus voltage, so every unit is saturated in write and read
-and the held gate sees the same channel charge. The multiplier
-write uses the whole 230 ns window and has no fine step.
+Fifteen nMOS units (W=0.15u L=2u, memory density at J/8) share one gate with 0.4 pF, each with its own
+degenerated pMOS source (W=1u L=4u over 0.2 V of rhigh) and its own cascode. Eight units write, and groups of 4,
+2 and 1 read, for 1/2, 1/4 and 1/8. The write uses the whole 230 ns window and has no fine step. The gate switch is
+a 1 um transmission gate with half-size dummies on the opposite phases, which keeps the write loop damped at
+ss, 1.08 V and 0 C. Groups that are not selected sit on a dump diode near the bus voltage, so every unit stays
+saturated.
+
+The multiplier is on only inside a multiply sequence. The men input cuts every unit and the dump at their
+drains, and only the multiplier's bias branch stays on. That branch takes J/8 from vbp and makes the units' gate
+bias vbm (1 uA) and the cascode bias vcm, so the enable edges reach neither the registers' J nor their vcn. A
+latch in the core presets the gate from men rising until the first write of the sequence, joining it to the write
+group on the dump, so no write starts from a gate that leakage has moved. The program compiler raises men one
+instruction ahead of each `mul` and lowers it at the end of the last multiplier read that follows.
+
+Every multiply in the benches writes the multiplier afresh before each factor (`mul` then `mread`), so a read is
+never more than 500 ns after its write. `mprobe K` reads the multiplier's group K straight into the readout, with
+no destination register.
 
 ### Flag
 
@@ -94,6 +105,7 @@ so a read sees nearly the drain voltage of the fine sample. Rf is 150 kohm of rp
 | fa_smp, fa_rst, fa_on | in | Fine half a: sample, reset, connect (fb likewise) |
 | mw | in | Multiplier write |
 | m2, m4, m8 | in | Multiplier read at 1/2, 1/4, 1/8 |
+| men | in | Multiplier enable, from one instruction ahead of a `mul` to the end of its last read |
 | s_in, s_ro | in | Input and readout switches |
 | flag | in | Activity flag; low blocks writes and fine samples |
 | trim0..trim4, done | out | Search result |
@@ -102,7 +114,8 @@ so a read sees nearly the drain voltage of the fine sample. Rf is 150 kohm of rp
 
 One instruction takes 500 ns. Sources, the destination and the old half connect from 0 to 250 ns. The coarse
 write runs from 10 to 120 ns. The new half connects at 125 ns and samples from 130 to 240 ns. A multiplier write
-holds its gate switch from 10 to 240 ns. A readout samples vout at 240 ns. From 250 to 500 ns the readout holds
+holds its gate switch from 10 to 240 ns. An `mprobe` connects its read group and the readout for the whole
+instruction. A readout samples vout at 240 ns. From 250 to 500 ns the readout holds
 the bus. A program starts with a clear instruction that diode-connects all six registers together, so no first
 write starts from a gate at 0 V.
 
@@ -136,4 +149,21 @@ specification's unless named.
 | Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
 | Readout phase margin at the crossings (run by hand, 80 fF and 1J readout) | 63 to 70 degrees | tia_loop |
 
-The multiplier is still being reworked, and its figures in the README are those of an unfinished design.
+The multiplier is still being reworked. Its figures from the multiply bench, one `signoff sim` run a corner, are
+below. The rows are y_B - k y_A with the offset included, the probe is the multiplier read straight into the
+readout (`mprobe`), and the idle case is the first multiply since power-up, read at 1/8 from a 25% FS input.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Error at 1/2, % | 3.73 | 5.05 | 8.28 | 4.26 | 7.45 |
+| Error at 1/4, % | 2.07 | 1.14 | 7.73 | 1.04 | 6.54 |
+| Error at 1/8, % | 1.63 | 3.90 | 10.86 | 4.21 | 9.30 |
+| Output offset at 1/8, nA | -0.62 | -2.09 | 5.91 | -2.96 | 5.63 |
+| Probe error at 1/2, 1/4, 1/8, % | 2.75, 1.67, 1.43 | 3.94, 1.75, 1.69 | 6.87, 5.75, 6.03 | 2.20, 0.30, 0.50 | 6.09, 4.64, 4.74 |
+| Probe offset at 1/8, nA | 0.95 | -0.01 | -0.32 | 0.37 | 0.16 |
+| First multiply after idle, error at 1/8, % | 2.25 | 1.69 | 6.33 | 4.63 | 5.69 |
+
+The multiplier's own offset (probe) is within 1 nA at 1/8 at every corner. What the rows add to it is the
+destination's single-step offset, 2 to 3 nA cold and 5.5 nA hot against the 0.25 nA of its budget line. The gain
+error of the probe, largest at ff_hot and fs_hot, follows the source register's output conductance over the
+write bus, which sits at the write group's Vgs and moves 45 to 70 mV with the signal.

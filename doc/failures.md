@@ -55,9 +55,72 @@ the dump.
 units ran at another drain voltage than the write group's, 0.12 V from triode. Fix: one cascode per unit.
 
 **Multiplier write rings at ss, 1.08 V.** With L=2u units the write bus rises until both halves of the 0.3 um
-gate switch sit near threshold, and the write loop is underdamped (64% at ss_cold). Fix, not yet in this
-revision: L=1.6u units and a 1 um gate switch with dummies on the gate, which reached 2.1 to 2.4% at tt and
-ss_cold in a separate bench run.
+gate switch sit near threshold, and the write loop is underdamped (64% at ss_cold; 3.0, 2.7 and 2.0% at tt
+in a rerun of that design). Fix: a 1 um gate switch with half-size dummies and 0.4 pF, so (C_M + bus)/gm stays
+near 25 ns and the loop is damped. The multiply bench at ss_cold then read 0.92, 0.95 and
+2.74% (attempt 1, which read 2.15, 2.78 and 2.50% at tt and 3.8, 4.1 and 6.7% at ff_hot on a shortened
+program).
+
+**Multiplier gate drifts before its later reads.** Reading 1/2, 1/4 and 1/8 from one write left the 1/8 read
+3 us after the write, and the gate moved up to 0.38 mV at ff_hot in that time. Fix: every factor gets a fresh
+`mul` just before its `mread`, so no read is more than 500 ns from its write.
+
+**Standing multiplier current.** The 15 units and the 2J dump drew 15.5 uA between instructions. Fix: the men
+enable cuts every unit and dump source at its drain outside a multiply sequence. The units' gates moved to their
+own vbm, made by a branch from vbp that stays on, so the enable edges never reach the registers' J.
+
+**Multiplier units kicked the registers' vcn when disabled.** With the unit cascodes on vcn (120 um2 of gate), the
+units turning off at the end of a sequence pulled vcn 10 mV low for more than 240 ns, and the next register read
+was 23 nA off: the first-multiply-after-idle case read 37% at tt and 49% at ff_hot (attempt 1). Fix: the
+multiplier cascodes take their own vcm from the multiplier's bias branch, which brought that case to 11% at tt
+(attempt 2, where the dummy change below added its own offset).
+
+**Gate switch dummy timed after the switch.** Driving the nMOS dummy from a signal one gate later than the
+switch, and dropping the pMOS dummy, overcompensated. The held gate stepped up 1.4 mV when the switch opened,
+giving a 6.5 nA offset at 1/8 and 9 to 10% at tt (attempt 2). Fix: the dummies went back to the opposite phases
+of the switch, where the gate step was under 0.05 mV at tt.
+
+**Multiplier gain error from the source register's output conductance.** The multiplier write has no fine step,
+so the bus sits at the write group's own Vgs, which moves 45 mV at +FS (tt) and 70 mV at ff_hot away from the
+readout's bus. A register holding +FS delivers about 1 uS times that difference, so M is about 2% small at tt
+and 4% at ff_hot (attempt 1; a run with the multiplier written from the bench input instead of a register showed
+the register's own read of +FS to be 11% off against the input, the same mechanism). Not fixed yet: it needs the
+register output conductance of 0.1 uS that Coarse accuracy in the architecture asks for, or a write bus held
+at the read bus.
+
+**Multiplier unit bias moved between write and read.** vbp kicks at each instruction reach vbm through the bias
+branch, and vbm recovers in about 150 ns, so it stood 0.1 to 0.2 mV apart at the write's end and at the read,
+about 1 nA at 1/8 through one unit's gm (attempts 1 and 2). A 0.2 V source resistor on every pMOS unit and on the
+vbm diodes (attempt 3) cut the unit's sensitivity fourfold but slowed vbm by the same factor, so the first write
+after the enable missed by 16% at tt and 8% at ff_hot. Taken out again. The vbm diodes now carry J/4 (two units),
+which halves vbm's recovery time. Not fully fixed: vbm still moves by about 0.1 mV within an instruction.
+
+**Dump starved at -FS.** With the dump cut to 3 uA, the 14 idle units of a 1/8 read could dump up to 1.75 FS,
+more than the dump source, and the -2u input missed by 21% at tt (attempt 4). Fix: the dump keeps its 2J source
+and 2J diode.
+
+**First write of a new value short by 2 to 5%.** With the fresh `mul` before each factor, the 1/2 read follows
+the first write of a new input and the 1/4 and 1/8 reads follow a repeat write of the same input. At tt the 1/2
+figure was 3.7% against 2.1% and 1.6% (ss_cold 5.1% against 1.1% and 3.9%), so the 230 ns write leaves a few
+per mille of its step. Raising men two instructions ahead did not help (4.6% at tt, 5.4% at ss_cold), which
+rules out the enable. A multiplier write of two clocks (`mul ... len=1000n`, 470 ns) made it worse (6.1, 5.2
+and 3.8% at tt, 5.5, 3.8 and 1.2% at ss_cold), so the write's own settling is not the cause. Not fixed yet: the
+likeliest cause is the source register, whose delivered current keeps moving with the write bus after a large
+step (see the gain error above).
+
+Attempts at the three multiplier rows, from the multiply bench (errors at 1/2, 1/4 and 1/8 in %, offset
+included). A shortened program keeps the idle case and the inputs 25% and +-100% FS and zero.
+
+| Attempt | Change | Corner and program | Figures |
+|---|---|---|---|
+| 0 | Design before this work | tt, full | 3.02, 2.75, 1.99 |
+| 1 | 1 um gate switch, 0.4 pF, men with preset, fresh `mul` per factor | tt, ss_cold full; ff_hot short | 2.15, 2.78, 2.50; 0.92, 0.95, 2.74; 3.83, 4.05, 6.72 |
+| 2 | Own vcm and vbm at J/4, dummy one gate late | tt, ff_hot short | 9.07, 8.73, 9.84; 9.86, 5.98, 3.63 |
+| 3 | Dummies back, degenerated pMOS units | tt, ff_hot short | 15.8, 7.18, 2.41; 8.15, 4.05, 5.57 |
+| 4 | No degeneration, 3 uA dump | tt, ff_hot short | 18.1, 21.8, 20.6; 10.0, 6.95, 6.73 |
+| 5 | 2J dump (the design as it stands) | tt, ss_cold, ff_hot, sf_cold, fs_hot, full | 3.73, 2.07, 1.63; 5.05, 1.14, 3.90; 8.28, 7.73, 10.9; 4.26, 1.04, 4.21; 7.45, 6.54, 9.30 |
+| 6 | men two instructions ahead | tt, ss_cold full | 4.65, 2.06, 1.61; 5.41, 1.24, 4.12 |
+| 7 | Two-clock multiplier write | tt, ss_cold full | 6.09, 5.17, 3.85; 5.52, 3.85, 1.18 |
 
 **Unchained reads 1.4 to 3.4% FS off.** The plain cascode (gain near 25) left the register's output conductance
 near 0.3 uS, and the bus moves 55 to 64 mV between the coarse step and a read. The move bench gave 1.74% FS
