@@ -104,7 +104,9 @@ the first write of a new input and the 1/4 and 1/8 reads follow a repeat write o
 figure was 3.7% against 2.1% and 1.6% (ss_cold 5.1% against 1.1% and 3.9%), so the 230 ns write leaves a few
 per mille of its step. Raising men two instructions ahead did not help (4.6% at tt, 5.4% at ss_cold), which
 rules out the enable. A multiplier write of two clocks (`mul ... len=1000n`, 470 ns) made it worse (6.1, 5.2
-and 3.8% at tt, 5.5, 3.8 and 1.2% at ss_cold), so the write's own settling is not the cause. Not fixed yet: the
+and 3.8% at tt, 5.5, 3.8 and 1.2% at ss_cold), so the write's own settling is not the cause. Doubling the
+units' current to halve the write bus swing (attempt 8) halved the probe's error at 1/8 at ff_hot (6.0 to 3.1%)
+but not the rows, so it was not kept. Not fixed yet: the
 likeliest cause is the source register, whose delivered current keeps moving with the write bus after a large
 step (see the gain error above).
 
@@ -121,6 +123,7 @@ included). A shortened program keeps the idle case and the inputs 25% and +-100%
 | 5 | 2J dump (the design as it stands) | tt, ss_cold, ff_hot, sf_cold, fs_hot, full | 3.73, 2.07, 1.63; 5.05, 1.14, 3.90; 8.28, 7.73, 10.9; 4.26, 1.04, 4.21; 7.45, 6.54, 9.30 |
 | 6 | men two instructions ahead | tt, ss_cold full | 4.65, 2.06, 1.61; 5.41, 1.24, 4.12 |
 | 7 | Two-clock multiplier write | tt, ss_cold full | 6.09, 5.17, 3.85; 5.52, 3.85, 1.18 |
+| 8 | Units at J/4 (twice the write gm, half the write bus swing), 0.8 pF | ff_hot full | 9.64, 6.84, 11.1 (probe 12.0, 4.43, 3.08) |
 
 ## Bias
 
