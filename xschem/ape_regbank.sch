@@ -84,16 +84,17 @@ C {lab_pin.sym} 980 -100 0 0 {name=l96 lab=dn}
 C {lab_pin.sym} 1020 -70 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1020 -100 0 0 {name=l98 lab=vss}
 T {two memory devices: the diode at the memory density} 845 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MNBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MNBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=l99 lab=dn}
 C {lab_pin.sym} 1180 -100 0 0 {name=l100 lab=nul}
 C {lab_pin.sym} 1220 -70 0 0 {name=l101 lab=bus}
 C {lab_pin.sym} 1220 -100 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MNBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MNBP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 0 {name=l103 lab=dn}
 C {lab_pin.sym} 1380 -100 0 0 {name=l104 lab=nulb}
 C {lab_pin.sym} 1420 -70 0 0 {name=l105 lab=bus}
 C {lab_pin.sym} 1420 -100 0 0 {name=l106 lab=vdd}
+T {null switch: 2 um and 4 um halves carry three FS at ss, 1.08 V, 0 C without lifting the bus past 100 mV; the 0.5 um and 1 um halves let it climb 210 mV} 1245 -55 0 0 0.2 0.2 {}
 T {CASCODE BIAS AND HALF RESET BIAS} 800 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MVJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l107 lab=vdd}
@@ -115,10 +116,6 @@ C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CV model=cap_cmim w=18e-6 l=18e-6 
 C {lab_pin.sym} 1000 470 0 0 {name=l127 lab=vcn}
 C {lab_pin.sym} 1000 530 0 0 {name=l128 lab=vss}
 T {0.5 pF: kicks from the halves and the multiplier stay small, and with about 180 kohm behind it vcn recovers to 0.1% of J by 120 ns} 1045 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CW model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 0 {name=l129 lab=bus}
-C {lab_pin.sym} 1400 530 0 0 {name=l130 lab=vss}
-T {bus wire over the bank, until drawn} 1445 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MHJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l980 lab=vdd}
 C {lab_pin.sym} 1380 700 0 0 {name=l981 lab=vbp}
