@@ -9,13 +9,22 @@ SOURCE = {"w": "4u", "l": "2u", "ng": 4}            # MJ
 DRAIN_SWITCH = {"w": "2u", "l": "0.5u", "ng": 1}    # MS
 CASCODE = {"w": "4u", "l": "0.5u", "ng": 1}         # MC
 MEMORY = {"w": "1u", "l": "1u", "ng": 1}            # MM
-MEMORY_CAP = {"w": "20u", "l": "20u"}               # CM
-BUS_N = {"w": "0.5u", "l": "0.13u", "ng": 1}        # MBN
+MEMORY_CAP = {"w": "14u", "l": "14u"}               # CM
+BUS_N = {"w": "1.5u", "l": "0.13u", "ng": 1}        # MBN
 BUS_P = {"w": "1u", "l": "0.13u", "ng": 1}          # MBP
-WRITE_N = {"w": "0.3u", "l": "0.13u", "ng": 1}      # MWN
-WRITE_P = {"w": "0.3u", "l": "0.13u", "ng": 1}      # MWP
+WRITE_N = {"w": "1u", "l": "0.13u", "ng": 1}        # MWN
+WRITE_P = {"w": "1u", "l": "0.13u", "ng": 1}        # MWP
+DUMMY_N = {"w": "0.5u", "l": "0.13u", "ng": 1}      # MDN
+DUMMY_P = {"w": "0.5u", "l": "0.13u", "ng": 1}      # MDP
 GATE_N = {"w": "0.3u", "l": "0.13u", "ng": 1}       # MGN
 GATE_P = {"w": "0.3u", "l": "0.13u", "ng": 1}       # MGP, MGU
+
+# BOOSTER OF A REGISTER
+TAIL = {"w": "1u", "l": "2u", "ng": 1}              # MTS
+TAIL_SWITCH = {"w": "0.5u", "l": "0.13u", "ng": 1}  # MTW
+PAIR = {"w": "0.3u", "l": "2u", "ng": 1}            # MPA, MPB
+LOAD = {"w": "0.5u", "l": "2u", "ng": 1}            # MLA, MLB
+PULL_DOWN = {"w": "0.15u", "l": "0.13u", "ng": 1}   # MPD
 
 # DEVICES OF A FINE HALF
 HALF_SOURCE = {"w": "1u", "l": "2u", "ng": 1}
@@ -23,6 +32,7 @@ HALF_DRAIN_SWITCH = {"w": "0.5u", "l": "0.5u", "ng": 1}
 HALF_CASCODE = {"w": "1u", "l": "0.5u", "ng": 1}
 HALF_MEMORY = {"w": "0.25u", "l": "1u", "ng": 1}
 HALF_CAP = {"w": "10u", "l": "10u"}
+HALF_BUS_N = {"w": "0.5u", "l": "0.13u", "ng": 1}
 SAMPLE = {"w": "0.3u", "l": "0.13u", "ng": 1}       # MSN, MSP
 RESET = {"w": "0.15u", "l": "0.13u", "ng": 1}       # MRN, MRP
 
@@ -30,64 +40,88 @@ RESET = {"w": "0.15u", "l": "0.13u", "ng": 1}       # MRN, MRP
 NULL_SOURCE = SOURCE                                # MNJ1, MNJ2
 NULL_SWITCH = {"w": "2u", "l": "0.13u", "ng": 1}    # MNS
 NULL_DIODE = MEMORY                                 # MND1, MND2
-CASCODE_SOURCE = SOURCE                             # MVJ
-CASCODE_DIODE = MEMORY                              # MVQ
-CASCODE_RES = {"w": "0.5u", "l": "36u", "b": 0}     # RV
+NULL_BUS_N = {"w": "2u", "l": "0.13u", "ng": 1}     # MNBN
+NULL_BUS_P = {"w": "4u", "l": "0.13u", "ng": 1}     # MNBP
+CASCODE_SOURCE = HALF_SOURCE                        # MVJ
+CASCODE_DIODE = HALF_MEMORY                         # MVQ
+CASCODE_RES = {"w": "0.5u", "l": "144u"}            # RV
 CASCODE_CAP = {"w": "18u", "l": "18u"}              # CV
 HALF_BIAS_SOURCE = HALF_SOURCE                      # MHJ
 HALF_BIAS_DIODE = HALF_MEMORY                       # MHD
 HALF_BIAS_CAP = {"w": "8u", "l": "8u"}              # CH
-VCP_RES = {"w": "0.5u", "l": "120u", "b": 0}        # RP
-VCP_DIODE = {"w": "2u", "l": "0.5u", "ng": 1}       # MPC
-VCP_SINK = MEMORY                                   # MPS
+VCP_RES = {"w": "0.5u", "l": "480u"}                # RP
+VCP_DIODE = {"w": "0.5u", "l": "0.5u", "ng": 1}     # MPC
+VCP_SINK = HALF_MEMORY                              # MPS
 VCP_CAP = {"w": "18u", "l": "18u"}                  # CPC
+REF_SOURCE = HALF_SOURCE                            # MRJ
+REF_RES = {"w": "0.5u", "l": "384u"}                # RR
 PTAP = {"w": "0.78u", "l": "0.78u"}
 NTAP = {"w": "1u", "l": "1u"}                       # 1 um for NBL.a
 
 # TRACKS
 # Channels B1 and B2 lie under the nMOS and pMOS rows and take the strips, A1 and A2 over them take the gates.
 # Shared nets keep one slot across the bank. The held gate g sits between vcp and a supply in B1 and B2, and
-# between its own memory and vcn in A1, so no switched net runs beside it.
+# has slot 0 of A1 to itself for the short run from the memory's gate to its strap.
 PITCH = 0.55
 SHARED = {("B1", 2): "bus", ("B1", 4): "vcp", ("B1", 6): "vss", ("B1", 7): "vbh", ("A1", 1): "vcn",
-          ("B2", 2): "bus", ("B2", 4): "vcp", ("B2", 6): "vdd", ("B2", 7): "vbh", ("A2", 0): "vbp"}
+          ("B2", 2): "bus", ("B2", 4): "vcp", ("B2", 6): "vdd", ("B2", 7): "vbh", ("A2", 0): "vbp",
+          ("A2", 6): "vref"}
 # The bus runs the length of the bank once, in B1, and vcp once, in B2. In the other channel each unit has its
 # own piece of them up to its strap, which keeps about 40 fF off the bus.
 PIECES = [("B2", "bus"), ("B1", "vcp")]
 UNIT_GAP = 2.7                  # room for a vss TopMetal1 shield between two held top plates
+SHIELD_GAP = 8.0                # plates further apart than this get no shield
 LANDING_DROP = 1.8              # capacitor top plates land this far under the lowest track
 RES_DROP = 2.5
+RES_PITCH = 2.0
+FOLD_OFFSET = 1.5               # the second half of a folded resistor sits this far right of the first
 
 # REGISTER
-# The memory sits beside its write switch and its cascode, with the strap of g between them, so the held gate's
-# tracks stay short. The strap stands over the memory, 1.3 um from the write switch's control as it rises to its
-# track, because at 0.5 um the two ran side by side for 6 um and put 0.10 fF of w on g against 0.006 fF of wb.
-# The capacitor covers the whole register.
+# From the left: the drain switch's gate drivers, the bus and write switches with the write dummies, the memory
+# and its cascode, and the booster, whose pMOS pair stands over the cascode so that m and gc stay under 4 um.
+# The J source fills the rest of the pMOS row. The g strap stands over the memory with only the write dummies'
+# and the write switch's own strips on its tracks. The booster's output gc swings by about 0.6 V whenever the
+# register connects, so its tracks start right of the cascode and never run beside g.
+# The straps of w and wb both lie left of g's tracks, and in their own slots of A1 and A2, which g never reaches.
+# The capacitor covers the switches, the memory, the cascode and the booster's pair.
 REGISTER = {
-    "n": [("MM", "nmos", MEMORY, ["vss", "m"], "g"),
+    "n": [("MGN", "nmos", GATE_N, ["vcp", "sg"], "c"),
+          ("MBN", "nmos", BUS_N, ["d", "bus"], "c"),
           ("MWN", "nmos", WRITE_N, ["bus", "g"], "wr"),
-          ("MC", "nmos", CASCODE, ["m", "d"], "vcn"),
-          ("MBN", "nmos", BUS_N, ["bus", "d"], "c"),
-          ("MGN", "nmos", GATE_N, ["sg", "vcp"], "c")],
-    "p": [("MJ", "pmos", SOURCE, ["vdd", "js", "vdd", "js", "vdd"], "vbp"),
-          ("MWP", "pmos", WRITE_P, ["g", "bus"], "wrb"),
+          ("MDN", "nmos", DUMMY_N, ["g", "g"], "wrb"),
+          ("MM", "nmos", MEMORY, ["vss", "m"], "g"),
+          ("MC", "nmos", CASCODE, ["m", "d"], "gc"),
+          ("MPD", "nmos", PULL_DOWN, ["gc", "vss"], "cb"),
+          ("MLA", "nmos", LOAD, ["gc", "vss"], "nd"),
+          ("MLB", "nmos", LOAD, ["vss", "nd"], "nd")],
+    "p": [("MGU", "pmos", GATE_P, ["vdd", "sg"], "c"),
+          ("MGP", "pmos", GATE_P, ["sg", "vcp"], "cb"),
           ("MS", "pmos", DRAIN_SWITCH, ["js", "d"], "sg"),
           ("MBP", "pmos", BUS_P, ["d", "bus"], "cb"),
-          ("MGP", "pmos", GATE_P, ["vcp", "sg"], "cb"),
-          ("MGU", "pmos", GATE_P, ["vdd", "sg"], "c")],
-    "local": {"B1": {"m": 0, "d": 1, "sg": 3, "g": 5}, "A1": {"g": 0, "c": 2, "wr": 3},
-              "B2": {"js": 0, "d": 1, "sg": 3, "g": 5}, "A2": {"sg": 1, "cb": 2, "wrb": 3, "c": 4}},
-    "straps": {"g": 1.3, "bus": 5.0, "d": 7.4, "vcp": 9.0, "sg": 13.0, "c": 15.4},
-    "caps": [(MEMORY_CAP, 0.6, "g", 1.3, "vss", 10.2)],
+          ("MWP", "pmos", WRITE_P, ["bus", "g"], "wrb"),
+          ("MDP", "pmos", DUMMY_P, ["g", "g"], "wr"),
+          ("MPA", "pmos", PAIR, ["gc", "tl"], "m"),
+          ("MPB", "pmos", PAIR, ["tl", "nd"], "vref"),
+          ("MTW", "pmos", TAIL_SWITCH, ["tl", "ts"], "cb"),
+          ("MTS", "pmos", TAIL, ["ts", "vdd"], "vbp"),
+          ("MJ", "pmos", SOURCE, ["vdd", "js", "vdd", "js", "vdd"], "vbp")],
+    "local": {"B1": {"m": 0, "gc": 0, "nd": 0, "d": 1, "sg": 3, "g": 5},
+              "A1": {"g": 0, "c": 2, "gc": 2, "wr": 3, "cb": 3, "wrb": 4, "nd": 4},
+              "B2": {"js": 0, "d": 1, "tl": 1, "sg": 3, "gc": 3, "ts": 3, "g": 5, "nd": 5},
+              "A2": {"sg": 1, "m": 1, "cb": 2, "wrb": 3, "c": 4, "wr": 4}},
+    "straps": {"vcp": 0.4, "c": 1.2, "sg": 2.9, "wr": 3.7, "d": 4.8, "wrb": 5.6, "bus": 6.4, "g": 7.2,
+               "m": 9.0, "gc": 10.4, "cb": 11.8, "nd": 16.5},
+    "caps": [(MEMORY_CAP, 0.6, "g", 7.2, "vss", 12.0)],
     "taps": [1.0, 20.0],
 }
+FREE_COLUMN = 26.0              # a register's x over its J source, with no Metal3, where RR rises
 
 HALF = {
     "n": [("MM", "nmos", HALF_MEMORY, ["vss", "m"], "g"),
           ("MSN", "nmos", SAMPLE, ["bus", "g"], "s"),
           ("MRN", "nmos", RESET, ["vbh", "g"], "r"),
           ("MC", "nmos", HALF_CASCODE, ["m", "d"], "vcn"),
-          ("MBN", "nmos", BUS_N, ["bus", "d"], "c"),
+          ("MBN", "nmos", HALF_BUS_N, ["bus", "d"], "c"),
           ("MGN", "nmos", GATE_N, ["sg", "vcp"], "c")],
     "p": [("MJ", "pmos", HALF_SOURCE, ["vdd", "js"], "vbp"),
           ("MSP", "pmos", SAMPLE, ["g", "bus"], "sb"),
@@ -106,35 +140,42 @@ HALF = {
 NULL = {
     "n": [("MND1", "nmos", NULL_DIODE, ["vss", "dn"], "dn"),
           ("MND2", "nmos", NULL_DIODE, ["vss", "dn"], "dn"),
-          ("MNBN", "nmos", BUS_N, ["bus", "dn"], "nul")],
+          ("MNBN", "nmos", NULL_BUS_N, ["bus", "dn"], "nul")],
     "p": [("MNJ1", "pmos", NULL_SOURCE, ["vdd", "jn", "vdd", "jn", "vdd"], "vbp"),
           ("MNJ2", "pmos", NULL_SOURCE, ["vdd", "jn", "vdd", "jn", "vdd"], "vbp"),
           ("MNS", "pmos", NULL_SWITCH, ["jn", "dn"], "nulb"),
-          ("MNBP", "pmos", BUS_P, ["dn", "bus"], "nulb")],
+          ("MNBP", "pmos", NULL_BUS_P, ["dn", "bus"], "nulb")],
     "local": {"B1": {"dn": 1}, "A1": {"dn": 0, "nul": 2}, "B2": {"jn": 0, "dn": 1}, "A2": {"nulb": 2}},
     "straps": {"dn": 3.0, "bus": 8.0},
     "caps": [],
     "taps": [1.0],
 }
 
-# Every branch from vbp, the rppd resistors under the bank and three capacitors over it. CPC's top plate is vdd.
+# Every branch from vbp, with the rppd resistors under the bank and three capacitors over it. CPC's top plate
+# is vdd. vref has no capacitor, and its track runs over the bank in A2.
 BIAS = {
     "n": [("MVQ", "nmos", CASCODE_DIODE, ["vss", "vq"], "vq"),
           ("MHD", "nmos", HALF_BIAS_DIODE, ["vss", "vbh"], "vbh"),
           ("MPS", "nmos", VCP_SINK, ["vss", "vcp"], "vq")],
-    "p": [("MVJ", "pmos", CASCODE_SOURCE, ["vdd", "vcn", "vdd", "vcn", "vdd"], "vbp"),
+    "p": [("MVJ", "pmos", CASCODE_SOURCE, ["vdd", "vcn"], "vbp"),
           ("MHJ", "pmos", HALF_BIAS_SOURCE, ["vdd", "vbh"], "vbp"),
-          ("MPC", "pmos", VCP_DIODE, ["vp1", "vcp"], "vcp")],
-    "local": {"B1": {"vq": 0}, "A1": {"vq": 0, "vbh": 4}, "B2": {"vcn": 0, "vp1": 1}, "A2": {"vcp": 1}},
-    "straps": {"vbh": 43.0, "vcp": 17.0, "vdd": 22.0},
+          ("MPC", "pmos", VCP_DIODE, ["vp1", "vcp"], "vcp"),
+          ("MRJ", "pmos", REF_SOURCE, ["vdd", "vref"], "vbp")],
+    "local": {"B1": {"vq": 0}, "A1": {"vq": 0, "vbh": 4}, "B2": {"vcn": 0, "vp1": 1, "vref": 3},
+              "A2": {"vcp": 1}},
+    "straps": {"vbh": 43.0, "vcp": 7.0, "vref": 12.0, "vdd": 22.0},
+    "joins": {"vref": [("A2", 6)]},
     "caps": [(CASCODE_CAP, 0.6, "vcn", None, "vss", 10.0),
              (VCP_CAP, 20.8, "vdd", 22.0, "vcp", 30.0),
              (HALF_BIAS_CAP, 41.0, "vbh", 43.0, "vss", 47.0)],
     "taps": [1.0, 48.0],
 }
-BIAS_RESISTORS = [(CASCODE_RES, 1.5, 0, "vcn", "vq"),   # (params, dx, row below the bank, left, right)
-                  (VCP_RES, 24.0, 1, "vp1", "vdd")]
-FREE_COLUMN = 19.0              # a register's x with no Metal3, where RP's far end rises to vdd
+# Each resistor is drawn straight (b=0) in two halves on neighbouring rows under the bank, joined at one end,
+# so that both of its own ends rise at one place: (params, first row, x, ends, unit, nets of the free ends).
+# The bias branches' ends rise in the bias unit; RR's, whose nets run the whole bank, over the last J source.
+BIAS_RESISTORS = [(VCP_RES, 0, 4.5, "left", "bias", ("vp1", "vdd")),
+                  (CASCODE_RES, 2, 1.5, "left", "bias", ("vcn", "vq")),
+                  (REF_RES, 2, FREE_COLUMN, "right", "register", ("vref", "vss"))]
 
 
 def main(path):
@@ -203,35 +244,44 @@ def main(path):
     register_x = []
     for index in range(6):
         register_x.append(x)
-        x = unit(REGISTER, x, {net: f"r{index}.{net}" for net in ("m", "d", "g", "sg", "js")} |
+        x = unit(REGISTER, x, {net: f"r{index}.{net}" for net in ("m", "d", "g", "sg", "js", "gc", "nd", "tl", "ts")} |
                  {"c": f"c{index}", "cb": f"c{index}b", "wr": f"w{index}", "wrb": f"w{index}b"})
     right = x - UNIT_GAP
 
     # RESISTORS UNDER THE BANK
-    for params, dx, level, left, right_net in BIAS_RESISTORS:
-        y = land_y - RES_DROP - 2.0 * level
-        length = float(params["l"].rstrip("u"))
-        if right_net == "vdd":
-            # move the far end into a free column of the register it lies under
-            end = bias_x + dx + length
-            dx += min(rx + FREE_COLUMN for rx in register_x if rx + FREE_COLUMN >= end) - end
-        resistor = block.pcell("rppd", bias_x + dx, y, rotation=3, **params)
-        for k, net in enumerate((left, right_net)):
-            net = {"vq": "bias.vq", "vp1": "bias.vp1"}.get(net, net)
-            terminal_x = resistor.strip_x(k)
-            terminal_y = (resistor.strip(k)[1] + resistor.strip(k)[3]) / 2
-            block.via(terminal_x, terminal_y, "Metal1", "Metal3")
-            places = [key[:2] for key in rows.tracks if key[2] == net]
-            rows.strap(net, terminal_x, places, extra=[terminal_y])
-    if any(strap[0] == "vcn" for strap in rows.straps):
-        cv_x = [s for s in rows.straps if s[0] == "vcn"][0][1]
-        land(cv_x, "vcn", cap_y)
+    bias_nets = {"vq": "bias.vq", "vp1": "bias.vp1"}
+    for params, level, dx, ends, owner, nets in BIAS_RESISTORS:
+        half = float(params["l"].rstrip("u")) / 2
+        segment = dict(params, l=f"{half:g}u", b=0)
+        column = bias_x + dx if owner == "bias" else register_x[-1] + dx
+        left = column if ends == "left" else column - half
+        halves = [block.pcell("rppd", left + k * FOLD_OFFSET, land_y - RES_DROP - RES_PITCH * (level + k),
+                              rotation=3, **segment) for k in range(2)]
+        free, joined = (0, 1) if ends == "left" else (1, 0)
+        terminal = lambda resistor, k: (resistor.strip_x(k), (resistor.strip(k)[1] + resistor.strip(k)[3]) / 2)
+        (x0, y0), (x1, y1) = terminal(halves[0], joined), terminal(halves[1], joined)
+        for x, y in ((x0, y0), (x1, y1)):
+            block.via(x, y, "Metal1", "Metal2")
+        block.box("Metal2", x0 - 0.2, y0 + 0.2, x1 + 0.2, y1 - 0.2)
+        for resistor, net in zip(halves, nets):
+            net = bias_nets.get(net, net)
+            x, y = terminal(resistor, free)
+            block.via(x, y, "Metal1", "Metal3")
+            if owner == "bias":
+                places = [key[:2] for key in rows.tracks if key[2] == net]
+            else:
+                places = [(channel, slot) for (channel, shared), slot in rows.shared.items() if shared == net]
+            rows.strap(net, x, places, extra=[y])
+    cv_x = [s for s in rows.straps if s[0] == "vcn"][0][1]
+    land(cv_x, "vcn", cap_y)
 
     # SHIELDS
     # Neighbouring top plates coupled 0.66 fF from one register's gate to the next, so a write moved the held
     # gate beside it. A vss strip of TopMetal1 between them takes that charge.
     # It starts above the top plates' risers and reaches vss through a Metal5 strip between the bottom plates.
     for (_, left_edge), (right_edge, _) in zip(held, held[1:]):
+        if right_edge - left_edge > SHIELD_GAP:
+            continue
         middle = (left_edge + right_edge) / 2
         bottom = cap_y + 2.0 + 1.64
         block.box("TopMetal1", middle - 0.82, bottom, middle + 0.82, cap_y + float(MEMORY_CAP["l"].rstrip("u")) + 0.6)

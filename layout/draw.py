@@ -220,7 +220,7 @@ class Rows:
                 used.setdefault(gate, set()).add((above, s))
             right = max(right, x)
         for net, dx in unit["straps"].items():
-            self.strap(name(net), x0 + dx, used[net])
+            self.strap(name(net), x0 + dx, used.get(net, set()) | set(unit.get("joins", {}).get(net, ())))
         return right, devices
 
     def strap(self, net, x, places, extra=()):
