@@ -83,6 +83,8 @@ FOLD_OFFSET = 1.5               # the second half of a folded resistor sits this
 # and the write switch's own strips on its tracks. The booster's output gc swings by about 0.6 V whenever the
 # register connects, so its tracks start right of the cascode and never run beside g.
 # The straps of w and wb both lie left of g's tracks, and in their own slots of A1 and A2, which g never reaches.
+# The g strap runs 20 um from under the unit to B2, and a strap 0.4 um beside it coupled 0.8 fF (bus at 6.4)
+# or 0.9 fF (m at 8.5), so it stands between two vss straps that reach as high as it does.
 # The capacitor covers the switches, the memory, the cascode and the booster's pair.
 REGISTER = {
     "n": [("MGN", "nmos", GATE_N, ["vcp", "sg"], "c"),
@@ -109,17 +111,22 @@ REGISTER = {
               "A1": {"g": 0, "c": 2, "gc": 2, "wr": 3, "cb": 3, "wrb": 4, "nd": 4},
               "B2": {"js": 0, "d": 1, "tl": 1, "sg": 3, "gc": 3, "ts": 3, "g": 5, "nd": 5},
               "A2": {"sg": 1, "m": 1, "cb": 2, "wrb": 3, "c": 4, "wr": 4}},
-    "straps": {"vcp": 0.4, "c": 1.2, "sg": 2.9, "wr": 3.7, "d": 4.8, "wrb": 5.6, "bus": 6.4, "g": 7.2,
-               "m": 9.0, "gc": 10.4, "cb": 11.8, "nd": 16.5},
-    "caps": [(MEMORY_CAP, 0.6, "g", 7.2, "vss", 12.0)],
+    "straps": {"vcp": 0.4, "c": 1.2, "sg": 2.9, "wr": 3.7, "d": 4.5, "wrb": 5.3, "bus": 6.1, "g": 7.7,
+               "m": 9.3, "gc": 10.4, "cb": 11.8, "nd": 16.5},
+    "shields": [6.9, 8.5],
+    "caps": [(MEMORY_CAP, 0.6, "g", 7.7, "vss", 12.0)],
     "taps": [1.0, 20.0],
 }
 FREE_COLUMN = 26.0              # a register's x over its J source, with no Metal3, where RR rises
 
+# HALF
+# The gate contacts of the short nMOS rise 4 um to their tracks beside the memory's own, and the one next to it
+# took 0.10 fF from g against 0.006 fF for its pMOS twin. The reset switch stands there now, because it opens
+# before the fine step samples, and the sample switch's contact keeps 3.6 um from the memory's (0.011 fF).
 HALF = {
     "n": [("MM", "nmos", HALF_MEMORY, ["vss", "m"], "g"),
-          ("MSN", "nmos", SAMPLE, ["bus", "g"], "s"),
           ("MRN", "nmos", RESET, ["vbh", "g"], "r"),
+          ("MSN", "nmos", SAMPLE, ["g", "bus"], "s"),
           ("MC", "nmos", HALF_CASCODE, ["m", "d"], "vcn"),
           ("MBN", "nmos", HALF_BUS_N, ["bus", "d"], "c"),
           ("MGN", "nmos", GATE_N, ["sg", "vcp"], "c")],
@@ -213,6 +220,8 @@ def main(path):
                 land(x + land_dx, name(top), cap_y)
             if top == "g":
                 held.append((x + dx - 0.6, x + dx + size + 0.6))
+        for dx in definition.get("shields", []):
+            rows.strap("vss", x + dx, [("B1", 6)], extra=[rows.y("B2", 5)])
         for dx in definition["taps"]:
             tap_x = x + dx
             block.pcell("ptap1", tap_x - 0.39, rows.y("B1", 6) - 0.39, **PTAP)
