@@ -77,20 +77,24 @@ RES_PITCH = 2.0
 FOLD_OFFSET = 1.5               # the second half of a folded resistor sits this far right of the first
 
 # REGISTER
-# From the left: the drain switch's gate drivers, the bus and write switches with the write dummies, the memory
+# From the left: the write switch and its dummies, the drain switch's gate driver and the bus switch, the memory
 # and its cascode, and the booster, whose pMOS pair stands over the cascode so that m and gc stay under 4 um.
-# The J source fills the rest of the pMOS row. The g strap stands over the memory with only the write dummies'
-# and the write switch's own strips on its tracks. The booster's output gc swings by about 0.6 V whenever the
-# register connects, so its tracks start right of the cascode and never run beside g.
-# The straps of w and wb both lie left of g's tracks, and in their own slots of A1 and A2, which g never reaches.
+# The J source fills the rest of the pMOS row. The g strap stands over the memory.
+# The nMOS gate contacts rise 4 um to their tracks, and the one beside the memory's own took 0.12 fF from g when
+# it was a write control, against 0.04 fF for the other control, which moved the held gate by 0.3 mV on every
+# write. The bus switch stands there now, because c falls after a write and rises before the read by the same
+# step, so its charge on g cancels in the read. The write controls are now 0.03 and 0.04 fF from g.
+# The booster's output gc swings by about 0.6 V whenever the register connects, so its tracks start right of
+# the cascode and never run beside g. The straps of w and wb lie left of g's tracks and in slots that g never
+# reaches.
 # The g strap runs 20 um from under the unit to B2, and a strap 0.4 um beside it coupled 0.8 fF (bus at 6.4)
 # or 0.9 fF (m at 8.5), so it stands between two vss straps that reach as high as it does.
 # The capacitor covers the switches, the memory, the cascode and the booster's pair.
 REGISTER = {
-    "n": [("MGN", "nmos", GATE_N, ["vcp", "sg"], "c"),
-          ("MBN", "nmos", BUS_N, ["d", "bus"], "c"),
-          ("MWN", "nmos", WRITE_N, ["bus", "g"], "wr"),
+    "n": [("MWN", "nmos", WRITE_N, ["bus", "g"], "wr"),
           ("MDN", "nmos", DUMMY_N, ["g", "g"], "wrb"),
+          ("MGN", "nmos", GATE_N, ["vcp", "sg"], "c"),
+          ("MBN", "nmos", BUS_N, ["d", "bus"], "c"),
           ("MM", "nmos", MEMORY, ["vss", "m"], "g"),
           ("MC", "nmos", CASCODE, ["m", "d"], "gc"),
           ("MPD", "nmos", PULL_DOWN, ["gc", "vss"], "cb"),
@@ -110,12 +114,12 @@ REGISTER = {
     "local": {"B1": {"m": 0, "gc": 0, "nd": 0, "d": 1, "sg": 3, "g": 5},
               "A1": {"g": 0, "c": 2, "gc": 2, "wr": 3, "cb": 3, "wrb": 4, "nd": 4},
               "B2": {"js": 0, "d": 1, "tl": 1, "sg": 3, "gc": 3, "ts": 3, "g": 5, "nd": 5},
-              "A2": {"sg": 1, "m": 1, "cb": 2, "wrb": 3, "c": 4, "wr": 4}},
-    "straps": {"vcp": 0.4, "c": 1.2, "sg": 2.9, "wr": 3.7, "d": 4.5, "wrb": 5.3, "bus": 6.1, "g": 7.7,
+              "A2": {"sg": 1, "m": 1, "cb": 2, "wrb": 3, "c": 4, "wr": 5}},
+    "straps": {"wr": 0.4, "wrb": 1.2, "c": 2.0, "sg": 2.9, "vcp": 3.7, "d": 4.5, "bus": 6.1, "g": 7.7,
                "m": 9.3, "gc": 10.4, "cb": 11.8, "nd": 16.5},
     "shields": [6.9, 8.5],
     "caps": [(MEMORY_CAP, 0.6, "g", 7.7, "vss", 12.0)],
-    "taps": [1.0, 20.0],
+    "taps": [13.0, 20.0],
 }
 FREE_COLUMN = 26.0              # a register's x over its J source, with no Metal3, where RR rises
 
