@@ -89,6 +89,9 @@ FOLD_OFFSET = 1.5               # the second half of a folded resistor sits this
 # reaches.
 # The g strap runs 20 um from under the unit to B2, and a strap 0.4 um beside it coupled 0.8 fF (bus at 6.4)
 # or 0.9 fF (m at 8.5), so it stands between two vss straps that reach as high as it does.
+# d takes the lowest strip slot, under vss, because beside the bus it added 2.2 fF of bus wiring a register.
+# vref has no capacitor and 200 kohm behind it, and w's gate track beside it put 1.7 fF of every register's w
+# on it, so only m, which the booster holds at vref, runs in the slot next to vref.
 # The capacitor covers the switches, the memory, the cascode and the booster's pair.
 REGISTER = {
     "n": [("MWN", "nmos", WRITE_N, ["bus", "g"], "wr"),
@@ -111,11 +114,11 @@ REGISTER = {
           ("MTW", "pmos", TAIL_SWITCH, ["tl", "ts"], "cb"),
           ("MTS", "pmos", TAIL, ["ts", "vdd"], "vbp"),
           ("MJ", "pmos", SOURCE, ["vdd", "js", "vdd", "js", "vdd"], "vbp")],
-    "local": {"B1": {"m": 0, "gc": 0, "nd": 0, "d": 1, "sg": 3, "g": 5},
+    "local": {"B1": {"m": 0, "gc": 0, "nd": 0, "d": 7, "sg": 3, "g": 5},
               "A1": {"g": 0, "c": 2, "gc": 2, "wr": 3, "cb": 3, "wrb": 4, "nd": 4},
               "B2": {"js": 0, "d": 1, "tl": 1, "sg": 3, "gc": 3, "ts": 3, "g": 5, "nd": 5},
-              "A2": {"sg": 1, "m": 1, "cb": 2, "wrb": 3, "c": 4, "wr": 5}},
-    "straps": {"wr": 0.4, "wrb": 1.2, "c": 2.0, "sg": 2.9, "vcp": 3.7, "d": 4.5, "bus": 6.1, "g": 7.7,
+              "A2": {"sg": 1, "c": 1, "cb": 2, "wrb": 3, "wr": 4, "m": 5}},
+    "straps": {"wr": 0.4, "wrb": 1.2, "c": 1.9, "sg": 3.0, "vcp": 3.7, "d": 4.5, "bus": 6.1, "g": 7.7,
                "m": 9.3, "gc": 10.4, "cb": 11.8, "nd": 16.5},
     "shields": [6.9, 8.5],
     "caps": [(MEMORY_CAP, 0.6, "g", 7.7, "vss", 12.0)],
