@@ -78,7 +78,8 @@ FOLD_OFFSET = 1.5               # the second half of a folded resistor sits this
 
 # REGISTER
 # From the left: the write switch and its dummies, the drain switch's gate driver and the bus switch, the memory
-# and its cascode, and the booster, whose pMOS pair stands over the cascode so that m and gc stay under 4 um.
+# and its cascode, and the booster, whose pMOS pair stands just right of the cascode so that m and gc stay
+# under 4 um.
 # The J source fills the rest of the pMOS row. The g strap stands over the memory.
 # The nMOS gate contacts rise 4 um to their tracks, and the one beside the memory's own took 0.12 fF from g when
 # it was a write control, against 0.04 fF for the other control, which moved the held gate by 0.3 mV on every

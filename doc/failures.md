@@ -160,7 +160,7 @@ g strap for 6 um, which gave 0.10 fF from w to g against 0.006 fF from wb. Fix: 
 between neighbouring top plates (0.10 fF left) and the g strap moved over the memory. The extraction still
 finds 0.09 fF from w to g and 0.10 fF from a half's s to its g, beside the nMOS switch's gate, against under
 0.01 fF from the pMOS half, so the sample switch's charge is not balanced on the extracted half (about 0.8 mV
-on 160 fF, or 8 nA). Not fixed yet.
+on 160 fF, or 8 nA). Fixed in the bank's second layout, see below.
 
 **Multiplier gate coupled to the write group's node.** The first multiplier layout put the write group's track
 (nw) nearest the units, 1.75 um from gm's row, and the extraction found 1.7 fF from nw to gm over the four rows
@@ -168,3 +168,34 @@ on 160 fF, or 8 nA). Not fixed yet.
 the gate switch opens. Fix: a vss track between the units and the cascodes, and the quiet cascode-source
 tracks nearest the units, which leave under 0.1 fF from any group node to gm. The 1.25 fF to vcn, from the
 cascode gates beside the units' gates, remains.
+
+**Second bank layout: g strap beside the bus and m straps.** The first layout of the schematic with the booster
+put the register's g strap 0.4 um from the bus strap and 1.3 um from the m strap, over the 20 um that the g strap
+runs from under the unit to the pMOS channel. The extraction gave 2.04 fF from the bus to g and 0.49 fF from m to
+g. With 2 fF on 0.29 pF, the held gate follows the bus by 0.7% of its swing, 0.3 mV for the 45 mV that the bus
+rises in the fine step (regbank_write at tt). Fix: a vss strap on each side of the g strap, which leaves 0.91 fF
+from the bus (mostly the write switches' own strips and the crossings of the bus tracks) and 0.20 fF from m.
+
+**Second bank layout: write controls unbalanced on the held gate.** The nMOS gate contacts rise about 4 um past
+the short devices to their tracks, and the contact beside the memory's own coupled to g. With the write dummy
+there, wb gave 0.126 fF and w 0.046 fF, so opening the write switch lifted g by 0.33 mV at tt (0.07 fF times
+1.2 V on 0.29 pF), where the schematic's dummies leave 35 uV. Swapping the dummy and the switch only moved the
+excess to w (0.122 fF against 0.039 fF). Fix: the drain switch's gate driver and the bus switch stand between
+the write devices and the memory. w and wb now give 0.032 and 0.043 fF, and c, which takes the place beside the
+memory, 0.077 fF, whose charge cancels between the fall after a write and the rise before a read.
+
+**Half's sample control on its gate.** The same rising contact put 0.105 fF from s to the half's g against
+0.006 fF from sb, and the half's gate stepped 1.07 mV down when its sample switch opened at -FS on the first
+extraction, against 0.50 mV on the schematic (regbank_write at tt). Fix: the reset switch stands beside the
+half's memory, because it opens before the fine step samples. s now gives 0.011 fF and r 0.105 fF.
+
+**Register bank row misses on the extracted booster layout.** regbank_write reads 1.39%, 1.25% and 1.64% FS at
+tt, ss_cold and ff_hot on the second layout (+FS alone 0.15%, 0.13% and 0.49%), and 0.72%, 0.29% and 1.08% on
+the schematic, which has no bus wiring now that CW is gone. The first extraction of the new schematic gave 1.52%,
+1.40% and 1.70%. The worst read is always at -FS. There the fine step starts with the bus at the register's Vgs
+at 2 uA, about 50 mV under the half's, and the half's gate settles with a time constant of about 29 ns on the
+schematic and 37 ns on an extraction with 77 fF of bus wiring (now 73 fF), where the fine residue's budget
+allows 25 ns. The half samples 0.8 mV (schematic) and 1.9 mV (extracted) short of its final gate voltage at tt.
+Not fixed yet: it needs a faster fine step in the schematic (more current in the half, or a longer fine step),
+and the layout can take little more off the bus.
+

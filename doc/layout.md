@@ -54,19 +54,51 @@ row and the dump diodes under the switches.
 
 ![ape_regbank](ape_regbank_layout.png)
 
-The bank is one row, from the left: the null register, the bias branches (vcn, vbh, vcp), the fine halves Fa
-and Fb side by side, and the six registers. Each unit has an nMOS row and a pMOS row. Strips drop to Metal2
-tracks under their row and gates rise to tracks over it, every track at a fixed slot, and Metal3 straps join a
-net's tracks. The shared nets (bus, vcp, vss, vdd, vbh, vcn, vbp) keep one slot over the whole bank.
+The bank (323.7 by 36.4 um) is one row, from the left: the null register, the bias branches (vcn, vbh, vcp,
+vref), the fine halves Fa and Fb side by side, and the six registers. Each unit has an nMOS row and a pMOS
+row. Strips drop to Metal2 tracks under their row and gates rise to tracks over it, every track at a fixed
+slot, and Metal3 straps join a net's tracks. The shared nets (bus, vcp, vss, vdd, vbh, vcn, vbp, vref) keep one slot over the whole
+bank. A local slot can hold several nets of one unit, as long as their tracks do not overlap, and the script
+stops with an error if two of them would.
 
-In a register the memory sits between the write switch and the cascode, and each MIM (20 by 20 um, 10 by 10
-um in a half) lies over its own unit with its bottom plate on vss. The held gate g has its strap over the
-memory, and its tracks lie between vcp and a supply, or between the memory and vcn, so no switched net runs
-beside it. Its top plate lands on the g strap under the unit. A vss strip of TopMetal1 stands between every
-two neighbouring held top plates, which cuts the coupling from one register's gate to the next from 0.66 fF to
-0.10 fF. The bus runs the length of the bank once, in the channel under the nMOS row, and each unit joins it
-with its own strap, so the drawn bus carries 82 fF of wiring. The two rppd resistors of the bias branches lie
-straight (b=0) under the bank, and the far end of the 120 um one rises to vdd in a free column of a register.
+A register takes 34.6 um of the row:
+
+| Row | Devices, left to right |
+|---|---|
+| nMOS | MWN, MDN, MGN, MBN, MM, MC, MPD, MLA, MLB |
+| pMOS | MGU, MGP, MS, MBP, MWP, MDP, MPA, MPB, MTW, MTS, MJ |
+
+The booster follows the cascode, with its pMOS pair just right of it, so the tracks of the memory drain m and
+the cascode gate gc are under 4 um long. The 14 by 14 um MIM lies over the switches, the memory, the cascode
+and the pair, with its bottom plate on vss, and its top plate lands on the g strap under the unit. The J source
+fills the right end of the pMOS row, where no strap runs.
+
+We kept the held gate g away from every switched net:
+
+- The g strap stands over the memory, between two vss straps that reach as high as it does. Its tracks carry
+  only the strips of the write switch and its dummies, between vcp and a supply in the strip channels, and the
+  memory's own gate in the lowest gate slot.
+- The nMOS gate contacts rise about 4 um past the short devices to their tracks, and the contact next to the
+  memory's own couples to g. The write switch and its dummy therefore stand at the left end, and the bus
+  switch (c) stands next to the memory, because c falls after a write and rises before the read by the same
+  step, so its charge on g cancels in the read. In the halves the reset switch takes that place, since it opens
+  before the fine step samples.
+- gc swings by about 0.6 V whenever a register connects, so its tracks start right of the cascode and the
+  booster lies on the side of the cascode away from g.
+- The straps of w and wb lie left of g's tracks, in slots that g never reaches.
+- Register capacitors stand 20 um apart, which leaves no coupling between neighbouring held gates, so the vss
+  strip of TopMetal1 is drawn only where two held plates are closer than 8 um (Fa, Fb and R0).
+
+vref has no capacitor and 200 kohm behind it. Its track runs over the whole bank in the top gate slot, with only
+m, which the booster holds at vref, in the slot next to it.
+
+The bus runs the length of the bank once, in the channel under the nMOS row, and each unit joins it with its
+own strap. A register's d takes the lowest strip slot, under vss, because beside the bus it added 2.2 fF a
+register. The bus is a 0.3 um Metal2 track like the others, since a wider one would not keep the slot pitch,
+and its 117 ohm from end to end drop under 1 mV at 6 uA. The three rppd resistors (144, 480 and 384 um) are
+drawn straight (b=0) in two equal halves on neighbouring rows under the bank, joined at one end, so that each
+resistor's own ends rise together. RP and RV rise in the bias unit, and RR, whose nets (vref, vss) run the
+whole bank, rises over the last register's J source. LVS merges the halves in series.
 
 ## Checks and figures
 
@@ -80,12 +112,32 @@ which the half Fa samples the error, and reads each back with Fa, on 0.1 pF of b
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ape_mult, 1/8 of a 25% FS write, share of the ideal output | 2% | 0.50% | 36.7% | 0.73% |
-| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 1.20% | 1.53% | 0.95% |
+| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 1.39% | 1.25% | 1.64% |
 
-These are extracted figures, and no mismatch was simulated. The worst of the bank's row is always at -FS, and
-the +FS reads alone are 0.27%, 0.19% and 0.06% FS. On the schematic the multiplier row gives 0.69%
+These are extracted figures, and no mismatch was simulated. On the schematic the multiplier row gives 0.69%
 at tt and 45.6% at ss_cold, where its write rings (the extracted ss_cold figure was 19.3% before the gate
-row's shielding, and moves with any change of wiring), and the bank's -FS row 0.75%, 0.75% and 0.63%. Both blocks
-are free of DRC errors. The multiplier (5393 um2) matches its schematic, and a planted fault in its dummies is
-caught by LVS. The register bank (7570 um2) matches its schematic but for the schematic's wire-load capacitor
-on the bus (CW), which the LVS refuses as an ideal element.
+row's shielding, and moves with any change of wiring). Both blocks are free of DRC errors and match their
+schematics. The multiplier (5393 um2) has a planted fault in its dummies, which LVS catches.
+
+The bank's worst read is at -FS at every corner, and its +FS reads alone are 0.15%, 0.13% and 0.49% FS. The
+schematic, which no longer carries any bus wiring, gives 0.72%, 0.29% and 1.08% FS. At -FS the fine step starts
+with the bus at the register's own Vgs at 2 uA, about 50 mV under the half's, so the half's gate is pulled down
+and recovers at low gm. At tt its time constant is about 29 ns on the schematic and 37 ns on an extraction with 77 fF of bus wiring
+(before d and w left the bus's and vref's neighbouring slots), against the 25 ns that the fine residue's budget allows, and the half samples about 0.8 mV and 1.9 mV short of
+its final gate voltage.
+
+The extraction gives these capacitances of the bank's wiring, the same in every register but the last:
+
+| Net pair | Wiring capacitance |
+|---|---|
+| bus, all nets | 72.7 fF (33.9 fF to vss) |
+| register g to w, wb | 0.032 fF, 0.043 fF |
+| register g to c, cb | 0.078 fF, 0.018 fF |
+| register g to gc, m, d | 0.116 fF, 0.20 fF, 0.16 fF |
+| register g to bus | 0.94 fF (0.83 fF in R5) |
+| register g to the next register's g | under 0.001 fF |
+| half g to s, sb, r, rb | 0.011 fF, 0.006 fF, 0.105 fF, 0.004 fF |
+| Fb's g to R0's g, Fa's g to Fb's g | 0.087 fF, 0.092 fF |
+| vref, all nets (w of each register) | 36.8 fF (0.48 fF) |
+
+The register bank has an area of 11786 um2.
