@@ -128,7 +128,8 @@ specification's unless named.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Two-step move, unchained, signal-dependent | 1.4 to 3.4% FS over the corners | move |
+| Two-step move, unchained, signal-dependent (per-bench runs of the regulated cascode) | 0.13 to 0.43% FS over the corners | move |
+| Two-step move, unchained, offset (same runs) | 0.39 to 0.67% FS over the corners | move |
 | Bus at the end of the coarse step | 0.29 to 0.52 V over the corners | move |
 | Hold, gate-node current estimate at 70 C | -1.5 to -13.1 pA | hold |
 | Trim search, J under a code boundary | within 1.3% of the bench current | trim |

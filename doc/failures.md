@@ -109,6 +109,10 @@ sources' own channel charge as they leave triode at connection. The booster tail
 on 2 um2 gates. Fix, partial: tails on 0.18 um2 (W=0.3u L=0.6u), which gave 0.79%. Not fixed yet: the kick of
 the J sources themselves and the recovery of vbp.
 
+**Move sigma at +FS over its limit.** The first landing gave 0.572% FS at +FS and 0.478% at -FS over 30
+samples at tt. With the regulated register cascode the same bench gives 0.300% and 0.217%. The cascode's
+threshold mismatch no longer reaches the memory drain, which points to the output conductance as the cause.
+
 **vcn diode at J/4.** A diode of the fine half's geometry (W=0.25u L=1u) at J/4 gives vq within +13 to -30 mV
 of the W=1u L=1u memory at J over the corners. W=1u L=4u was 40 to 50 mV low and W=0.5u L=2u about 20 mV low.
 Kept W=0.25u L=1u, which is exactly the fine half's memory.
