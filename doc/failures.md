@@ -95,8 +95,10 @@ little margin at fs_hot.
 **J drifts within an instruction.** The same sense sources show every J source moving by 15 to 19 nA (0.4 to
 0.5% of J) between 120 and 240 ns, as vbp recovers from the connections at 0 ns, in the first landing too. vcp
 at J/4 recovered about 7 mV short at 120 ns after the register connections, and J moves about 1 nA per mV of
-vcp. Fix for vcp: J-source drain cascodes of a quarter of the gate area (W=1u L=0.25u), which cut the charge
-of each connection by four. The vbp recovery is not fixed yet.
+vcp. Fix for vcp: J-source drain cascodes of a quarter of the gate area (W=1u L=0.25u). A probe of the move bench
+at tt then shows vcp 2.3 to 5.3 mV above its idle value at 120 ns (about 0.75 nA of J per mV, so 1.7 to 4.0 nA
+against the 4 nA of the recovery rule) and vcn within 2.5 mV. The instruction after an input write is at the
+edge of the rule. vbp is still 0.4 to 1.0 mV low at 120 ns, which is not fixed yet.
 
 ## Bias
 
