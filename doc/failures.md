@@ -161,8 +161,10 @@ little margin at fs_hot.
 **J drifts within an instruction.** The same sense sources show every J source moving by 15 to 19 nA (0.4 to
 0.5% of J) between 120 and 240 ns, as vbp recovers from the connections at 0 ns, in the first landing too. vcp
 at J/4 recovered about 7 mV short at 120 ns after the register connections, and J moves about 1 nA per mV of
-vcp. Fix for vcp: J-source drain cascodes of a quarter of the gate area (W=1u L=0.25u), which cut the charge
-of each connection by four. The vbp recovery is not fixed yet.
+vcp. Fix for vcp: J-source drain cascodes of a quarter of the gate area (W=1u L=0.25u). A probe of the move bench
+at tt then shows vcp 2.3 to 5.3 mV above its idle value at 120 ns (about 0.75 nA of J per mV, so 1.7 to 4.0 nA
+against the 4 nA of the recovery rule) and vcn within 2.5 mV. The instruction after an input write is at the
+edge of the rule. vbp is still 0.4 to 1.0 mV low at 120 ns, which is not fixed yet.
 
 ## Bias
 
@@ -174,6 +176,10 @@ J/4 moves about 66 nA per mV of vbp, which gives the 16 nA between the two reads
 sources' own channel charge as they leave triode at connection. The booster tails added about a quarter more
 on 2 um2 gates. Fix, partial: tails on 0.18 um2 (W=0.3u L=0.6u), which gave 0.79%. Not fixed yet: the kick of
 the J sources themselves and the recovery of vbp.
+
+**Move sigma at +FS over its limit.** The first landing gave 0.572% FS at +FS and 0.478% at -FS over 30
+samples at tt. With the regulated register cascode the same bench gives 0.300% and 0.217%. The cascode's
+threshold mismatch no longer reaches the memory drain, which points to the output conductance as the cause.
 
 **vcn diode at J/4.** A diode of the fine half's geometry (W=0.25u L=1u) at J/4 gives vq within +13 to -30 mV
 of the W=1u L=1u memory at J over the corners. W=1u L=4u was 40 to 50 mV low and W=0.5u L=2u about 20 mV low.
