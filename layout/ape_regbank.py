@@ -6,7 +6,7 @@ from draw import Block, Rows  # noqa: E402
 
 # DEVICES OF A REGISTER
 SOURCE = {"w": "4u", "l": "2u", "ng": 4}            # MJ
-DRAIN_SWITCH = {"w": "2u", "l": "0.5u", "ng": 1}    # MS
+DRAIN_SWITCH = {"w": "1u", "l": "0.25u", "ng": 1}   # MS
 CASCODE = {"w": "4u", "l": "0.5u", "ng": 1}         # MC
 MEMORY = {"w": "1u", "l": "1u", "ng": 1}            # MM
 MEMORY_CAP = {"w": "14u", "l": "14u"}               # CM
@@ -20,7 +20,7 @@ GATE_N = {"w": "0.3u", "l": "0.13u", "ng": 1}       # MGN
 GATE_P = {"w": "0.3u", "l": "0.13u", "ng": 1}       # MGP, MGU
 
 # BOOSTER OF A REGISTER
-TAIL = {"w": "1u", "l": "2u", "ng": 1}              # MTS
+TAIL = {"w": "0.3u", "l": "0.6u", "ng": 1}          # MTS
 TAIL_SWITCH = {"w": "0.5u", "l": "0.13u", "ng": 1}  # MTW
 PAIR = {"w": "0.3u", "l": "2u", "ng": 1}            # MPA, MPB
 LOAD = {"w": "0.5u", "l": "2u", "ng": 1}            # MLA, MLB
@@ -28,7 +28,7 @@ PULL_DOWN = {"w": "0.15u", "l": "0.13u", "ng": 1}   # MPD
 
 # DEVICES OF A FINE HALF
 HALF_SOURCE = {"w": "1u", "l": "2u", "ng": 1}
-HALF_DRAIN_SWITCH = {"w": "0.5u", "l": "0.5u", "ng": 1}
+HALF_DRAIN_SWITCH = {"w": "0.25u", "l": "0.25u", "ng": 1}
 HALF_CASCODE = {"w": "1u", "l": "0.5u", "ng": 1}
 HALF_MEMORY = {"w": "0.25u", "l": "1u", "ng": 1}
 HALF_CAP = {"w": "10u", "l": "10u"}
@@ -50,7 +50,7 @@ HALF_BIAS_SOURCE = HALF_SOURCE                      # MHJ
 HALF_BIAS_DIODE = HALF_MEMORY                       # MHD
 HALF_BIAS_CAP = {"w": "8u", "l": "8u"}              # CH
 VCP_RES = {"w": "0.5u", "l": "480u"}                # RP
-VCP_DIODE = {"w": "0.5u", "l": "0.5u", "ng": 1}     # MPC
+VCP_DIODE = {"w": "0.25u", "l": "0.25u", "ng": 1}   # MPC
 VCP_SINK = HALF_MEMORY                              # MPS
 VCP_CAP = {"w": "18u", "l": "18u"}                  # CPC
 REF_SOURCE = HALF_SOURCE                            # MRJ
