@@ -18,22 +18,22 @@ C {ipin.sym} -400 20 0 0 {name=p9 lab=s}
 C {ipin.sym} -400 40 0 0 {name=p10 lab=sb}
 C {ipin.sym} -400 60 0 0 {name=p11 lab=r}
 C {ipin.sym} -400 80 0 0 {name=p12 lab=rb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MJ l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=js}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.25u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MS l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=js}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=sg}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=d}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l9 lab=d}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=m}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MM l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MM l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l13 lab=m}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=g}
 C {lab_pin.sym} 20 430 0 0 {name=l15 lab=vss}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 1020 370 0 0 {name=l39 lab=g}
 C {lab_pin.sym} 980 400 0 0 {name=l40 lab=rb}
 C {lab_pin.sym} 1020 430 0 0 {name=l41 lab=vbn}
 C {lab_pin.sym} 1020 400 0 0 {name=l42 lab=vdd}
-T {J/4: same geometry as the vbp diode} 45 -50 0 0 0.2 0.2 {}
-T {quarter of the register cascode} 45 150 0 0 0.2 0.2 {}
-T {memory density at J/4, so the bus stays at the memory Vgs in the fine step} 45 440 0 0 0.2 0.2 {}
+T {J/2: two fingers of the J source; J/2 rather than J/4 doubles the half's gm, so the fine step settles in time at -FS (fs_hot) with the drawn bus} 45 -50 0 0 0.2 0.2 {}
+T {half of the register cascode} 45 150 0 0 0.2 0.2 {}
+T {memory density at J/2, so the bus stays at the memory Vgs in the fine step} 45 440 0 0 0.2 0.2 {}
 T {150 fF: switch leakage at 70 C moves the held correction under 0.5 mV in 500 ns} 245 370 0 0 0.2 0.2 {}
 T {bus switch: carries only the correction, so the registers' old 0.5 um nMOS is enough} 445 -50 0 0 0.2 0.2 {}
-T {drain switch and cascode: a quarter of the register's, at the same density} 245 -50 0 0 0.2 0.2 {}
+T {drain switch and cascode: half of the register's, at the same density} 245 -50 0 0 0.2 0.2 {}
 T {sample switch: small, its charge is the residual error} 445 450 0 0 0.2 0.2 {}
 T {reset to the half-replica bias gives J/4} 845 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

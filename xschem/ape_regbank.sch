@@ -116,18 +116,18 @@ C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CV model=cap_cmim w=18e-6 l=18e-6 
 C {lab_pin.sym} 1000 470 0 0 {name=l127 lab=vcn}
 C {lab_pin.sym} 1000 530 0 0 {name=l128 lab=vss}
 T {0.5 pF: kicks from the halves and the multiplier stay small, and with about 180 kohm behind it vcn recovers to 0.1% of J by 120 ns} 1045 485 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MHJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MHJ l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l980 lab=vdd}
 C {lab_pin.sym} 1380 700 0 0 {name=l981 lab=vbp}
 C {lab_pin.sym} 1420 730 0 0 {name=l982 lab=vbh}
 C {lab_pin.sym} 1420 700 0 0 {name=l983 lab=vdd}
-T {J/4: the fine halves' own source} 1445 655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=MHD l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {J/2: the fine halves' own source} 1445 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=MHD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 870 0 0 {name=l984 lab=vbh}
 C {lab_pin.sym} 1380 900 0 0 {name=l985 lab=vbh}
 C {lab_pin.sym} 1420 930 0 0 {name=l986 lab=vss}
 C {lab_pin.sym} 1420 900 0 0 {name=l987 lab=vss}
-T {replica of a fine half: a reset half takes exactly its own J/4 source, whatever its narrow-width shift} 1445 935 0 0 0.2 0.2 {}
+T {replica of a fine half: a reset half takes exactly its own J/2 source, whatever its narrow-width shift} 1445 935 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 900 0 0 {name=CH model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 870 0 0 {name=l988 lab=vbh}
 C {lab_pin.sym} 1700 930 0 0 {name=l989 lab=vss}
