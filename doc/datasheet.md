@@ -9,7 +9,7 @@ bus switch. Reading connects the memory and its J source to the bus, so the regi
 from the bus and the destination receives the negative. Each register writes and reads through its own J
 source, so source mismatch cancels within the register.
 
-We use the S2I technique with a shared fine memory. Two fine halves (nMOS W=0.25u L=1u at J/4, cascoded, 150 fF)
+We use the S2I technique with a shared fine memory. Two fine halves (nMOS W=0.5u L=1u at J/2, cascoded, 150 fF)
 alternate. In the coarse step the destination samples the bus while the old half, if the read is chained, still
 cancels the source's error. In the fine step the new half samples what the destination got wrong. A read in the
 instruction after the write connects the old half and is exact to the fine step's own error. Unchained reads
@@ -39,7 +39,10 @@ The J sources are switched at the drain with their gates held on vbp. Switching 
 50 fC from VDD into vbp at every connection and shift J with the program. The drain switch is also a pMOS
 cascode: its gate goes to vcp while the register is connected, which holds 0.25 V across the J source
 whatever the bus does. It has 0.25 um2 of gate, which limits the charge that each connection carries into vcp.
-vbp is a diode of the J source's own geometry at J (about 40 uS) with 0.5 pF.
+vbp is made by two diodes of the J source's own geometry at 2J (about 70 uS) with no capacitor. A drain-switched
+J source still moves its channel charge when it leaves triode, 5 to 8 fC for a register, and a heavier or more
+decoupled vbp turns that into a J error that lasts past the coarse sample. At 2J the recovery bench finds J
+within 0.05% of its idle value at 120 ns at tt.
 
 The memory is sized for headroom at 1.08 V. Its Vgs is under 0.55 V at 6 uA at ss and 0 C, so the nMOS half of
 every transmission gate conducts, and near 0.28 V at 2 uA at ff and 70 C, where the regulated cascode still
@@ -68,8 +71,10 @@ no destination register.
 ### Flag
 
 The flag gates the write and fine-sample controls in kit standard cells ahead of the single switch of each
-path. A blocked destination stays connected with its write switch open, and the null register (2J diode, so
-three FS fit) takes the instruction's current. The null register connects only while the flag is low and a
+path. The write input w[i] is a destination select held over the connect window (0 to 250 ns) and cw is the
+global coarse phase, so the core knows its destination for the whole instruction. With the flag low the
+destination's connect is gated off too, so a blocked register sees nothing but hold, and the null register
+(2J diode behind a 2 um and 4 um switch, so three FS fit) takes the instruction's current. The null register connects only while the flag is low and a
 write or sample control is high, so a readout with the flag low is unaffected. A read that follows a
 flag-conditional write must be unchained, with the old half off the bus.
 
@@ -86,9 +91,10 @@ so each decision rounds instead of truncating. A search that ends at code 0 or 3
 
 ### Readout
 
-An nMOS common-source stage of four memory devices with a pMOS load of four J sources (4J) holds the bus. Its
-input sits at the memory's Vgs at J, and its 1/gm of about 6 kohm keeps the bus within about 30 mV over +-FS,
-so a read sees nearly the drain voltage of the fine sample. Rf is 150 kohm of rppd in six segments and Cf
+An nMOS common-source stage of two memory devices with a pMOS load of two J sources (2J) holds the bus. Its
+input sits at the memory's Vgs at J, and its 1/gm of about 12 kohm keeps the bus within about 60 mV over +-FS,
+which the regulated register cascodes turn into a few nA at most. The phase margin is 70 to 82 degrees over
+the five corners with 0.5 pF on vout. Rf is 150 kohm of rppd in six segments and Cf
 120 fF of MIM.
 
 ## Ports of ape_top
@@ -100,20 +106,21 @@ so a read sees nearly the drain voltage of the fine sample. Rf is 150 kohm of rp
 | vout | out | Readout output, drives 0.5 pF |
 | ibench | in | Bench current sink for the search, 4 uA |
 | clk, rst_n | in | 2 MHz clock and asynchronous reset of the search |
-| w0..w5 | in | Coarse write of a register |
+| w0..w5 | in | Destination select, held from 0 to 250 ns |
+| cw | in | Coarse write phase, 10 to 120 ns, shared by the six registers |
 | r0..r5 | in | Connect a register (bus switch and its J source) |
 | fa_smp, fa_rst, fa_on | in | Fine half a: sample, reset, connect (fb likewise) |
 | mw | in | Multiplier write |
 | m2, m4, m8 | in | Multiplier read at 1/2, 1/4, 1/8 |
 | men | in | Multiplier enable, from one instruction ahead of a `mul` to the end of its last read |
 | s_in, s_ro | in | Input and readout switches |
-| flag | in | Activity flag; low blocks writes and fine samples |
+| flag | in | Activity flag; low blocks writes and fine samples and keeps the destination off the bus |
 | trim0..trim4, done | out | Search result |
 
 ## Instruction timing
 
-One instruction takes 500 ns. Sources, the destination and the old half connect from 0 to 250 ns. The coarse
-write runs from 10 to 120 ns. The new half connects at 125 ns and samples from 130 to 240 ns. A multiplier write
+One instruction takes 500 ns. Sources, the destination and the old half connect from 0 to 250 ns. The destination is
+selected over the same window, and the coarse write (cw) runs from 10 to 120 ns. The new half connects at 125 ns and samples from 130 to 240 ns. A multiplier write
 holds its gate switch from 10 to 240 ns. An `mprobe` connects its read group and the readout for the whole
 instruction. A readout samples vout at 240 ns. From 250 to 500 ns the readout holds
 the bus. A program starts with a clear instruction that diode-connects all six registers together, so no first
