@@ -10,16 +10,17 @@ SystemVerilog. The array controller, the 2 MHz clock and its phases are outside 
 
 ```
  iin --s_in--+
-             |            +-- fine halves Fa, Fb (nMOS at J/4, cascoded, own J/4 source)
- R0..R5 -----+---- BUS ---+-- multiplier: 15 units, groups of 8 (write), 4, 2, 1 (read), dump diode, men
- (cascoded nMOS memory,   +-- null register (2J diode), on the bus only while the flag blocks a write
-  0.6 pF MIM, own J)      +--s_ro-- TIA (nMOS common source at 4J, Rf 150 kohm, Cf 120 fF) -- vout
- reference (beta multiplier, rsil) -- trim DAC (0.693 to 1.305 of J) -- vbn, vbp, vcn
+             |            +-- fine halves Fa, Fb (nMOS at J/2, cascoded, own J/2 source, 150 fF)
+ R0..R5 -----+---- BUS ---+-- multiplier: 15 units on one gate, groups of 8 (write), 4, 2, 1 (read), men
+ (nMOS memory, 0.29 pF,   +-- null register (2J diode), on the bus only while the flag blocks an instruction
+  regulated cascode,      +--s_ro-- TIA (nMOS common source at 2J, Rf 150 kohm, Cf 120 fF) -- vout
+  own J)
+ reference (beta multiplier, rsil) -- trim DAC (0.693 to 1.305 of J) -- vbn, vbp (2J diode)
  comparator: copy of J less half a step against ibench -- cmp -- SAR -- trim[4:0], done
 ```
 
-The design notes are in [doc/datasheet.md](doc/datasheet.md), the layout notes in [doc/layout.md](doc/layout.md), the design review in
-[doc/design_review.rst](doc/design_review.rst) and the failures met on the way in
+The design notes are in [doc/datasheet.md](doc/datasheet.md), the layout notes in [doc/layout.md](doc/layout.md), the crossing runs in
+[doc/crossings.md](doc/crossings.md), the design review in [doc/design_review.rst](doc/design_review.rst) and the failures met on the way in
 [doc/failures.md](doc/failures.md).
 
 ## Results
@@ -70,6 +71,11 @@ Run the whole-circuit bench at the typical corner and print its results:
 
     make top
 
+Run each block's shortest bench once at the crossings of the supply, temperature and passive ranges (outside
+CI, recorded in doc/crossings.md):
+
+    make -j4 crossings
+
 Build everything, run the tests of the measurement scripts and the whole sign-off (this is what CI runs):
 
     make check
@@ -85,4 +91,5 @@ Build everything, run the tests of the measurement scripts and the whole sign-of
 | `benches/` | ngspice testbenches, and `programs/` with the instruction programs they run |
 | `scripts/` | The program compiler and the measurement scripts that the benches call |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the scripts |
+| `crossings/` | The configuration of the crossing corners that `make crossings` runs |
+| `tests/` | Tests of the scripts, with `cases/` (inputs written here, such as the seeded random program) and `faults/` (planted test bugs) |
