@@ -332,3 +332,14 @@ register. vbp carried about 3 pF of gates and a 0.5 pF capacitor against the 40 
 constant near 70 ns, which is close to the worst choice for a sample 120 ns later. Fix: the vbp branch runs at
 2J through two J diodes and the capacitor is gone, so J is back within 0.044% of its idle value at 120 ns
 (recovery bench, tt). The trim rows are unchanged (trim_dac at tt), and the branch costs 4 uA.
+
+## Fine step
+
+**Chained move 0.8 to 1.3% FS with the regulated registers.** With the booster in every register the chained
+move read 0.82% FS at tt and 1.26% at fs_hot (move bench, schematic), where the plain cascodes had given 0.15%
+at tt. The coarse step now leaves more for the fine step to take, and a fine half at J/4 (about 9 uS) settles
+the bus with a time constant of 29 ns on the schematic and 37 ns with the drawn bus, against the 25 ns that the
+fine residue allows, so each copy kept part of its coarse error. The settle bench read 0.57% FS at fs_hot for
+the same reason. Fix: the fine halves run at J/2 with twice the memory width, which doubles their gm. The move
+bench then reads 0.036% FS at tt and 0.068% at fs_hot, and the settle bench 0.20% at fs_hot (schematic, no bus
+wiring, runs j2_move_tt, j2_move_fs_hot and s_half2 against s_base at 0.31%).
