@@ -1,16 +1,12 @@
 * Multiplier alone: 1/8 of a 25% FS write, read with the bus held at the voltage of the write
-.param t1=2u t2=2.5u t3=3u x=0.5u
+.param t1=2u t2=2.5u t3=3u x=0.5u tmen=1.2u
 
 Vsupply vdd 0 pwl(0 0 1u {vdd})
 
 * BIAS
-* J from a diode of the J source's geometry, and vcn from the register bank's own branch
+* J from a diode of the J source's geometry, which feeds the multiplier's own bias branch
 XMB vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 m=1
 Ij vbp 0 pwl(0 0 1u 4u)
-XMVJ vcn vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 m=1
-XRV vcn vq 0 rppd w=0.5e-6 l=36e-6 m=1 b=0
-XMVQ vq vq 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-XCV vcn 0 cap_cmim w=18e-6 l=18e-6 m=1
 
 * BUS
 * The input writes -FS first, so the 25% FS write starts from the opposite full scale. The hold stands for the
@@ -24,6 +20,12 @@ Vchold chold 0 pwl(0 1 {t1} 1 {t1+1n} 0 {t1+245n} 0 {t1+246n} 1 {t2} 1 {t2+1n} 0
 .model ideal sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
 * CONTROLS
+* Enable from 1.2 us, well over one instruction ahead of the first write, with the gate preset to the write group
+* from the enable until mw first rises, as the element's latch does
+Vmen men_d 0 pwl(0 0 {tmen} 0 {tmen+1n} {vdd})
+Vmenb menb_d 0 pwl(0 0 1u {vdd} {tmen} {vdd} {tmen+1n} 0)
+Vpre pre_d 0 pwl(0 0 {tmen} 0 {tmen+1n} {vdd} {t1+10n} {vdd} {t1+11n} 0)
+Vpreb preb_d 0 pwl(0 0 1u {vdd} {tmen} {vdd} {tmen+1n} 0 {t1+10n} 0 {t1+11n} {vdd})
 * Write group on the bus from 0 to 242 ns, gate switch closed from 10 to 240 ns, eighth group on the bus to read
 Vsw sw_d 0 pwl(0 0 {t1} 0 {t1+1n} {vdd} {t1+242n} {vdd} {t1+243n} 0 {t2} 0 {t2+1n} {vdd} {t2+242n} {vdd} {t2+243n} 0)
 Vswb swb_d 0 pwl(0 0 1u {vdd} {t1} {vdd} {t1+1n} 0 {t1+242n} 0 {t1+243n} {vdd} {t2} {vdd} {t2+1n} 0 {t2+242n} 0 {t2+243n} {vdd})
@@ -43,8 +45,12 @@ Rsh off_d sh 1k
 Rsq off_d sq 1k
 Rshb on_d shb 1k
 Rsqb on_d sqb 1k
+Rmen men_d men 1k
+Rmenb menb_d menb 1k
+Rpre pre_d pre 1k
+Rpreb preb_d preb 1k
 
-xdut vdd 0 bus vbp vcn mw mwb sw swb sh shb sq sqb se seb ape_mult
+xdut vdd 0 bus vbp mw mwb sw swb sh shb sq sqb se seb men menb pre preb ape_mult
 
 .save v(bus) i(vhold)
 
