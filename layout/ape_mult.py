@@ -6,17 +6,23 @@ from draw import Block  # noqa: E402
 
 # DEVICES
 UNIT_N = {"w": "0.15u", "l": "2u", "ng": 1}         # MN0..MN14
-CASCODE = {"w": "4u", "l": "2u", "ng": 1}           # MC0..MC14
+CASCODE = {"w": "2u", "l": "1u", "ng": 1}           # MC0..MC14
 UNIT_P = {"w": "1u", "l": "4u", "ng": 1}            # MP0..MP14
 STEER_N = {"w": "0.5u", "l": "0.13u", "ng": 1}      # MBN, MDN of each group
 STEER_P = {"w": "1u", "l": "0.13u", "ng": 1}        # MBP, MDP of each group
-GATE_N = {"w": "0.15u", "l": "0.13u", "ng": 1}      # MGN
-GATE_P = {"w": "0.15u", "l": "0.13u", "ng": 1}      # MGP
+ENABLE = {"w": "2u", "h": "1u", "q": "0.5u", "e": "0.25u", "d": "4u"}   # MEN and ME of each group, and of the dump
+GATE_N = {"w": "1u", "l": "0.13u", "ng": 1}         # MGN
+GATE_P = {"w": "1u", "l": "0.13u", "ng": 1}         # MGP
+HALF_N = {"w": "0.5u", "l": "0.13u", "ng": 1}       # MGND, MSN
+HALF_P = {"w": "0.5u", "l": "0.13u", "ng": 1}       # MGPD, MSP
+BIAS_N = {"w": "0.15u", "l": "2u", "ng": 1}         # MBB, MBC1, MBC2
+BIAS_P = {"w": "1u", "l": "4u", "ng": 1}            # MBA, MBD1, MBD2
+BIAS_RES = {"w": "0.5u", "l": "60u", "b": 0}        # RB
 DUMP_SOURCE = {"w": "4u", "l": "2u", "ng": 4}       # MDJ1, MDJ2
 DUMP_SOURCES = 2
 DUMP_DIODE = {"w": "1u", "l": "1u", "ng": 1}        # MDD1, MDD2
 DUMP_DIODES = 2
-CAP = {"w": "20u", "l": "20u"}                      # CM
+CAP = {"w": "16.3u", "l": "16.3u"}                  # CM
 PTAP = {"w": "0.78u", "l": "0.78u"}
 NTAP = {"w": "1u", "l": "1u"}                       # 1 um for NBL.a
 
@@ -43,7 +49,8 @@ N_COLUMN_GAP = 0.7
 P_COLUMN_GAP = 0.9
 ROW_GAP = 0.35
 ARRAY_GAP = 2.5                 # nMOS array to the pMOS well
-SWITCH_ROW = 5.0
+SWITCH_ROW = 7.0
+DUMP_ROW = 8.0
 
 
 def centroid_check():
@@ -77,20 +84,20 @@ def main(path):
     shield_y = (unit_box[3] + cascode_dy) / 2
     track_y = {name: cascode_dy + 0.25 + TRACK_PITCH * k for k, name in enumerate(group_tracks)}
     contact = 0.30                                # gate contact beyond the poly end
-    vcn_y = max(cascode_dy + block.outline("nmos", "GatPoly", **CASCODE)[3] + contact, track_y[group_tracks[-1]] + 0.6)
+    vcm_y = max(cascode_dy + block.outline("nmos", "GatPoly", **CASCODE)[3] + contact, track_y[group_tracks[-1]] + 0.6)
     gm_y = block.outline("nmos", "GatPoly", **UNIT_N)[1] - contact
     vss_y = gm_y - WIRE_PITCH
-    n_pitch_y = (vcn_y + WIRE / 2) - (vss_y - WIRE / 2) + ROW_GAP
-    vbp_y = block.outline("pmos", "GatPoly", **UNIT_P)[3] + contact
-    p_tracks = [f"n{g}" for g in GROUPS] + ["vdd"]
+    n_pitch_y = (vcm_y + WIRE / 2) - (vss_y - WIRE / 2) + ROW_GAP
+    gate_y = block.outline("pmos", "GatPoly", **UNIT_P)[3] + contact
+    p_tracks = [f"p{g}" for g in GROUPS] + ["vdd"]
     p_track_y = {name: -0.55 - TRACK_PITCH * k for k, name in enumerate(p_tracks[:-1])}
     p_track_y["vdd"] = p_track_y[p_tracks[-2]] - WIRE_PITCH
-    p_pitch_y = (vbp_y + WIRE / 2) - (p_track_y["vdd"] - WIRE / 2) + ROW_GAP
+    p_pitch_y = (gate_y + WIRE / 2) - (p_track_y["vdd"] - WIRE / 2) + ROW_GAP
 
     x_array = 0.0
     n_origin = lambda r, c: (x_array + (c + RING) * n_pitch_x, (r + RING) * n_pitch_y)
     n_right = x_array + (size + 2 * RING) * n_pitch_x - N_COLUMN_GAP
-    n_top = (size + 2 * RING - 1) * n_pitch_y + vcn_y
+    n_top = (size + 2 * RING - 1) * n_pitch_y + vcm_y
     p_base = n_top + ARRAY_GAP - p_track_y["vdd"] + 1.0
     p_origin = lambda r, c: (x_array + (c + RING) * p_pitch_x, p_base + (r + RING) * p_pitch_y)
     p_right = x_array + (size + 2 * RING) * p_pitch_x - P_COLUMN_GAP
@@ -98,17 +105,22 @@ def main(path):
     # VERTICAL STRAPS
     # gm is strapped on the left, between two vss straps, where no other track of the array goes
     left = {"vss_outer": x_array - 2.2, "gm": x_array - 1.4, "vss_inner": x_array - 0.6}
-    right_names = [f"u{g}" for g in GROUPS] + ["vcn"] + [f"n{g}" for g in GROUPS] + ["vbp", "vss_right"]
+    right_names = [f"u{g}" for g in GROUPS] + ["vcm"] + [f"n{g}" for g in GROUPS] + [f"p{g}" for g in GROUPS]
+    right_names += ["pd", "vbm", "vss_right"]
     straps = dict(left)
     for k, name in enumerate(right_names):
         straps[name] = n_right + 2.0 + STRAP_PITCH * k
     switch_x = straps["vss_right"] + 1.2
-    switch_columns = [switch_x, switch_x + 1.6, switch_x + 3.6, switch_x + 5.2]
-    well_x = switch_x + 3.0
-    straps["vdd"] = switch_x + 7.2
+    enable_n = block.outline("nmos", w=ENABLE["d"], l="0.13u", ng=1)
+    enable_p = block.outline("pmos", w=ENABLE["d"], l="0.13u", ng=1)
+    switch_columns = [switch_x, switch_x + 1.8, switch_x + 3.4, switch_x + 5.4, switch_x + 7.0, switch_x + 8.6]
+    well_x = switch_x + 4.8
+    straps["vdd"] = switch_x + 10.8
     straps["bus"] = straps["vdd"] + 0.4 + BUS / 2 + 0.6
     straps["dump"] = straps["bus"] + BUS / 2 + 0.8
     control_end = straps["dump"] + 1.5
+    straps["men"] = control_end + 1.0
+    straps["menb"] = control_end + 1.8
     reach = {name: [] for name in straps}
 
     def strap_via(strap, y):
@@ -152,7 +164,7 @@ def main(path):
                 block.drop(s_x, unit.strip(1)[1], y + vss_y)
                 block.via(u_x, y + track_y[f"u{group}"], top_pad=False)
                 block.via(n_x, y + track_y[f"n{group}"], top_pad=False)
-                block.drop(cascode_gate[0], cascode_gate[1], y + vcn_y)
+                block.drop(cascode_gate[0], cascode_gate[1], y + vcm_y)
         x0, y = n_origin(r, -RING)
         track_to("vss", y + vss_y, straps["vss_outer"] - 1.6, straps["vss_right"] + 0.3, WIRE)
         for strap in ("vss_outer", "vss_inner", "vss_right"):
@@ -166,7 +178,7 @@ def main(path):
             core_left = n_origin(r, 0)[0] - 0.3
             for name in group_tracks:
                 track_to(name, y + track_y[name], core_left, straps[name] + 0.3, TRACK, name)
-            track_to("vcn", y + vcn_y, core_left, straps["vcn"] + 0.3, WIRE, "vcn")
+            track_to("vcm", y + vcm_y, core_left, straps["vcm"] + 0.3, WIRE, "vcm")
             # vss between the units and the group tracks, since 80 um of nw beside gm's row gave 1.7 fF
             track_to("vss", y + shield_y, straps["vss_inner"] - 0.3, straps["vss_right"] + 0.3, TRACK)
             for strap in ("vss_inner", "vss_right"):
@@ -186,7 +198,7 @@ def main(path):
                 block.hwire("Metal1", gate[1], s_x - 0.08, d_x + 0.08, 0.32)
             else:
                 block.via(gate[0], gate[1], top_pad=False)
-                block.drop(d_x, y, y + p_track_y[f"n{group}"])
+                block.drop(d_x, y, y + p_track_y[f"p{group}"])
             block.drop(s_x, y, y + p_track_y["vdd"])
         x0, y = p_origin(r, -RING)
         track_to("vdd", y + p_track_y["vdd"], x0 - 2.0, straps["vdd"] + 0.3, WIRE, "vdd")
@@ -194,21 +206,21 @@ def main(path):
             block.pcell("ntap1", tap_x - 0.5, y + p_track_y["vdd"] - 0.5, **NTAP)
             block.via(tap_x, y + p_track_y["vdd"], top_pad=False)
         if 0 <= r < size:
-            block.hwire("Metal2", y + vbp_y, x0, max(p_right, straps["vbp"] + 0.3), WIRE)
-            strap_via("vbp", y + vbp_y)
+            block.hwire("Metal2", y + gate_y, x0, max(p_right, straps["vbm"] + 0.3), WIRE)
+            strap_via("vbm", y + gate_y)
             for g in GROUPS:
-                track_to(f"n{g}", y + p_track_y[f"n{g}"], x0, max(p_right, straps[f"n{g}"] + 0.3), TRACK, f"n{g}")
+                track_to(f"p{g}", y + p_track_y[f"p{g}"], x0, max(p_right, straps[f"p{g}"] + 0.3), TRACK, f"p{g}")
     p_bottom = p_origin(-RING, 0)[1] + p_track_y["vdd"]
-    p_top = p_origin(size, 0)[1] + vbp_y
+    p_top = p_origin(size, 0)[1] + gate_y
 
-    # DUMP SOURCES, beside the first pMOS row on its vbp and vdd tracks
+    # DUMP SOURCES, beside the first pMOS row on its vbm and vdd tracks
     x, y = p_origin(0, 0)
     x = p_right + 3.0
     dump_y = y + p_track_y["vdd"] - WIRE_PITCH
     for _ in range(DUMP_SOURCES):
         source = block.pcell("pmos", x, y, **DUMP_SOURCE)
         gate = block.gate_contact(source, "top")
-        block.drop(gate[0], gate[1], y + vbp_y) if abs(gate[1] - y - vbp_y) > 0.01 else block.via(gate[0], gate[1], top_pad=False)
+        block.drop(gate[0], gate[1], y + gate_y) if abs(gate[1] - y - gate_y) > 0.01 else block.via(gate[0], gate[1], top_pad=False)
         for k, strip in enumerate(source.strips):
             block.drop(source.strip_x(k), strip[1], dump_y if k % 2 else y + p_track_y["vdd"])
         x = source.active[2] + 1.2
@@ -216,54 +228,78 @@ def main(path):
     block.via(x + 0.8, y + p_track_y["vdd"], top_pad=False)
     well_right = x + 2.0
     block.hwire("Metal2", y + p_track_y["vdd"], p_right, well_right - 0.5, WIRE)
-    block.hwire("Metal2", y + vbp_y, p_right, x, WIRE)
-    track_to("dump", dump_y, p_right + 2.8, max(x, straps["dump"] + 0.3), WIRE, "dump")
+    block.hwire("Metal2", y + gate_y, p_right, x, WIRE)
+    track_to("pd", dump_y, straps["pd"] - 0.3, x, WIRE, "pd")
     block.box("NWell", x_array - 2.4, p_bottom - 1.0, well_right, p_top + 0.6)
 
-    # STEERING SWITCHES
-    # One row a group, transmission gates to the bus and to the dump. The controls leave to the right and never
-    # pass the gate node, which stays on the left of the array.
+    # STEERING AND ENABLE SWITCHES
+    # One row a group, transmission gates to the bus and to the dump and the enable between the group's source
+    # and its node, and a row for the dump's own enable. The controls leave to the right and never pass the gate
+    # node, which stays on the left of the array.
     n_bottom = n_origin(-RING, 0)[1] + vss_y - WIRE / 2
     diode_y = n_bottom + 2.0
-    first_row = diode_y + SWITCH_ROW
+    y = diode_y + 4.3
+    steer_bottom = y
     steer_top = 0.0
-    for i, g in enumerate(GROUPS):
-        y = first_row + i * SWITCH_ROW
-        bus_n = block.pcell("nmos", switch_columns[0], y, **STEER_N)
-        dump_n = block.pcell("nmos", switch_columns[1], y, **STEER_N)
-        bus_p = block.pcell("pmos", switch_columns[2], y, **STEER_P)
-        dump_p = block.pcell("pmos", switch_columns[3], y, **STEER_P)
-        n_y, bus_y, dump_y = y - 0.55, y - 0.55 - WIRE_PITCH, y - 0.55 - 2 * WIRE_PITCH
-        for device in (bus_n, dump_n, bus_p, dump_p):
-            block.drop(device.strip_x(0), y, n_y)
-        for device in (bus_n, bus_p):
-            block.drop(device.strip_x(1), y, bus_y)
-        for device in (dump_n, dump_p):
-            block.drop(device.strip_x(1), y, dump_y)
+    link_x = switch_x - 0.35
+    for g in ["d"] + GROUPS:
+        enable = {"w": ENABLE[g], "l": "0.13u", "ng": 1}
+        node, source = ("dump", "pd") if g == "d" else (f"n{g}", f"p{g}")
+        devices = {"en": block.pcell("nmos", switch_columns[0], y, **enable),
+                   "ep": block.pcell("pmos", switch_columns[5], y, **enable)}
+        if g != "d":
+            devices["bn"] = block.pcell("nmos", switch_columns[1], y, **STEER_N)
+            devices["dn"] = block.pcell("nmos", switch_columns[2], y, **STEER_N)
+            devices["bp"] = block.pcell("pmos", switch_columns[3], y, **STEER_P)
+            devices["dp"] = block.pcell("pmos", switch_columns[4], y, **STEER_P)
+        n_y, bus_y, dump_y, p_y = (y - 0.55 - WIRE_PITCH * k for k in range(4))
+        for device in devices.values():
+            block.drop(device.strip_x(0), device.strip(0)[1] + 0.05, n_y)
+        for name, level in (("bn", bus_y), ("bp", bus_y), ("dn", dump_y), ("dp", dump_y), ("en", p_y), ("ep", p_y)):
+            if name in devices:
+                block.drop(devices[name].strip_x(1), devices[name].strip(1)[1] + 0.05, level)
+
         # Metal4 to the straps, since the array's own Metal2 tracks reach the same place
-        link_x = switch_x - 0.35
-        block.hwire("Metal2", n_y, link_x - 0.2, dump_p.strip_x(0) + 0.3, WIRE)
-        block.via(link_x, n_y, "Metal2", "Metal4", bottom_pad=False)
-        block.hwire("Metal4", n_y, straps[f"n{g}"] - 0.2, link_x + 0.2, WIRE)
-        block.via(straps[f"n{g}"], n_y, "Metal3", "Metal4", top_pad=False)
-        reach[f"n{g}"].append(n_y)
-        track_to("bus", bus_y, bus_n.strip_x(1) - 0.3, straps["bus"] + 0.3, WIRE, "bus")
-        track_to("dump", dump_y, dump_n.strip_x(1) - 0.3, straps["dump"] + 0.3, WIRE, "dump")
-        pads = {name: block.gate_contact(device, "top") for name, device in
-                (("bn", bus_n), ("dn", dump_n), ("bp", bus_p), ("dp", dump_p))}
-        select_y = max(pad[1] for pad in pads.values()) + WIRE_PITCH
-        inverse_y = select_y + WIRE_PITCH
-        for name, level in (("bn", select_y), ("dp", select_y), ("dn", inverse_y), ("bp", inverse_y)):
-            block.drop(pads[name][0], pads[name][1], level)
-        for net, level in ((f"s{g}", select_y), (f"s{g}b", inverse_y)):
-            block.hwire("Metal2", level, switch_columns[0], control_end, WIRE)
-            block.label("Metal2", control_end - 0.2, level, net)
+        if g == "d":
+            track_to("dump", n_y, devices["en"].strip_x(0) - 0.3, straps["dump"] + 0.3, WIRE, "dump")
+        else:
+            block.hwire("Metal2", n_y, link_x - 0.2, devices["ep"].strip_x(0) + 0.3, WIRE)
+            block.via(link_x, n_y, "Metal2", "Metal4", bottom_pad=False)
+            block.hwire("Metal4", n_y, straps[node] - 0.2, link_x + 0.2, WIRE)
+            block.via(straps[node], n_y, "Metal3", "Metal4", top_pad=False)
+            reach[node].append(n_y)
+            track_to("bus", bus_y, devices["bn"].strip_x(1) - 0.3, straps["bus"] + 0.3, WIRE, "bus")
+            track_to("dump", dump_y, devices["dn"].strip_x(1) - 0.3, straps["dump"] + 0.3, WIRE, "dump")
+        block.hwire("Metal2", p_y, link_x - 0.2, devices["ep"].strip_x(1) + 0.3, WIRE)
+        block.via(link_x, p_y, "Metal2", "Metal4", bottom_pad=False)
+        block.hwire("Metal4", p_y, straps[source] - 0.2, link_x + 0.2, WIRE)
+        block.via(straps[source], p_y, "Metal3", "Metal4", top_pad=False)
+        reach[source].append(p_y)
+
+        # controls
+        pads = {name: block.gate_contact(device, "top") for name, device in devices.items()}
+        level = max(pad[1] for pad in pads.values())
+        wiring = [("bn", f"s{g}"), ("dp", f"s{g}"), ("dn", f"s{g}b"), ("bp", f"s{g}b"), ("en", "men"), ("ep", "menb")]
+        levels = {}
+        for name, net in wiring:
+            if name in pads:
+                if net not in levels:
+                    level += WIRE_PITCH
+                    levels[net] = level
+                block.drop(pads[name][0], pads[name][1], levels[net])
+        for net, level in levels.items():
+            if net in ("men", "menb"):
+                track_to(net, level, pads["en"][0] - 0.3, straps[net] + 0.3, WIRE, net)
+            else:
+                block.hwire("Metal2", level, switch_columns[1], control_end, WIRE)
+                block.label("Metal2", control_end - 0.2, level, net)
         tap_y = y + 0.5
         block.pcell("ntap1", straps["vdd"] - 0.5, tap_y - 0.5, **NTAP)
         block.via(straps["vdd"], tap_y, "Metal1", "Metal3")
         reach["vdd"].append(tap_y)
-        steer_top = inverse_y
-    block.box("NWell", well_x, first_row - 1.2, straps["vdd"] + 0.8, steer_top - 0.8)
+        steer_top = level
+        y = level + WIRE / 2 + 0.35 + 3 * WIRE_PITCH + 0.55 + WIRE / 2
+    block.box("NWell", well_x, steer_bottom - 1.2, straps["vdd"] + 0.8, steer_top - 0.8)
 
     # DUMP DIODES
     x = switch_columns[0]
@@ -279,38 +315,126 @@ def main(path):
     track_to("vss", vss_y_diode, straps["vss_right"] - 0.3, x, WIRE, "vss_right")
     track_to("dump", dump_y, switch_columns[0], straps["dump"] + 0.3, WIRE, "dump")
 
-    # GATE SWITCH AND CAPACITOR
+    # BIAS BRANCH
+    # The nMOS mirror sits on the dump diodes' vss track, the pMOS diodes and MBA on a free stretch of the second
+    # pMOS row, and the resistor stands outside the well on the right, from vnm at the bottom to vcm at the top.
+    x = straps["menb"] + 1.5
+    bias_n = []
+    for _ in range(3):
+        device = block.pcell("nmos", x, diode_y, **BIAS_N)
+        bias_n.append(device)
+        x = device.active[2] + 0.9
+    block.hwire("Metal2", vss_y_diode, straps["vss_right"], x + 0.8, WIRE)
+    block.pcell("ptap1", x + 0.2, vss_y_diode - 0.39, **PTAP)
+    block.via(x + 0.59, vss_y_diode, top_pad=False)
+    vbm_y = n_bottom - 0.4
+    pads = [block.gate_contact(device, "top") for device in bias_n]
+    vnm_y = pads[0][1]
+    for k, (device, pad) in enumerate(zip(bias_n, pads)):
+        block.drop(device.strip_x(0), device.strip(0)[1] + 0.05, vss_y_diode)
+        block.via(pad[0], pad[1], top_pad=False)
+        if k == 0:
+            block.vwire("Metal1", device.strip_x(1), device.strip(1)[3] - 0.1, pad[1] + 0.16, 0.16)
+            block.hwire("Metal1", pad[1], pad[0], device.strip_x(1) + 0.08, 0.32)
+        else:
+            block.drop(device.strip_x(1), device.strip(1)[1] + 0.05, vbm_y)
+    track_to("vbm", vbm_y, straps["vbm"] - 0.3, bias_n[-1].strip_x(1) + 0.3, WIRE, "vbm")
+    bias_right = straps["vdd"] + 1.0 + 3 * (block.outline("pmos", **BIAS_P)[2] + 1.0)
+    resistor_x = max(x, bias_right) + 3.0
+    resistor = block.pcell("rhigh", resistor_x, diode_y - 1.0, **BIAS_RES)
+    bottom, top = sorted(resistor.strips, key=lambda box: box[1])
+    centre = lambda box: ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    block.drop(centre(bottom)[0], centre(bottom)[1], vnm_y)
+    block.hwire("Metal2", vnm_y, pads[0][0] - 0.3, centre(bottom)[0] + 0.3, WIRE)
+
+    row_y = p_origin(2, 0)[1]
+    x = straps["vdd"] + 1.0
+    bias_p = []
+    for _ in range(3):
+        device = block.pcell("pmos", x, row_y, **BIAS_P)
+        bias_p.append(device)
+        x = device.active[2] + 1.0
+    block.hwire("Metal2", row_y + p_track_y["vdd"], straps["vdd"], x, WIRE)
+    block.box("NWell", well_right - 1.0, row_y + p_track_y["vdd"] - 1.0, x + 0.5, row_y + gate_y + 0.8)
+    pads = [block.gate_contact(device, "top") for device in bias_p]
+    for k, (device, pad) in enumerate(zip(bias_p, pads)):
+        block.drop(device.strip_x(0), row_y, row_y + p_track_y["vdd"])
+        block.via(pad[0], pad[1], top_pad=False)
+        if k < 2:
+            block.vwire("Metal1", device.strip_x(1), device.strip(1)[3] - 0.1, pad[1] + 0.16, 0.16)
+            block.hwire("Metal1", pad[1], pad[0], device.strip_x(1) + 0.08, 0.32)
+    block.hwire("Metal2", row_y + gate_y, p_right, pads[1][0] + 0.3, WIRE)
+    block.hwire("Metal2", row_y + gate_y, pads[2][0] - 0.3, x + 1.0, WIRE)
+    block.label("Metal2", x + 0.8, row_y + gate_y, "vbp")
+    vcm_y = row_y + p_track_y["pw"]
+    block.drop(bias_p[2].strip_x(1), row_y, vcm_y)
+    top_x, top_y = centre(top)
+    block.hwire("Metal2", vcm_y, bias_p[2].strip_x(1) - 0.3, top_x + 0.2, WIRE)
+    block.via(top_x, top_y, "Metal1", "Metal3")
+    block.vwire("Metal3", top_x, min(top_y, vcm_y) - 0.2, max(top_y, vcm_y) + 0.2, STRAP)
+    block.via(top_x, vcm_y, "Metal2", "Metal3", bottom_pad=False)
+    link_x = bias_p[2].strip_x(1) + 1.0
+    block.via(link_x, vcm_y, "Metal2", "Metal4", bottom_pad=False)
+    block.hwire("Metal4", vcm_y, straps["vcm"] - 0.2, link_x + 0.2, WIRE)
+    block.via(straps["vcm"], vcm_y, "Metal3", "Metal4", top_pad=False)
+    reach["vcm"].append(vcm_y)
+
+    # GATE SWITCH, DUMMIES, PRESET AND CAPACITOR
     # The gate switch sits under the left end of the array, next to the gm strap, so the held gate never runs
     # beside a control or the bus. The capacitor's bottom plate (vss) lies between gm and everything above.
+    # Each row holds the preset, the half-size dummy and the switch, so gm is one stretch of Metal2 from the strap
+    # to the switch, with bus at its far end and nw leaving from the preset on its own Metal2.
     land_y = n_bottom - 2.2
-    n_switch = block.outline("nmos", **GATE_N)
-    p_switch = block.outline("pmos", **GATE_P)
-    switch_p_y = land_y - 2.5 - p_switch[3]
-    switch_n_y = switch_p_y - 1.7 - n_switch[3]
-    bus_strap_y = switch_n_y - 1.8
+    switch_p_y = land_y - 3.5
+    switch_n_y = switch_p_y - 2.8
+    bus_strap_y = switch_n_y - 3.1
     vdd_strap_y = bus_strap_y - BUS / 2 - 1.0
-    x = straps["vss_inner"] + 0.7
-    gate_bus_x = x + max(n_switch[2], p_switch[2]) + 1.0
-    tap_x = gate_bus_x + 1.6
-    tap_y = switch_p_y + p_switch[3] / 2
-    for kind, params, y, side, net in (("nmos", GATE_N, switch_n_y, "bottom", "mw"),
-                                       ("pmos", GATE_P, switch_p_y, "top", "mwb")):
-        device = block.pcell(kind, x, y, **params)
-        middle = (device.strip(0)[1] + device.strip(0)[3]) / 2
-        block.via(device.strip_x(0), middle, top_pad=False)
-        block.hwire("Metal2", middle, straps["gm"] - 0.2, device.strip_x(0) + 0.145, 0.26)
-        block.via(straps["gm"], middle, "Metal2", "Metal3", bottom_pad=False)
-        block.via(device.strip_x(1), middle, top_pad=False)
-        block.hwire("Metal2", middle, device.strip_x(1) - 0.145, gate_bus_x + 0.2, 0.26)
-        block.via(gate_bus_x, middle, "Metal2", "Metal3", bottom_pad=False)
-        pad = block.gate_contact(device, side)
-        block.via(pad[0], pad[1])
-        end = pad[1] - 0.9 if side == "bottom" else pad[1] + 0.9
-        block.vwire("Metal2", pad[0], min(pad[1], end), max(pad[1], end), 0.3)
-        block.label("Metal2", pad[0], end, net)
-    reach["gm"].append(switch_n_y)
+    x0 = straps["vss_inner"] + 0.7
+    columns = [x0, x0 + 1.6, x0 + 3.2]
+    gate_bus_x = x0 + 5.6
+    control_x = {"mw": gate_bus_x + 1.2, "mwb": gate_bus_x + 2.0}
+    label_x = control_x["mwb"] + 0.8
+    tap_x = label_x + 1.6
+    tap_y = switch_p_y + 0.5
+    rows = (("nmos", switch_n_y, "bottom", [(HALF_N, "pre"), (HALF_N, "mwb"), (GATE_N, "mw")], 0.8),
+            ("pmos", switch_p_y, "top", [(HALF_P, "preb"), (HALF_P, "mw"), (GATE_P, "mwb")], -0.3))
+    for kind, y, side, row, nw_dy in rows:
+        devices = [block.pcell(kind, x, y, **params) for x, (params, _) in zip(columns, row)]
+        preset, dummy, switch = devices
+        gm_y = y + 0.25
+        for x_strip in (preset.strip_x(1), dummy.strip_x(0), dummy.strip_x(1), switch.strip_x(0), switch.strip_x(1)):
+            block.via(x_strip, gm_y, top_pad=False)
+        block.hwire("Metal2", gm_y, straps["gm"] - 0.2, switch.strip_x(0) + 0.145, 0.26)
+        block.via(straps["gm"], gm_y, "Metal2", "Metal3", bottom_pad=False)
+        block.hwire("Metal2", gm_y, switch.strip_x(1) - 0.145, gate_bus_x + 0.2, 0.26)
+        block.via(gate_bus_x, gm_y, "Metal2", "Metal3", bottom_pad=False)
+        reach["gm"].append(gm_y)
+
+        # nw from the preset, on the strip drawn out in Metal1 past the gm wire
+        nw_y = y + nw_dy
+        strip = preset.strip(0)
+        block.vwire("Metal1", preset.strip_x(0), min(strip[1] + 0.1, nw_y - 0.16), max(strip[3] - 0.1, nw_y + 0.16), 0.16)
+        block.via(preset.strip_x(0), nw_y, top_pad=False)
+        track_to("nw", nw_y, preset.strip_x(0) - 0.2, straps["nw"] + 0.3, 0.26, "nw")
+
+        # controls
+        step = -WIRE_PITCH if side == "bottom" else WIRE_PITCH
+        pads = [block.gate_contact(device, side) for device in devices]
+        edge = min(pad[1] for pad in pads) if side == "bottom" else max(pad[1] for pad in pads)
+        for k, (pad, (_, net)) in enumerate(zip(reversed(pads), reversed(row))):
+            level = edge + step * (k + 1)
+            block.drop(pad[0], pad[1], level)
+            if net in control_x:
+                block.hwire("Metal2", level, pad[0] - 0.3, control_x[net] + 0.3, WIRE)
+                block.via(control_x[net], level, "Metal2", "Metal3", bottom_pad=False)
+                reach.setdefault(net, []).append(level)
+            else:
+                block.hwire("Metal2", level, pad[0] - 0.3, label_x, WIRE)
+                block.label("Metal2", label_x - 0.2, level, net)
+    straps.update(control_x)
+
     block.pcell("ntap1", tap_x - 0.5, tap_y - 0.5, **NTAP)
-    block.box("NWell", x - 0.6, switch_p_y - 1.0, tap_x + 1.0, switch_p_y + p_switch[3] + 0.9)
+    block.box("NWell", x0 - 0.6, switch_p_y - 1.0, tap_x + 1.0, switch_p_y + 1.9)
     block.via(tap_x, tap_y, "Metal1", "Metal4")
     block.vwire("Metal4", tap_x, vdd_strap_y, tap_y, 0.4)
     block.hwire("Metal4", vdd_strap_y, tap_x - 0.2, straps["vdd"] + 0.2, 0.4)
@@ -319,7 +443,7 @@ def main(path):
     block.via(straps["vdd"], vdd_low, "Metal3", "Metal4")
     # The bus reaches the gate switch along the bottom edge, under nothing, rather than across the array where
     # it would run over gm. This costs about 45 um of its wide strap, a few fF.
-    block.vwire("Metal3", gate_bus_x, bus_strap_y, switch_p_y + p_switch[3], 0.4)
+    block.vwire("Metal3", gate_bus_x, bus_strap_y, switch_p_y + 0.6, 0.4)
     block.hwire("Metal3", bus_strap_y, gate_bus_x - 0.2, straps["bus"] + BUS / 2, BUS)
     reach["bus"].append(bus_strap_y)
 
@@ -337,7 +461,8 @@ def main(path):
         if ys:
             width = BUS if name == "bus" else STRAP
             block.vwire("Metal3", straps[name], min(ys) - 0.3, max(ys) + 0.3, width)
-    for net, strap in (("vdd", "vdd"), ("vss", "vss_outer"), ("bus", "bus"), ("vbp", "vbp"), ("vcn", "vcn")):
+    for net, strap in (("vdd", "vdd"), ("vss", "vss_outer"), ("bus", "bus"), ("mw", "mw"), ("mwb", "mwb"),
+                       ("men", "men"), ("menb", "menb")):
         block.label("Metal3", straps[strap], (min(reach[strap]) + max(reach[strap])) / 2, net)
 
     block.write(path)
