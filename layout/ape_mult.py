@@ -370,9 +370,8 @@ def main(path):
     block.drop(bias_p[2].strip_x(1), row_y, vcm_y)
     top_x, top_y = centre(top)
     block.hwire("Metal2", vcm_y, bias_p[2].strip_x(1) - 0.3, top_x + 0.2, WIRE)
-    block.via(top_x, top_y, "Metal1", "Metal3")
-    block.vwire("Metal3", top_x, min(top_y, vcm_y) - 0.2, max(top_y, vcm_y) + 0.2, STRAP)
-    block.via(top_x, vcm_y, "Metal2", "Metal3", bottom_pad=False)
+    block.via(top_x, top_y)
+    block.vwire("Metal2", top_x, min(top_y, vcm_y) - 0.2, max(top_y, vcm_y) + 0.15, WIRE)
     link_x = bias_p[2].strip_x(1) + 1.0
     block.via(link_x, vcm_y, "Metal2", "Metal4", bottom_pad=False)
     block.hwire("Metal4", vcm_y, straps["vcm"] - 0.2, link_x + 0.2, WIRE)
