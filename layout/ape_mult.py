@@ -380,41 +380,37 @@ def main(path):
 
     # GATE SWITCH, DUMMIES, PRESET AND CAPACITOR
     # The gate switch sits under the left end of the array, next to the gm strap, so the held gate never runs
-    # beside a control or the bus. The capacitor's bottom plate (vss) lies between gm and everything above.
-    # Each row holds the preset, the half-size dummy and the switch, so gm is one stretch of Metal2 from the strap
-    # to the switch, with bus at its far end and nw leaving from the preset on its own Metal2.
+    # beside a control. The capacitor's bottom plate (vss) lies between gm and everything above.
+    # Each row holds the switch, the half-size dummy and the preset, so gm is one stretch of Metal2 from the strap
+    # to the preset. The bus leaves the switch to the left and nw leaves the preset to the right, each from the end
+    # of the gm wire, because an nw wire drawn beside gm gave 1.45 fF.
     land_y = n_bottom - 2.2
     switch_p_y = land_y - 3.5
     switch_n_y = switch_p_y - 2.8
-    bus_strap_y = switch_n_y - 3.1
+    bus_strap_y = switch_n_y - 3.4
     vdd_strap_y = bus_strap_y - BUS / 2 - 1.0
-    x0 = straps["vss_inner"] + 0.7
+    gate_bus_x = straps["vss_inner"] + 0.8
+    x0 = gate_bus_x + 0.9
     columns = [x0, x0 + 1.6, x0 + 3.2]
-    gate_bus_x = x0 + 5.6
-    control_x = {"mw": gate_bus_x + 1.2, "mwb": gate_bus_x + 2.0}
+    control_x = {"mw": x0 + 5.0, "mwb": x0 + 5.8}
     label_x = control_x["mwb"] + 0.8
     tap_x = label_x + 1.6
-    tap_y = switch_p_y + 0.5
-    rows = (("nmos", switch_n_y, "bottom", [(HALF_N, "pre"), (HALF_N, "mwb"), (GATE_N, "mw")], 0.8),
-            ("pmos", switch_p_y, "top", [(HALF_P, "preb"), (HALF_P, "mw"), (GATE_P, "mwb")], -0.3))
-    for kind, y, side, row, nw_dy in rows:
+    tap_y = switch_p_y + 1.0
+    rows = (("nmos", switch_n_y, "bottom", [(GATE_N, "mw"), (HALF_N, "mwb"), (HALF_N, "pre")]),
+            ("pmos", switch_p_y, "top", [(GATE_P, "mwb"), (HALF_P, "mw"), (HALF_P, "preb")]))
+    for kind, y, side, row in rows:
         devices = [block.pcell(kind, x, y, **params) for x, (params, _) in zip(columns, row)]
-        preset, dummy, switch = devices
-        gm_y = y + 0.25
-        for x_strip in (preset.strip_x(1), dummy.strip_x(0), dummy.strip_x(1), switch.strip_x(0), switch.strip_x(1)):
+        switch, dummy, preset = devices
+        gm_y, bus_y = y + 0.25, y + 0.8
+        for x_strip in (switch.strip_x(1), dummy.strip_x(0), dummy.strip_x(1), preset.strip_x(0), preset.strip_x(1)):
             block.via(x_strip, gm_y, top_pad=False)
-        block.hwire("Metal2", gm_y, straps["gm"] - 0.2, switch.strip_x(0) + 0.145, 0.26)
+        block.hwire("Metal2", gm_y, straps["gm"] - 0.2, preset.strip_x(0) + 0.145, 0.26)
         block.via(straps["gm"], gm_y, "Metal2", "Metal3", bottom_pad=False)
-        block.hwire("Metal2", gm_y, switch.strip_x(1) - 0.145, gate_bus_x + 0.2, 0.26)
-        block.via(gate_bus_x, gm_y, "Metal2", "Metal3", bottom_pad=False)
         reach["gm"].append(gm_y)
-
-        # nw from the preset, on the strip drawn out in Metal1 past the gm wire
-        nw_y = y + nw_dy
-        strip = preset.strip(0)
-        block.vwire("Metal1", preset.strip_x(0), min(strip[1] + 0.1, nw_y - 0.16), max(strip[3] - 0.1, nw_y + 0.16), 0.16)
-        block.via(preset.strip_x(0), nw_y, top_pad=False)
-        track_to("nw", nw_y, preset.strip_x(0) - 0.2, straps["nw"] + 0.3, 0.26, "nw")
+        track_to("nw", gm_y, preset.strip_x(1) - 0.145, straps["nw"] + 0.3, 0.26, "nw")
+        block.via(switch.strip_x(0), bus_y, top_pad=False)
+        block.hwire("Metal2", bus_y, gate_bus_x - 0.2, switch.strip_x(0) + 0.145, 0.26)
+        block.via(gate_bus_x, bus_y, "Metal2", "Metal3", bottom_pad=False)
 
         # controls
         step = -WIRE_PITCH if side == "bottom" else WIRE_PITCH
@@ -442,7 +438,7 @@ def main(path):
     block.via(straps["vdd"], vdd_low, "Metal3", "Metal4")
     # The bus reaches the gate switch along the bottom edge, under nothing, rather than across the array where
     # it would run over gm. This costs about 45 um of its wide strap, a few fF.
-    block.vwire("Metal3", gate_bus_x, bus_strap_y, switch_p_y + 0.6, 0.4)
+    block.vwire("Metal3", gate_bus_x, bus_strap_y, switch_p_y + 1.0, 0.4)
     block.hwire("Metal3", bus_strap_y, gate_bus_x - 0.2, straps["bus"] + BUS / 2, BUS)
     reach["bus"].append(bus_strap_y)
 
