@@ -259,8 +259,22 @@ that holds no Metal3.
 **Multiplier 1/8 misses at ss_cold.** The 1/8 read of a 25% FS write was 19.3% off at ss_cold on the first
 layout (mult_eighth, and 45.6% on the schematic), against 1.16% at tt and 0.85% at ff_hot. With the gate row
 shielded it is 36.7% at ss_cold, 0.50% at tt and 0.73% at ff_hot. The cause is the write's ringing at ss,
-1.08 V, which the element's multiplier rows show too. Not fixed yet: it needs the schematic's L=1.6u units and
-1 um gate switch.
+1.08 V, which the element's multiplier rows show too. The redrawn multiplier, with its 1 um gate switch, reads
+13.4% at ss_cold against 10.3% at tt, so the ringing no longer sets the figure (see the next notes).
+
+**Preset wire beside the held gate.** The first layout of the multiplier with the preset ran nw out of the
+preset on its own Metal2 wire 0.55 um beside the gm wire of each gate switch row, and the extraction found
+1.45 fF from nw to gm. nw swings from the bus to the dump as soon as the write group leaves the bus, after the
+gate switch opens. mult_eighth read 10.9% at tt and 14.0% at ss_cold. Fix: the preset sits at the far end of
+the gm wire and nw leaves it in line with that wire, which left 0.40 fF (10.3% at tt, 13.4% at ss_cold).
+
+**Multiplier 1/8 misses with the enable, preset and own bias.** The new multiplier misses the mult_eighth row
+(2%) on the schematic already, at 5.34% at tt, 5.93% at ss_cold and 7.05% at ff_hot, with the read short of
+the ideal 62.5 nA. The extracted layout reads 3 to 4 nA lower still. The gm couplings left after the preset fix
+are all under 1 fF (bus 0.98 fF, vcm 0.54 fF, nw 0.40 fF), and the bus returns to the write's voltage for the
+read, so wiring alone does not explain the step. The extracted devices carry pre_layout=0, which shortens the
+kit's overlap length (lov) by 9 nm and changes dlq, so the switch and its dummies inject a different charge
+than on the schematic, where the dummies were balanced. This was not verified by a run. Not fixed yet.
 
 **Bus load slows the fine step.** On the schematic at tt, a single write and read of one register with a fine
 half (regbank_write) was 1.66% FS off at +FS and 2.48% at -FS with 0.3 pF on the bus outside the bank, and

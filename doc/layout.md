@@ -17,8 +17,8 @@ Every port of the schematic's subcircuit is labelled on metal in the top cell. T
 
 ![ape_mult](ape_mult_layout.png)
 
-The 15 nMOS units and one dummy form a 4 by 4 array, each tile being a unit (W=0.15u) under its cascode
-(W=4u). Rows from the bottom:
+The 15 nMOS units and one dummy form a 4 by 4 array, each tile being a unit (W=0.15u, L=2u) under its
+cascode (W=2u, L=1u, gate on vcm). Rows from the bottom:
 
 | Row | Columns 0 to 3 |
 |---|---|
@@ -30,8 +30,9 @@ The 15 nMOS units and one dummy form a 4 by 4 array, each tile being a unit (W=0
 Here w, h, q and e are the groups of 8, 4, 2 and 1 units and d is the dummy. The groups of 8, 4 and 2 have
 their centroid on the array's centre, and the single unit and the dummy sit on either side of it on one
 diagonal. The script checks the centroids. A ring of dummy tiles surrounds the array, with every terminal on
-vss. The 15 pMOS source units, with their dummy and dummy ring (every terminal on vdd), form a second array
-of the same pattern above it.
+vss. The 15 pMOS source units (gate on vbm), with their dummy and dummy ring (every terminal on vdd), form a
+second array of the same pattern above it. Each pMOS group drain (pw to pe) is strapped apart from the group
+node (nw to ne), and the enable switches join them in the switch rows.
 
 We kept the held gate (gm) away from every switched net:
 
@@ -39,16 +40,34 @@ We kept the held gate (gm) away from every switched net:
   track separates the units from the cascodes, over which the group tracks run, the quiet cascode sources
   nearest and the group nodes, which swing between bus and dump, furthest away.
 - The gm strap is on the left of the array between two vss straps, and only gm and vss tracks reach it.
-- The gate switch sits under the left end of the array at the bottom of the gm strap, and its controls (mw,
-  mwb) leave downwards and upwards from it.
-- The 0.6 pF MIM lies over the lower half of the unit array with its bottom plate on vss, so the plate
-  shields gm from the straps above. Its top plate lands on the gm strap under the array.
+- The gate switch sits under the left end of the array at the bottom of the gm strap, in two rows (nMOS below,
+  pMOS above). Each row holds the 1 um switch, its 0.5 um dummy on the opposite phase and the 0.5 um preset
+  switch, so gm is one Metal2 wire from the strap to the preset. The bus leaves at the switch's end of that wire
+  and nw at the preset's end, and the controls (mw, mwb, pre, preb) leave downwards and upwards.
+- The 0.4 pF MIM (16.3 by 16.3 um) lies over the lower half of the unit array with its bottom plate on vss, so
+  the plate shields gm from the straps above. Its top plate lands on the gm strap under the array.
 
-The steering switches, one row a group, are on the right with their controls (sw to seb) leaving to the right
-edge. Their group nodes join the group straps in Metal4, because the array's own Metal2 tracks pass there. The
-bus is a 1.2 um Metal3 strap beside the switches, and it reaches the gate switch along the bottom edge, which
-is longer than a path across the array but never runs over gm. The dump sources sit beside the first pMOS
-row and the dump diodes under the switches.
+The switch rows, one for the dump's enable and one for each group, are on the right with their controls (sw to
+seb) leaving to the right edge, and men and menb on two Metal3 straps beside them. A group's row holds, from
+the left, the enable nMOS, the bus and dump nMOS, the bus and dump pMOS and the enable pMOS. Group nodes and
+pMOS drains join their straps in Metal4, because the array's own Metal2 tracks pass there. The bus is a 1.2 um
+Metal3 strap beside the switches, and it reaches the gate switch along the bottom edge, which is longer than a
+path across the array but never runs over gm. The dump sources (on pd) sit beside the first pMOS row and the
+dump diodes under the switches.
+
+The bias branch is spread over three places. The nMOS mirror (MBB, MBC1, MBC2) continues the dump diodes' row
+on its vss track, MBD1, MBD2 and MBA take a free stretch of the third pMOS row in the well, and the 60 um rhigh
+resistor stands straight outside the well on the right edge, from vnm at its bottom to vcm at its top. vcm
+reaches its strap in Metal4, and vbp is the gate wire of MBA alone.
+
+| Port | Metal | Place |
+|---|---|---|
+| vdd, vss, bus | Metal3 | straps on the right and on the left |
+| vbp | Metal2 | right end of the bias row in the well |
+| mw, mwb | Metal3 | straps beside the gate switch |
+| pre, preb | Metal2 | control wires of the gate switch rows |
+| sw to seb | Metal2 | right ends of the switch rows' controls |
+| men, menb | Metal3 | straps right of the switch rows |
 
 ## Register bank
 
@@ -79,13 +98,14 @@ which the half Fa samples the error, and reads each back with Fa, on 0.1 pF of b
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ape_mult, 1/8 of a 25% FS write, share of the ideal output | 2% | 0.50% | 36.7% | 0.73% |
+| ape_mult, 1/8 of a 25% FS write, share of the ideal output | 2% | 10.3% | 13.4% | 11.7% |
 | ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 1.20% | 1.53% | 0.95% |
 
 These are extracted figures, and no mismatch was simulated. The worst of the bank's row is always at -FS, and
-the +FS reads alone are 0.27%, 0.19% and 0.06% FS. On the schematic the multiplier row gives 0.69%
-at tt and 45.6% at ss_cold, where its write rings (the extracted ss_cold figure was 19.3% before the gate
-row's shielding, and moves with any change of wiring), and the bank's -FS row 0.75%, 0.75% and 0.63%. Both blocks
-are free of DRC errors. The multiplier (5393 um2) matches its schematic, and a planted fault in its dummies is
-caught by LVS. The register bank (7570 um2) matches its schematic but for the schematic's wire-load capacitor
-on the bus (CW), which the LVS refuses as an ideal element.
+the +FS reads alone are 0.27%, 0.19% and 0.06% FS. The multiplier bench raises men 0.8 us ahead of the first
+write and holds pre from then until mw first rises, as the element's latch does. On the schematic the
+multiplier row gives 5.34%, 5.93% and 7.05%, so the new multiplier misses before it is drawn, and the drawing
+takes 3 to 4 nA more from the 62.5 nA read. The bank's -FS row gives 0.75%, 0.75% and 0.63% on the schematic.
+Both blocks are free of DRC errors. The multiplier (6304 um2, 609 fF of wiring) matches its schematic, and a
+planted fault in its dummies is caught by LVS. The register bank (7570 um2) matches its schematic but for the
+schematic's wire-load capacitor on the bus (CW), which the LVS refuses as an ideal element.
