@@ -270,11 +270,19 @@ the gm wire and nw leaves it in line with that wire, which left 0.40 fF (10.3% a
 
 **Multiplier 1/8 misses with the enable, preset and own bias.** The new multiplier misses the mult_eighth row
 (2%) on the schematic already, at 5.34% at tt, 5.93% at ss_cold and 7.05% at ff_hot, with the read short of
-the ideal 62.5 nA. The extracted layout reads 3 to 4 nA lower still. The gm couplings left after the preset fix
-are all under 1 fF (bus 0.98 fF, vcm 0.54 fF, nw 0.40 fF), and the bus returns to the write's voltage for the
-read, so wiring alone does not explain the step. The extracted devices carry pre_layout=0, which shortens the
-kit's overlap length (lov) by 9 nm and changes dlq, so the switch and its dummies inject a different charge
-than on the schematic, where the dummies were balanced. This was not verified by a run. Not fixed yet.
+the ideal 62.5 nA. The extracted layout reads 10.3%, 13.4% and 11.7%, 3 to 4 nA lower still. Runs of the
+schematic at tt with one change each narrowed the extra down:
+
+| Change to the schematic | tt |
+|---|---|
+| Devices at pre_layout=0, as extracted | 4.60% |
+| The same, and 42 fF more on gm | 4.72% |
+| The same, and the extracted wiring on vbm, vcm, pw, nw, pe and ne (48 to 72 fF each) | 6.96% |
+
+So neither the extracted devices nor the gate's own wiring explain it, and the wiring on the bias and group
+nodes takes about 1.4 nA of the 3.8 nA. The likeliest path is vbm, whose 72 fF of wiring slows its recovery
+from the switching kicks that already move it by about 0.1 mV within an instruction. The rest is not
+identified. Not fixed yet.
 
 **Bus load slows the fine step.** On the schematic at tt, a single write and read of one register with a fine
 half (regbank_write) was 1.66% FS off at +FS and 2.48% at -FS with 0.3 pF on the bus outside the bank, and
