@@ -56,7 +56,7 @@ path across the array but never runs over gm. The dump sources (on pd) sit besid
 dump diodes under the switches.
 
 The bias branch is spread over three places. The nMOS mirror (MBB, MBC1, MBC2) continues the dump diodes' row
-on its vss track, MBD1, MBD2 and MBA take a free stretch of the third pMOS row in the well, and the 60 um rhigh
+on its vss track, MBD1, MBD2 and MBA take a free stretch of the third row of pMOS units in the well, and the 60 um rhigh
 resistor stands straight outside the well on the right edge, from vnm at its bottom to vcm at its top. vcm
 reaches its strap in Metal4, and vbp is the gate wire of MBA alone.
 
