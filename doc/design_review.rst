@@ -182,7 +182,8 @@ reason is given.
    * - L6
      - Write settling was 0.46% FS against 0.5% at fs_hot before any wiring.
      - medium
-     - Settling is judged with the drawn bank's extracted bus where the bank is drawn.
+     - The halves at J/2 (P3) and vbp at 2J (R3) speed up the fine step and J's recovery. The element's benches
+       simulate the drawn bank and multiplier from their extracted layouts, so the bus carries its real wiring.
      - ``settle`` at every corner.
    * - L7
      - A random 18-instruction program was off by 3.8% FS worst at tt and 14.8% at ss_cold.
@@ -210,7 +211,9 @@ reason is given.
    * - P3
      - The fine half's gm is about 10 uS, so a larger C_f slows the fine step.
      - high
-     - The fine halves keep 150 fF at J/4. ``noise`` prints the half's gm (9.4 uS at tt).
+     - The fine halves run at J/2 with 150 fF, which doubles their gm. At J/4 the fine step's time constant was
+       29 ns on the schematic and 37 ns with the drawn bus, and the chained move and the settling missed.
+       ``noise`` prints the half's gm.
      - Multiplier rows, ``settle``.
    * - P4
      - The multiplier chain had no line for the droop of the destination and of the shared gate.
