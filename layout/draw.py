@@ -207,6 +207,9 @@ class Rows:
             for label, kind, params, strips, gate in unit[row]:
                 device = self.block.pcell(kind, x, row_y, **params)
                 devices[label] = device
+                if len(strips) != len(device.strips):
+                    # an unnamed strip would be left floating as a device of its own
+                    raise RuntimeError(f"{label} has {len(device.strips)} strips and {len(strips)} nets")
                 x += device.active[2] - device.active[0] + self.gap
                 for k, net in enumerate(strips):
                     s = slot(below, net)
