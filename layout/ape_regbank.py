@@ -125,7 +125,7 @@ REGISTER = {
                "m": 9.3, "gc": 10.4, "cb": 11.8, "nd": 16.5},
     "shields": [6.9, 8.5],
     "caps": [(MEMORY_CAP, 0.6, "g", 7.7, "vss", 12.0)],
-    "taps": [13.0, 20.0],
+    "taps": [13.0, 22.0],
 }
 FREE_COLUMN = 26.0              # a register's x over its J source, with no Metal3, where RR rises
 
