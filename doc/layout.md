@@ -54,14 +54,14 @@ row and the dump diodes under the switches.
 
 ![ape_regbank](ape_regbank_layout.png)
 
-The bank (323.7 by 36.4 um) is one row, from the left: the null register, the bias branches (vcn, vbh, vcp,
+The bank (318.1 by 36.4 um) is one row, from the left: the null register, the bias branches (vcn, vbh, vcp,
 vref), the fine halves Fa and Fb side by side, and the six registers. Each unit has an nMOS row and a pMOS
 row. Strips drop to Metal2 tracks under their row and gates rise to tracks over it, every track at a fixed
 slot, and Metal3 straps join a net's tracks. The shared nets (bus, vcp, vss, vdd, vbh, vcn, vbp, vref) keep one slot over the whole
 bank. A local slot can hold several nets of one unit, as long as their tracks do not overlap, and the script
 stops with an error if two of them would.
 
-A register takes 34.6 um of the row:
+A register takes 31.1 um of the row:
 
 | Row | Devices, left to right |
 |---|---|
@@ -71,7 +71,15 @@ A register takes 34.6 um of the row:
 The booster follows the cascode, with its pMOS pair just right of it, so the tracks of the memory drain m and
 the cascode gate gc are under 4 um long. The 14 by 14 um MIM lies over the switches, the memory, the cascode
 and the pair, with its bottom plate on vss, and its top plate lands on the g strap under the unit. The J source
-fills the right end of the pMOS row, where no strap runs.
+fills the right end of the pMOS row, where no strap runs. The register's two well taps stand 13 and 22 um from
+its left edge, clear of the vdd strips of the booster tail and the J source.
+
+The fine halves run at J/2. A half takes 15.7 um of the row, with its memory, reset and sample switches, cascode
+and bus switch in the nMOS row, and its J source (W=2u L=2u, two fingers) at the left end of the pMOS row. Both
+outer strips of a two-finger source drop to vdd and the middle one to js, and MHJ in the bias unit is drawn the
+same way. The J/4 branches (MVJ, MRJ) keep a single finger of 1 um. Every device's row entry names a net for each
+of its strips, and the script stops when one does not, because an unnamed strip would float as a device of its
+own.
 
 We kept the held gate g away from every switched net:
 
@@ -112,32 +120,39 @@ which the half Fa samples the error, and reads each back with Fa, on 0.1 pF of b
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ape_mult, 1/8 of a 25% FS write, share of the ideal output | 2% | 0.50% | 36.7% | 0.73% |
-| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 1.39% | 1.25% | 1.64% |
+| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 0.74% | 0.80% | 1.30% |
 
 These are extracted figures, and no mismatch was simulated. On the schematic the multiplier row gives 0.69%
 at tt and 45.6% at ss_cold, where its write rings (the extracted ss_cold figure was 19.3% before the gate
 row's shielding, and moves with any change of wiring). Both blocks are free of DRC errors and match their
 schematics. The multiplier (5393 um2) has a planted fault in its dummies, which LVS catches.
 
-The bank's worst read is at -FS at every corner, and its +FS reads alone are 0.15%, 0.13% and 0.49% FS. The
-schematic, which no longer carries any bus wiring, gives 0.72%, 0.29% and 1.08% FS. At -FS the fine step starts
-with the bus at the register's own Vgs at 2 uA, about 50 mV under the half's, so the half's gate is pulled down
-and recovers at low gm. At tt its time constant is about 29 ns on the schematic and 37 ns on an extraction with 77 fF of bus wiring
-(before d and w left the bus's and vref's neighbouring slots), against the 25 ns that the fine residue's budget allows, and the half samples about 0.8 mV and 1.9 mV short of
-its final gate voltage.
+The bank's reads with the J/2 halves are:
+
+| Corner | Extracted, +FS | Extracted, -FS | Schematic, +FS | Schematic, -FS |
+|---|---|---|---|---|
+| tt | 0.64% | 0.74% | 0.55% | 0.54% |
+| ss_cold | 0.80% | 0.18% | 0.37% | 0.56% |
+| ff_hot | 1.06% | 1.30% | 1.03% | 1.00% |
+
+The schematic misses the row at every corner too, so the layout cannot close it alone. With the J/4 halves the
+extracted +FS reads were 0.15%, 0.13% and 0.49% FS and the worst reads 1.39%, 1.25% and 1.64%, all at -FS. The
+J/2 halves took the -FS reads down but raised the +FS reads, on the schematic and extracted alike, and that
+cause is not traced yet. At -FS the fine step starts with the bus at the register's own Vgs at 2 uA, under the
+half's, so the half's gate is pulled down and recovers at low gm, and the 74 fF of bus wiring slows it further.
 
 The extraction gives these capacitances of the bank's wiring, the same in every register but the last:
 
 | Net pair | Wiring capacitance |
 |---|---|
-| bus, all nets | 72.7 fF (33.9 fF to vss) |
+| bus, all nets | 74.1 fF (33.6 fF to vss) |
 | register g to w, wb | 0.032 fF, 0.043 fF |
 | register g to c, cb | 0.078 fF, 0.018 fF |
-| register g to gc, m, d | 0.116 fF, 0.20 fF, 0.16 fF |
+| register g to gc, m, d | 0.116 fF, 0.19 fF, 0.16 fF |
 | register g to bus | 0.94 fF (0.83 fF in R5) |
 | register g to the next register's g | under 0.001 fF |
-| half g to s, sb, r, rb | 0.011 fF, 0.006 fF, 0.105 fF, 0.004 fF |
-| Fb's g to R0's g, Fa's g to Fb's g | 0.087 fF, 0.092 fF |
-| vref, all nets (w of each register) | 36.8 fF (0.48 fF) |
+| half g to s, sb, r, rb | 0.012 fF, 0.006 fF, 0.102 fF, 0.004 fF |
+| Fb's g to R0's g, Fa's g to Fb's g | under 0.001 fF |
+| vref, all nets (w of each register) | 36.6 fF (0.47 fF) |
 
-The register bank has an area of 11786 um2.
+The register bank has an area of 11581 um2.
