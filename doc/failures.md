@@ -323,6 +323,23 @@ allows 25 ns. The half samples 0.8 mV (schematic) and 1.9 mV (extracted) short o
 Not fixed yet: it needs a faster fine step in the schematic (more current in the half, or a longer fine step),
 and the layout can take little more off the bus.
 
+**Two-finger half sources left a strip floating.** The halves' J sources and MHJ went to two fingers (W=2u
+L=2u ng=2) with their row entries still naming two strips, so each third strip floated. LVS found 90 pMOS
+against 87, three extra bodies on vdd and gates on vbp, and no match for the registers' g nets, which all
+matched once the strips were tied. Fix: both outer strips drop to vdd, and the layout script stops
+when a device has more strips than nets.
+
+**Well tap against the booster tail's strip.** With the tail shrunk to W=0.3u L=0.6u, the vdd strips of the tail
+and of the J source dropped 0.02 and 0.08 um from the Metal1 of a register's second ntap1, and KLayout found 12
+M1.b notches (0.18 um), two in each register. Fix: the tap moved from 20 to 22 um into the register, between
+the J source's first two strips.
+
+**Register bank row misses with the J/2 halves.** regbank_write reads 0.74%, 0.80% and 1.30% FS at tt, ss_cold
+and ff_hot on the extraction of the redrawn bank (worst at -FS, +FS and -FS), and 0.55%, 0.56% and 1.03% on the
+schematic. The -FS reads improved from the J/4 halves' 1.39% to 1.64%, but the +FS reads rose from 0.15% to
+0.49% to between 0.64% and 1.06%, on the schematic as well, so the schematic's fine step misses before any
+wiring. Not fixed yet: the cause of the +FS error is not traced.
+
 ## J recovery
 
 **J 0.3 to 0.96% high at every coarse sample.** The recovery bench showed J 0.65% high at 120 ns after a
