@@ -125,7 +125,7 @@ REGISTER = {
                "m": 9.3, "gc": 10.4, "cb": 11.8, "nd": 16.5},
     "shields": [6.9, 8.5],
     "caps": [(MEMORY_CAP, 0.6, "g", 7.7, "vss", 12.0)],
-    "taps": [13.0, 20.0],
+    "taps": [13.0, 22.0],
 }
 FREE_COLUMN = 26.0              # a register's x over its J source, with no Metal3, where RR rises
 
@@ -140,7 +140,7 @@ HALF = {
           ("MC", "nmos", HALF_CASCODE, ["m", "d"], "vcn"),
           ("MBN", "nmos", HALF_BUS_N, ["bus", "d"], "c"),
           ("MGN", "nmos", GATE_N, ["sg", "vcp"], "c")],
-    "p": [("MJ", "pmos", HALF_SOURCE, ["vdd", "js"], "vbp"),
+    "p": [("MJ", "pmos", HALF_SOURCE, ["vdd", "js", "vdd"], "vbp"),
           ("MSP", "pmos", SAMPLE, ["g", "bus"], "sb"),
           ("MRP", "pmos", RESET, ["vbh", "g"], "rb"),
           ("MS", "pmos", HALF_DRAIN_SWITCH, ["js", "d"], "sg"),
@@ -175,7 +175,7 @@ BIAS = {
           ("MHD", "nmos", HALF_BIAS_DIODE, ["vss", "vbh"], "vbh"),
           ("MPS", "nmos", VCP_SINK, ["vss", "vcp"], "vq")],
     "p": [("MVJ", "pmos", CASCODE_SOURCE, ["vdd", "vcn"], "vbp"),
-          ("MHJ", "pmos", HALF_BIAS_SOURCE, ["vdd", "vbh"], "vbp"),
+          ("MHJ", "pmos", HALF_BIAS_SOURCE, ["vdd", "vbh", "vdd"], "vbp"),
           ("MPC", "pmos", VCP_DIODE, ["vp1", "vcp"], "vcp"),
           ("MRJ", "pmos", REF_SOURCE, ["vdd", "vref"], "vbp")],
     "local": {"B1": {"vq": 0}, "A1": {"vq": 0, "vbh": 4}, "B2": {"vcn": 0, "vp1": 1, "vref": 3},
