@@ -23,7 +23,7 @@ that revision, not this one. Every run printed its figures, and none crashed.
 | Block, bench | Figure (limit) | ss_cold_typical_passives | ff_hot_low_supply | ff_cold_wcs | ss_hot_bcs |
 |---|---|---|---|---|---|
 | Register and fine half, settle | settle.error_pct (0.5% FS) | 0.130 | **0.558** | 0.313 | **0.848** |
-| Multiplier, multiply | worst of the three factors (2%) | **10.85** | **7.88** | **5.04** | not finished |
+| Multiplier, multiply | worst of the three factors (2%) | **10.85** | **7.88** | **5.04** | **17.32** |
 | Reference, startup | startup.time_us (20 us) | 1.74 | 1.79 | 1.70 | 1.70 |
 | Reference and DAC, trim_dac | untrimmed current (code 16), uA | 4.00 | 4.05 | 3.48 | 4.86 |
 | Reference and DAC, trim_dac | step_max_pct (2% at tt) | 1.96 | 1.98 | 1.71 | **2.38** |
