@@ -382,3 +382,12 @@ fine residue allows, so each copy kept part of its coarse error. The settle benc
 the same reason. Fix: the fine halves run at J/2 with twice the memory width, which doubles their gm. The move
 bench then reads 0.036% FS at tt and 0.068% at fs_hot, and the settle bench 0.20% at fs_hot (schematic, no bus
 wiring, runs j2_move_tt, j2_move_fs_hot and s_half2 against s_base at 0.31%).
+
+## Run time
+
+**The element with both drawn blocks extracted was too slow for CI.** With the bank and the multiplier taken
+from their extracted layouts, every core bench (move, multiply) had run ten CPU minutes at each corner without
+finishing, where the schematic move bench takes about four, so the whole sign-off would have run well past two
+hours on 8 cores. Fix, for now: the element's benches run both blocks from their schematics with the extracted
+bus wiring (73 fF of the bank, 23 fF of the multiplier) lumped on the bus in ape_core, and each drawn block is
+judged extracted in its own configuration. Not fixed: the element's rows on the extracted blocks.
