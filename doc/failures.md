@@ -391,3 +391,14 @@ finishing, where the schematic move bench takes about four, so the whole sign-of
 hours on 8 cores. Fix, for now: the element's benches run both blocks from their schematics with the extracted
 bus wiring (73 fF of the bank, 23 fF of the multiplier) lumped on the bus in ape_core, and each drawn block is
 judged extracted in its own configuration. Not fixed: the element's rows on the extracted blocks.
+
+**Multiplier path offset with the halves at J/2.** In the CI run of the revision with the fine halves at J/2
+and the bus estimate at 136 fF, the multiply bench read 1/8 errors of 16.7 to 43.9% (offset included), with a
+path offset at 1/8 of -11 to -28 nA, where the multiplier alone (mprobe) was within 1.8 nA and the offset-free
+1/8 error was 1.3 to 5.9%. Before the change the path offset was -0.6 nA at tt and +5.9 nA at ff_hot. The
+destination's single-step offset is the fine sample switch's leftover charge through the half's gm, which the
+J/2 half doubles, so the multiply rows took back what the chained move and the settling gained. The settle
+bench also missed at ss_cold in that run (0.61% FS, 0.19% at tt), which the added bus estimate or the half's
+headroom at 1.08 V may explain; neither was separated. Not fixed yet: the sample switch's charge has to come
+down (a balanced switch with half-size dummies, as the register's write switch has) before the half's gm can
+go up.
