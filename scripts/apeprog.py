@@ -104,6 +104,10 @@ class Program:
         for mul_ns, last_read_ns in self.multiplier_sequences:
             self.on("men", max(0.0, mul_ns - PERIOD_NS), last_read_ns)
 
+    def read_out(self, phase, tag, register, expected, chained):
+        self.readouts.append({"tag": tag, "time": phase["readout"] * 1e-9, "register": register,
+                              "expected": expected, "chained": chained})
+
     def finish(self, phase, length):
         if self.flag:
             self.on("flag", *phase["whole"])
@@ -200,33 +204,21 @@ class Program:
                 raise ProgramError(f"line {line_number}: mprobe 2|4|8")
             self.on(f"m{factor}", *phase["whole"])
             self.on("s_ro", *phase["whole"])
-            self.readouts.append({"tag": tag or f"mprobe{factor}",
-                                  "time": phase["readout"] * 1e-9,
-                                  "register": None,
-                                  "expected": self.multiplier / factor,
-                                  "chained": False})
+            self.read_out(phase, tag or f"mprobe{factor}", None, self.multiplier / factor, False)
             self.multiplier_read_ends(phase["whole"][1])
             self.finish(phase, length)
         elif op == "read":
             source = parse_register(plain[1])
             self.connect_sources(phase, [source], old)
             self.on("s_ro", *phase["whole"])
-            self.readouts.append({"tag": tag or f"read{len(self.readouts)}",
-                                  "time": phase["readout"] * 1e-9,
-                                  "register": source,
-                                  "expected": self.registers[source],
-                                  "chained": old is not None})
+            self.read_out(phase, tag or f"read{len(self.readouts)}", source, self.registers[source], old is not None)
             self.finish(phase, length)
         elif op == "probe":
             value = parse_value(plain[1])
             self.on("s_in", *phase["connect"])
             self.input_steps.append((phase["connect"][0], phase["connect"][1], value))
             self.on("s_ro", *phase["whole"])
-            self.readouts.append({"tag": tag or "cal",
-                                  "time": phase["readout"] * 1e-9,
-                                  "register": None,
-                                  "expected": -value,
-                                  "chained": False})
+            self.read_out(phase, tag or "cal", None, -value, False)
             self.finish(phase, length)
         elif op == "reset":
             self.on(f"f{plain[1]}_rst", phase["whole"][0], phase["readout"])
