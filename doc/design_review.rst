@@ -29,8 +29,9 @@ reason is given.
      - high
      - A half-step unit joins the comparator copy during the search, so each decision rounds. The search
        waits 64 us after reset.
-     - ``trim`` with the bench current a quarter step under a code boundary (``trim.boundary_low_pct``,
-       ``trim.boundary_high_pct``).
+     - ``trim_rounding`` with the bench current 0.15 step under the J of codes 8 and 24
+       (``trim_rounding.boundary_low_pct``, ``trim_rounding.boundary_high_pct``). Its three searches take three
+       times the CPU of ``trim``, so it runs by hand at each corner and not in sign-off.
    * - D3
      - A strong-inversion beta multiplier spreads -31% to +61% over the corners, beyond the DAC's reach.
      - high
@@ -109,7 +110,7 @@ reason is given.
      - An unchained read keeps both halves off the bus in the coarse step, and only the new half connects, in
        the fine step. Multiplier reads are unchained in this way.
      - The unchained reads in ``move`` and every multiplier read. The mismatch run includes an unchained move
-       at +-FS and a 1/8 multiply at +-25% FS (``mismatch.unchained_*_pct``, ``mismatch.eighth_*_pct``,
+       at +-FS and a 1/8 multiply at +25% FS (``mismatch.unchained_*_pct``, ``mismatch.eighth_pos_pct``,
        printed and not gated).
    * - R2
      - Different multiplier units conduct in write and read, so the held gate loses channel charge that a

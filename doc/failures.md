@@ -232,6 +232,12 @@ transient with stop, alter and resume.
 **ngspice lower-cases the path given to d_cosim.** A path with capitals is not found and the logic outputs
 zeros without an error. Fix: the path is given through $ROOT, which the sign-off links into each run folder.
 
+**Flag change read against the pattern reads.** top.flag_change_pct compared each register read after the
+flag-low instructions with its last unchained read, which was the pattern read about 13 us earlier, so the
+figure held 13 us of droop: 0.595% FS at ff_hot, 0.23% at tt. Fix: the program reads r0, r4 and r2 right before
+the blocked write, the blocked sum and the flag-low read, and the figure now holds what those instructions did
+(0.035% FS at tt, run top_new).
+
 ## Readout
 
 **Rf 1.1% low.** Segments sized from the symbol's formula gave 148.3 kohm, because the r3_cmc model is
