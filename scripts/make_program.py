@@ -89,7 +89,9 @@ def generate(seed, count):
               "# do not edit. Every result is read out after its instruction and compared with exact arithmetic.",
               "", "start 10u", "",
               "# READOUT CALIBRATION"]
-    header += [f"probe {value}" for value in ("-2u", "-1u", "-500n", "-125n", "0", "125n", "500n", "1u", "2u")]
+    # The readout compresses towards -FS (register value), so +-1.5u get probes of their own
+    probes = ("-2u", "-1.5u", "-1u", "-500n", "-125n", "0", "125n", "500n", "1u", "1.5u", "2u")
+    header += [f"probe {value}" for value in probes]
     return "\n".join(header + ["", "clear", ""] + controller.lines) + "\n"
 
 

@@ -398,6 +398,18 @@ hours on 8 cores. Fix, for now: the element's benches run both blocks from their
 bus wiring (73 fF of the bank, 23 fF of the multiplier) lumped on the bus in ape_core, and each drawn block is
 judged extracted in its own configuration. Not fixed: the element's rows on the extracted blocks.
 
+**Sign-off over its CPU budget.** The clean-clone run of c50e2a5 took 4258 s on 8 cores. Single `signoff sim`
+runs at tt, seven side by side, took these CPU seconds: top 454, multiply 380, move 219, hold 189, program 151,
+trim 112, power 95, recovery 64, settle 54, and 127 for each of the 30 mismatch samples. With five corners, the
+planted fault's move runs at five corners and the two drawn blocks' configurations, that is about 3.5 CPU hours
+against 3. Fix: the trim bench runs one search, and the two searches at the code boundaries moved to a bench of
+their own (`trim_rounding`, run by hand at each corner, see the datasheet). The mismatch program keeps the rows'
+moves at +-FS, reuses each chained source for the unchained move, keeps the 1/8 multiply at +25% FS only and
+calibrates on three probes (82 s a sample). The move bench reuses its chained sources in the same way, the hold
+bench drops its zero input (the droop at zero lies between those at +-FS), and the planted fault is judged on
+the whole-circuit program at tt (one run) instead of the move row at five corners. The move and multiply sweeps
+keep every input, because their worst figures came from inputs (+-1.5 uA) that a shorter sweep would drop.
+
 **Multiplier path offset with the halves at J/2.** In the CI run of the revision with the fine halves at J/2
 and the bus estimate at 136 fF, the multiply bench read 1/8 errors of 16.7 to 43.9% (offset included), with a
 path offset at 1/8 of -11 to -28 nA, where the multiplier alone (mprobe) was within 1.8 nA and the offset-free
