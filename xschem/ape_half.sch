@@ -77,8 +77,20 @@ T {memory density at J/2, so the bus stays at the memory Vgs in the fine step} 4
 T {150 fF: switch leakage at 70 C moves the held correction under 0.5 mV in 500 ns} 245 370 0 0 0.2 0.2 {}
 T {bus switch: carries only the correction, so the registers' old 0.5 um nMOS is enough} 445 -50 0 0 0.2 0.2 {}
 T {drain switch and cascode: half of the register's, at the same density} 245 -50 0 0 0.2 0.2 {}
-T {sample switch: small, its charge is the residual error} 445 450 0 0 0.2 0.2 {}
+T {sample switch: small, so its charge on g stays small} 445 450 0 0 0.2 0.2 {}
 T {reset to the half-replica bias gives J/4} 845 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MDN l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l43 lab=g}
+C {lab_pin.sym} 380 600 0 0 {name=l44 lab=sb}
+C {lab_pin.sym} 420 630 0 0 {name=l45 lab=g}
+C {lab_pin.sym} 420 600 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MDP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l47 lab=g}
+C {lab_pin.sym} 580 600 0 0 {name=l48 lab=s}
+C {lab_pin.sym} 620 630 0 0 {name=l49 lab=g}
+C {lab_pin.sym} 620 600 0 0 {name=l50 lab=vdd}
+T {nMOS dummy at half the width but 0.2 um long, because more than half of the switch's channel charge lands on g} 445 650 0 0 0.2 0.2 {}
+T {pMOS dummy at half the width and the switch's length} 645 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=MGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 0 {name=l701 lab=vcp}
 C {lab_pin.sym} -20 -250 0 0 {name=l702 lab=c}
