@@ -75,26 +75,43 @@ C {lab_pin.sym} 1220 -270 0 0 {name=l89 lab=dn}
 C {lab_pin.sym} 1220 -300 0 0 {name=l90 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MND1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l91 lab=dn}
-C {lab_pin.sym} 780 -100 0 0 {name=l92 lab=dn}
+C {lab_pin.sym} 780 -100 0 0 {name=l92 lab=ng}
 C {lab_pin.sym} 820 -70 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 820 -100 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MND2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l95 lab=dn}
-C {lab_pin.sym} 980 -100 0 0 {name=l96 lab=dn}
+C {lab_pin.sym} 980 -100 0 0 {name=l96 lab=ng}
 C {lab_pin.sym} 1020 -70 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1020 -100 0 0 {name=l98 lab=vss}
-T {two memory devices: the diode at the memory density} 845 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MNBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two memory devices at the memory density, their gates on the bus while the null is on} 845 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MNBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=l99 lab=dn}
 C {lab_pin.sym} 1180 -100 0 0 {name=l100 lab=nul}
 C {lab_pin.sym} 1220 -70 0 0 {name=l101 lab=bus}
 C {lab_pin.sym} 1220 -100 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MNBP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MNBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 0 {name=l103 lab=dn}
 C {lab_pin.sym} 1380 -100 0 0 {name=l104 lab=nulb}
 C {lab_pin.sym} 1420 -70 0 0 {name=l105 lab=bus}
 C {lab_pin.sym} 1420 -100 0 0 {name=l106 lab=vdd}
-T {null switch: 2 um and 4 um halves carry three FS at ss, 1.08 V, 0 C without lifting the bus past 100 mV; the 0.5 um and 1 um halves let it climb 210 mV} 1245 -55 0 0 0.2 0.2 {}
+T {null switch: its drop lies inside the gate loop and only has to keep the diodes saturated, so 1 um and 2 um halves do and load the bus less than 2 um and 4 um} 1245 -55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MNGN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 0 {name=l140 lab=ng}
+C {lab_pin.sym} 1580 -300 0 0 {name=l141 lab=nul}
+C {lab_pin.sym} 1620 -270 0 0 {name=l142 lab=bus}
+C {lab_pin.sym} 1620 -300 0 0 {name=l143 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MNGP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 0 {name=l144 lab=ng}
+C {lab_pin.sym} 1780 -300 0 0 {name=l145 lab=nulb}
+C {lab_pin.sym} 1820 -270 0 0 {name=l146 lab=bus}
+C {lab_pin.sym} 1820 -300 0 0 {name=l147 lab=vdd}
+T {gate switch: it carries no current, so the bus settles at the diodes' own Vgs at 2J plus the blocked current; small for a light bus load} 1645 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=MNQ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 0 {name=l148 lab=ng}
+C {lab_pin.sym} 1980 -300 0 0 {name=l149 lab=nulb}
+C {lab_pin.sym} 2020 -270 0 0 {name=l150 lab=vq}
+C {lab_pin.sym} 2020 -300 0 0 {name=l151 lab=vss}
+T {rest switch, minimum size: while the null is off its gates wait at vq, the memory Vgs, so it starts near its own 2J level} 2045 -360 0 0 0.2 0.2 {}
 T {CASCODE BIAS AND HALF RESET BIAS} 800 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MVJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l107 lab=vdd}
