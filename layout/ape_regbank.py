@@ -36,14 +36,18 @@ QUARTER_DIODE = {"w": "0.25u", "l": "1u", "ng": 1}
 HALF_CAP = {"w": "10u", "l": "10u"}
 HALF_BUS_N = {"w": "0.5u", "l": "0.13u", "ng": 1}
 SAMPLE = {"w": "0.3u", "l": "0.13u", "ng": 1}       # MSN, MSP
+SAMPLE_DUMMY_N = {"w": "0.15u", "l": "0.2u", "ng": 1}   # MDN
+SAMPLE_DUMMY_P = {"w": "0.15u", "l": "0.13u", "ng": 1}  # MDP
 RESET = {"w": "0.15u", "l": "0.13u", "ng": 1}       # MRN, MRP
 
 # NULL REGISTER AND BIAS BRANCHES
 NULL_SOURCE = SOURCE                                # MNJ1, MNJ2
 NULL_SWITCH = {"w": "2u", "l": "0.13u", "ng": 1}    # MNS
 NULL_DIODE = MEMORY                                 # MND1, MND2
-NULL_BUS_N = {"w": "2u", "l": "0.13u", "ng": 1}     # MNBN
-NULL_BUS_P = {"w": "4u", "l": "0.13u", "ng": 1}     # MNBP
+NULL_BUS_N = {"w": "1u", "l": "0.13u", "ng": 1}     # MNBN
+NULL_BUS_P = {"w": "2u", "l": "0.13u", "ng": 1}     # MNBP
+NULL_GATE = GATE_N                                  # MNGN, MNGP
+NULL_REST = RESET                                   # MNQ
 CASCODE_SOURCE = QUARTER_SOURCE                     # MVJ
 CASCODE_DIODE = QUARTER_DIODE                       # MVQ
 CASCODE_RES = {"w": "0.5u", "l": "144u"}            # RV
@@ -137,33 +141,41 @@ HALF = {
     "n": [("MM", "nmos", HALF_MEMORY, ["vss", "m"], "g"),
           ("MRN", "nmos", RESET, ["vbh", "g"], "r"),
           ("MSN", "nmos", SAMPLE, ["g", "bus"], "s"),
+          ("MDN", "nmos", SAMPLE_DUMMY_N, ["g", "g"], "sb"),
           ("MC", "nmos", HALF_CASCODE, ["m", "d"], "vcn"),
           ("MBN", "nmos", HALF_BUS_N, ["bus", "d"], "c"),
           ("MGN", "nmos", GATE_N, ["sg", "vcp"], "c")],
     "p": [("MJ", "pmos", HALF_SOURCE, ["vdd", "js", "vdd"], "vbp"),
           ("MSP", "pmos", SAMPLE, ["g", "bus"], "sb"),
+          ("MDP", "pmos", SAMPLE_DUMMY_P, ["g", "g"], "s"),
           ("MRP", "pmos", RESET, ["vbh", "g"], "rb"),
           ("MS", "pmos", HALF_DRAIN_SWITCH, ["js", "d"], "sg"),
           ("MBP", "pmos", BUS_P, ["d", "bus"], "cb"),
           ("MGP", "pmos", GATE_P, ["vcp", "sg"], "cb"),
           ("MGU", "pmos", GATE_P, ["vdd", "sg"], "c")],
-    "local": {"B1": {"m": 0, "d": 1, "sg": 3, "g": 5}, "A1": {"g": 0, "c": 2, "s": 3, "r": 4},
-              "B2": {"js": 0, "d": 1, "sg": 3, "g": 5}, "A2": {"sg": 1, "cb": 2, "sb": 3, "c": 4, "rb": 5}},
-    "straps": {"g": 1.3, "bus": 5.0, "d": 7.4, "sg": 9.8, "vcp": 10.6, "c": 11.4},
+    "local": {"B1": {"m": 0, "d": 1, "sg": 3, "g": 5}, "A1": {"g": 0, "c": 2, "s": 3, "r": 4, "sb": 4},
+              "B2": {"js": 0, "d": 1, "sg": 3, "g": 5}, "A2": {"sg": 1, "cb": 2, "s": 2, "sb": 3, "c": 4, "rb": 5}},
+    "straps": {"g": 1.3, "bus": 5.0, "sb": 6.2, "d": 7.4, "s": 8.6, "sg": 9.8, "vcp": 10.6, "c": 11.4},
     "caps": [(HALF_CAP, 0.6, "g", 1.3, "vss", 6.2)],
     "taps": [1.0],
 }
 
+# NULL REGISTER
+# MNGP stands between the halves of the 2J source, where its strips are nearest the ng and bus straps.
 NULL = {
-    "n": [("MND1", "nmos", NULL_DIODE, ["vss", "dn"], "dn"),
-          ("MND2", "nmos", NULL_DIODE, ["vss", "dn"], "dn"),
-          ("MNBN", "nmos", NULL_BUS_N, ["bus", "dn"], "nul")],
+    "n": [("MND1", "nmos", NULL_DIODE, ["vss", "dn"], "ng"),
+          ("MND2", "nmos", NULL_DIODE, ["vss", "dn"], "ng"),
+          ("MNBN", "nmos", NULL_BUS_N, ["bus", "dn"], "nul"),
+          ("MNGN", "nmos", NULL_GATE, ["bus", "ng"], "nul"),
+          ("MNQ", "nmos", NULL_REST, ["ng", "vq"], "nulb")],
     "p": [("MNJ1", "pmos", NULL_SOURCE, ["vdd", "jn", "vdd", "jn", "vdd"], "vbp"),
+          ("MNGP", "pmos", NULL_GATE, ["bus", "ng"], "nulb"),
           ("MNJ2", "pmos", NULL_SOURCE, ["vdd", "jn", "vdd", "jn", "vdd"], "vbp"),
           ("MNS", "pmos", NULL_SWITCH, ["jn", "dn"], "nulb"),
           ("MNBP", "pmos", NULL_BUS_P, ["dn", "bus"], "nulb")],
-    "local": {"B1": {"dn": 1}, "A1": {"dn": 0, "nul": 2}, "B2": {"jn": 0, "dn": 1}, "A2": {"nulb": 2}},
-    "straps": {"dn": 3.0, "bus": 8.0},
+    "local": {"B1": {"vq": 0, "dn": 1, "ng": 3}, "A1": {"ng": 0, "nul": 2, "nulb": 3}, "B2": {"jn": 0, "dn": 1, "ng": 3},
+              "A2": {"nulb": 2}},
+    "straps": {"dn": 3.0, "ng": 5.5, "bus": 8.0, "nulb": 9.6},
     "caps": [],
     "taps": [1.0],
 }
@@ -254,7 +266,7 @@ def main(path):
 
     # PLACEMENT, LEFT TO RIGHT
     x = 0.0
-    x = unit(NULL, x, {})
+    x = unit(NULL, x, {"vq": "bias.vq"})
     bias_x = x
     x = unit(BIAS, x, {"vq": "bias.vq", "vp1": "bias.vp1"})
     for half in ("fa", "fb"):
