@@ -81,7 +81,7 @@ C {lab_pin.sym} 380 -250 0 0 {name=l710 lab=c}
 C {lab_pin.sym} 420 -220 0 0 {name=l711 lab=sg}
 C {lab_pin.sym} 420 -250 0 0 {name=l712 lab=vdd}
 T {cascode gate switches: vcp while connected, VDD while off; minimum size, they only charge the cascode gate} 45 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MDN l=0.16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l801 lab=g}
 C {lab_pin.sym} 780 400 0 0 {name=l802 lab=wrb}
 C {lab_pin.sym} 820 430 0 0 {name=l803 lab=g}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l805 lab=g}
 C {lab_pin.sym} 980 400 0 0 {name=l806 lab=wr}
 C {lab_pin.sym} 1020 430 0 0 {name=l807 lab=g}
 C {lab_pin.sym} 1020 400 0 0 {name=l808 lab=vdd}
-T {half-size dummies on the gate side, driven in antiphase, take back the switch's overlap and gate-side channel charge: under 30 uV on opening} 845 450 0 0 0.2 0.2 {}
+T {dummies on the gate side, driven in antiphase, take back the switch's overlap and gate-side channel charge; the nMOS is half the width but 0.16 um long, since more than half of the channel charge lands on g, which brings the unchained offset at zero to 0.1 nA at tt and -4.3 nA at fs_hot} 845 450 0 0 0.2 0.2 {}
 T {BOOSTER} 1200 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MTS l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 0 {name=l811 lab=vdd}

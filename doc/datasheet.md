@@ -15,6 +15,14 @@ cancels the source's error. In the fine step the new half samples what the desti
 instruction after the write connects the old half and is exact to the fine step's own error. Unchained reads
 keep both halves off the bus during the coarse step and carry the source's coarse error.
 
+The fine step's own error is the charge that the half's sample switch (0.3 um transmission gate) leaves on its
+150 fF, times the half's gm. Without dummies a chained read of a register written at zero was -16.7 nA off at
+tt. Dummies clocked in antiphase take that charge back: a pMOS of half the switch's width and an nMOS of half its
+width but 0.2 um long, because more than half of the nMOS channel charge lands on the held gate. The same read is
+then -0.8 nA at tt and -5 to -7 nA at ff_hot, fs_hot and ss_cold (`signoff sim` runs of a single-write program,
+schematic). This offset enters every multiply in full, since the destination of an `mread` has no chained
+partner to cancel it.
+
 The bus sits at the memory's Vgs in every step: the destination's diode in the coarse step, the half's diode in
 the fine step (same current density) and the readout's input device (same geometry) in readout. This voltage
 still moves 50 to 170 mV with the signal. An unchained read carries the register's output conductance over that
@@ -152,7 +160,7 @@ specification's unless named.
 | Two-step move, unchained, offset (same runs) | 0.39 to 0.67% FS over the corners | move |
 | Bus at the end of the coarse step | 0.29 to 0.52 V over the corners | move |
 | Hold, gate-node current estimate at 70 C | -1.5 to -13.1 pA | hold |
-| Trim search, J under a code boundary | within 1.3% of the bench current | trim |
+| Trim search, J 0.15 step under the J of codes 8 and 24 (run by hand, one `signoff sim` a corner on revision d7ec287) | 0.03 to 1.24% from the bench current over the five corners | trim_rounding |
 | Reference drift at a fixed code, 0 to 70 C | 0.16% at tt | trim_dac |
 | Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
 | Readout phase margin at the crossings (run by hand, 80 fF and 1J readout) | 63 to 70 degrees | tia_loop |

@@ -124,6 +124,22 @@ included). A shortened program keeps the idle case and the inputs 25% and +-100%
 | 6 | men two instructions ahead | tt, ss_cold full | 4.65, 2.06, 1.61; 5.41, 1.24, 4.12 |
 | 7 | Two-clock multiplier write | tt, ss_cold full | 6.09, 5.17, 3.85; 5.52, 3.85, 1.18 |
 | 8 | Units at J/4 (twice the write gm, half the write bus swing), 0.8 pF | ff_hot full | 9.64, 6.84, 11.1 (probe 12.0, 4.43, 3.08) |
+| 9 | Gate leakage fed back into the held gate (a diagnostic, not a design) | ff_hot, fs_hot full | 13.3, 22.2, 44.0 (probe 7.62, 6.67, 7.15); 8.98, 14.8, 29.7 (probe 6.43, 4.94, 5.01) |
+
+**The held multiplier gate's droop is not the hot-corner error.** At ff_hot the multiplier alone read 7.8, 6.8
+and 7.3% at 1/2, 1/4 and 1/8 (mprobe). With every device on the held gate wired through its own 0 V source, the
+gate node's current over the 1.4 us from the write to the probe was +45 pA of tunnelling out of the 15 units
+(3.0 pA each), less 17.2 pA into the nMOS dummy, 4.5 pA into the gate switch's pMOS, 2.1 pA into the preset and
+0.8 pA into the pMOS dummy, so +20.9 pA net (+24.5 pA at fs_hot), and the gate fell about 0.1 mV. Feeding that
+current back into the gate (attempt 9) held it within 3 uV but moved the probe figures only to 7.62, 6.67 and
+7.15% at ff_hot (6.43, 4.94, 5.01% at fs_hot against 6.60, 5.12, 5.20%), so a unit's gm at the probe is about
+2 uS, not 14 uS, and no leakage fix can reach the row. Two causes remain. Every probe figure took its worst case
+at the -1.5 uA input, whose A read lay between the -1 uA and -2 uA calibration probes where the readout
+compresses (0.101 V/uA against 0.118 V/uA near zero at ff_hot), so the straight-line calibration overstated A by
+34 nA at ff_hot and 13 nA at tt. Fix: probes at +-1.5 uA in the multiply and random programs. The other cause,
+not fixed, is that negative inputs read about 4% short at every factor at ff_hot (2% at fs_hot), which fits the
+source register's output conductance against the write bus, 14 to 20 mV from the read bus. The half group also
+reads about 1.3% further off than the others at tt and ff_hot, cause not found.
 
 **Unchained reads 1.4 to 3.4% FS off.** The plain cascode (gain near 25) left the register's output conductance
 near 0.3 uS, and the bus moves 55 to 64 mV between the coarse step and a read. The move bench gave 1.74% FS
