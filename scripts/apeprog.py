@@ -11,6 +11,9 @@ CONTROLS = ["w0", "w1", "w2", "w3", "w4", "w5", "r0", "r1", "r2", "r3", "r4", "r
 PERIOD_NS = 500.0
 EDGE_NS = 2.0
 SOURCE_OHM = "1k"
+# Controller wiring on each control input. Without it the 1 kohm source and a few fF of gate made nodes so stiff
+# that a multiply at ss_cold stopped on "timestep too small".
+WIRE_CAP = "5f"
 INPUT_OHM = "1g"
 FULL_SCALE = 2e-6
 SCALE = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -273,6 +276,7 @@ def stimulus(program, source_name):
     for name in CONTROLS:
         lines.append(f"V{name} {name}_drive 0 pwl({pwl_points(program.intervals[name], '{vdd}')})")
         lines.append(f"R{name} {name}_drive {name} {SOURCE_OHM}")
+        lines.append(f"C{name} {name} 0 {WIRE_CAP}")
     points = ["0 0"]
     for start, stop, value in program.input_steps:
         if start > 0:

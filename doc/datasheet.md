@@ -35,8 +35,10 @@ meanwhile. The booster comes up within about 20 ns of the connection. The regist
 
 C_M is sized by the coarse step. With 0.2 pF of bus, a full-scale step leaves under 0.4% FS after 110 ns at every
 corner in the same bench. The write switch (1 um halves) keeps the write loop damped at ss, 1.08 V, where a
-0.3 um switch rings against C_M, and half-size dummies in antiphase on the gate side bring the gate step on
-opening to under 30 uV.
+0.3 um switch rings against C_M. Dummies in antiphase on the gate side take back its charge: a pMOS of half the
+switch's width, and an nMOS of half its width but 0.16 um long, because more than half of the switch's channel
+charge lands on the held gate. An unchained read of a register written at zero is then within 4.3 nA at tt,
+ss_cold, ff_hot and fs_hot (single-write `signoff sim` runs, schematic; sf_cold was not run).
 
 The plain cascodes of the halves and the multiplier take vcn, made in the register bank from J/4 through a
 diode of the fine half's geometry and 75 kohm, which balances the memory drain at +FS against the cascode drain
@@ -82,7 +84,12 @@ The flag gates the write and fine-sample controls in kit standard cells ahead of
 path. The write input w[i] is a destination select held over the connect window (0 to 250 ns) and cw is the
 global coarse phase, so the core knows its destination for the whole instruction. With the flag low the
 destination's connect is gated off too, so a blocked register sees nothing but hold, and the null register
-(2J diode behind a 2 um and 4 um switch, so three FS fit) takes the instruction's current. The null register connects only while the flag is low and a
+takes the instruction's current. The null register is a 2J diode pair whose drains join the bus through a 1 um
+and 2 um switch and whose gates sense the bus through a separate small switch, so the drain switch's drop sits
+inside the loop and the bus settles at the pair's own Vgs. A blocked sum of two full-scale registers moves the
+bus about 50 to 57 mV. Between blocked instructions the gates wait at the memory Vgs. A blocked sum that draws
+more than 2J out of the null (three full-scale registers at +FS) leaves the diodes near 2 uA and pulls the bus
+down more than 100 mV. The null register connects only while the flag is low and a
 write or sample control is high, so a readout with the flag low is unaffected. A read that follows a
 flag-conditional write must be unchained, with the old half off the bus.
 

@@ -433,6 +433,28 @@ path offset at 1/8 of -11 to -28 nA, where the multiplier alone (mprobe) was wit
 destination's single-step offset is the fine sample switch's leftover charge through the half's gm, which the
 J/2 half doubles, so the multiply rows took back what the chained move and the settling gained. The settle
 bench also missed at ss_cold in that run (0.61% FS, 0.19% at tt), which the added bus estimate or the half's
-headroom at 1.08 V may explain; neither was separated. Not fixed yet: the sample switch's charge has to come
-down (a balanced switch with half-size dummies, as the register's write switch has) before the half's gm can
-go up.
+headroom at 1.08 V may explain; neither was separated. Fix: dummies on the half's sample switch, clocked in
+antiphase. Half-size ones (0.15 um) left -7.0 nA at tt on a chained read of a register written at zero; an nMOS
+dummy 0.26 um long gave +5 nA and 0.2 um long -0.8 nA at tt (-5.1 nA at ff_hot, -6.2 at fs_hot, -7.0 at
+ss_cold), which is the design. Widening the switch's pMOS to 0.6 um moved nothing, since it barely conducts at
+the memory Vgs. The multiply bench's path offset at 1/8 went to +1.3 nA at tt and -2.1 nA at ff_hot, and the
+random program's worst result to 1.18% FS at ff_hot and 0.76% at fs_hot (from 3.60% and 3.39%).
+
+**The coarse step's offset showed once the half's offset was gone.** With the sample dummies, the unchained move
+offset went from +0.17% to -0.63% FS at tt and to -0.99% at ff_hot, against a 1% limit. The half's -17 to -28
+nA had been hiding the coarse step's own offset, which an unchained read of a single write showed at -8.2 nA at
+tt and -16.8 nA at ff_hot. The register's write switch had half-size dummies, and as in the half more than half
+of the nMOS channel charge lands on the held gate. Lengthening the nMOS dummy to 0.2 um gave +12.8 and +22.3 nA,
+to 0.15 um -2.8 and -6.2 nA, and to 0.16 um +0.1 nA at tt, -0.7 nA at ff_hot, -2.5 nA at ss_cold and -4.3 nA
+at fs_hot, which is the design. The move bench then read an unchained offset of -0.21% FS at tt and +0.11% at
+ff_hot.
+
+**Blocked sum lifted the bus 139 mV at ss_cold.** A blocked sum of two registers at -FS pushes 4 uA into the null
+register, and at 1.08 V and 0 C the drop across its 2 um and 4 um bus switch added to the null diodes' own Vgs
+step (flag_bus_excursion 138.8 mV against 100 mV). Fix: the null diodes' gates reach the bus through their own
+small gate switch, which carries no current, so the switch drop sits inside the loop and the bus settles at the
+diodes' Vgs at 2J plus the blocked current. While the null is off its gates wait at vq, the memory Vgs, so the
+first blocked instruction starts near its own level. The bus switch only has to keep the diodes saturated, so
+it went down to 1 um and 2 um, which loads the bus less. The whole-circuit bench then read 49.0 mV at ss_cold,
+51.0 mV at tt and 56.8 mV at ff_hot. A blocked sum of three full-scale registers that draws 6 uA out of the null
+still pulls the bus down 108 to 117 mV, since the diodes are left at 2 uA; no program of the benches does that.

@@ -73,7 +73,7 @@ reaches its strap in Metal4, and vbp is the gate wire of MBA alone.
 
 ![ape_regbank](ape_regbank_layout.png)
 
-The bank (318.1 by 36.4 um) is one row, from the left: the null register, the bias branches (vcn, vbh, vcp,
+The bank (323.0 by 34.4 um) is one row, from the left: the null register, the bias branches (vcn, vbh, vcp,
 vref), the fine halves Fa and Fb side by side, and the six registers. Each unit has an nMOS row and a pMOS
 row. Strips drop to Metal2 tracks under their row and gates rise to tracks over it, every track at a fixed
 slot, and Metal3 straps join a net's tracks. The shared nets (bus, vcp, vss, vdd, vbh, vcn, vbp, vref) keep one slot over the whole
@@ -93,7 +93,7 @@ and the pair, with its bottom plate on vss, and its top plate lands on the g str
 fills the right end of the pMOS row, where no strap runs. The register's two well taps stand 13 and 22 um from
 its left edge, clear of the vdd strips of the booster tail and the J source.
 
-The fine halves run at J/2. A half takes 15.7 um of the row, with its memory, reset and sample switches, cascode
+The fine halves run at J/2. A half holds its memory, reset and sample switches, the sample switch's dummies, cascode
 and bus switch in the nMOS row, and its J source (W=2u L=2u, two fingers) at the left end of the pMOS row. Both
 outer strips of a two-finger source drop to vdd and the middle one to js, and MHJ in the bias unit is drawn the
 same way. The J/4 branches (MVJ, MRJ) keep a single finger of 1 um. Every device's row entry names a net for each
@@ -165,7 +165,7 @@ The extraction gives these capacitances of the bank's wiring, the same in every 
 
 | Net pair | Wiring capacitance |
 |---|---|
-| bus, all nets | 74.1 fF (33.6 fF to vss) |
+| bus, all nets | 79.5 fF (32.7 fF to vss) |
 | register g to w, wb | 0.032 fF, 0.043 fF |
 | register g to c, cb | 0.078 fF, 0.018 fF |
 | register g to gc, m, d | 0.116 fF, 0.19 fF, 0.16 fF |
@@ -175,4 +175,6 @@ The extraction gives these capacitances of the bank's wiring, the same in every 
 | Fb's g to R0's g, Fa's g to Fb's g | under 0.001 fF |
 | vref, all nets (w of each register) | 36.6 fF (0.47 fF) |
 
-The register bank has an area of 11581 um2.
+The register bank has an area of 11115 um2. The null register's diodes have their own gate switch (MNGN, MNGP)
+and rest switch (MNQ) on the net ng, and its bus switch is 1 um and 2 um, which lowered the pMOS row of the
+whole bank.
