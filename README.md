@@ -70,7 +70,9 @@ That run took 4258 s of wall time on 8 cores, over the 30 minutes that CI aims a
 benches and the 30 mismatch samples take most of it.
 
 The sampled-noise estimate (`noise` bench, from .noise, not from a transient) is not run by sign-off, since no
-row uses it; run it with `signoff sim signoff/ape.toml noise`.
+row uses it; run it with `signoff sim signoff/ape.toml noise`. The trim search's rounding at two code boundaries
+(`trim_rounding`, three searches) is not run by sign-off either, for its run time; run it with
+`signoff sim signoff/ape.toml trim_rounding --corner CORNER`. Its last runs are in the datasheet.
 
 ## Set-up
 

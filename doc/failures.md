@@ -125,6 +125,7 @@ included). A shortened program keeps the idle case and the inputs 25% and +-100%
 | 7 | Two-clock multiplier write | tt, ss_cold full | 6.09, 5.17, 3.85; 5.52, 3.85, 1.18 |
 | 8 | Units at J/4 (twice the write gm, half the write bus swing), 0.8 pF | ff_hot full | 9.64, 6.84, 11.1 (probe 12.0, 4.43, 3.08) |
 | 9 | Gate leakage fed back into the held gate (a diagnostic, not a design) | ff_hot, fs_hot full | 13.3, 22.2, 44.0 (probe 7.62, 6.67, 7.15); 8.98, 14.8, 29.7 (probe 6.43, 4.94, 5.01) |
+| 10 | Dummies on the fine half's sample switch, register write dummy 0.16 um long, probes at +-1.5 uA | tt, ss_cold, ff_hot, sf_cold, fs_hot full | 4.36, 2.59, 3.02; 5.44, 0.55, 2.67; 4.22, 3.79, 3.44; 4.17, 0.69, 1.75; 3.15, 3.23, 6.56 |
 
 **The held multiplier gate's droop is not the hot-corner error.** At ff_hot the multiplier alone read 7.8, 6.8
 and 7.3% at 1/2, 1/4 and 1/8 (mprobe). With every device on the held gate wired through its own 0 V source, the
@@ -253,6 +254,12 @@ flag-low instructions with its last unchained read, which was the pattern read a
 figure held 13 us of droop: 0.595% FS at ff_hot, 0.23% at tt. Fix: the program reads r0, r4 and r2 right before
 the blocked write, the blocked sum and the flag-low read, and the figure now holds what those instructions did
 (0.035% FS at tt, run top_new).
+
+**Multiply bench stopped on "timestep too small" at ss_cold.** After the register's dummy changed, the first
+multiplier write after idle stopped at 19.01 us with a step of 1.25e-20 s and "trouble with node w0", and it
+stopped at the same point of a program shifted by 1 us. Every control input was driven through 1 kohm onto a few
+fF of gate, which made it the stiffest node of the circuit. Fix: the program compiler puts 5 fF of controller
+wiring on every control input (5 ps with the source), and the same deck then ran through.
 
 ## Readout
 
