@@ -101,8 +101,10 @@ reason is given.
      - CI time rests on 2 to 5 CPU seconds per simulated microsecond.
      - low
      - Benches stay short and the mismatch run moves only at +-FS. The core runs at about 11 CPU seconds per
-       simulated microsecond, so the benches run in parallel.
-     - ``.ci/run`` prints its own run time.
+       simulated microsecond, so the benches run in parallel. The trim bench runs one search, and the rounding
+       searches are a bench of their own run by hand. Not met: the clean-clone run of 481ff4b took 2314 s and
+       3.7 CPU hours.
+     - ``.ci/run`` prints its own wall time and its children's CPU time.
    * - R1
      - An unchained read that resets the old half to vbn and keeps it on the bus adds that half's mismatch
        to the data (1.9% FS, 60% at 1/8).
@@ -190,7 +192,9 @@ reason is given.
      - Write settling was 0.46% FS against 0.5% at fs_hot before any wiring.
      - medium
      - The halves at J/2 (P3) and vbp at 2J (R3) speed up the fine step and J's recovery. The element's benches
-       simulate the drawn bank and multiplier from their extracted layouts, so the bus carries its real wiring.
+       add the drawn bank's and multiplier's extracted bus wiring (79 fF and 23 fF) to the bus, since they run
+       both blocks from their schematics. Not met: 0.72% FS at ff_hot and 0.65% at ss_cold in the run of
+       481ff4b, where the gate-side dummies made ff_hot worse.
      - ``settle`` at every corner.
    * - L7
      - A random 18-instruction program was off by 3.8% FS worst at tt and 14.8% at ss_cold.

@@ -158,35 +158,36 @@ leakage. That is 40 fA at the memory Vgs, under 1% of the gate leakage at 70 C.
 
 ## Further figures
 
-These come from the same `.ci/run` of the schematic as the table in the README. The limits are not the
-specification's unless named.
+Unless a row names its own run, these come from the same `.ci/run` of the schematic as the table in the README
+(revision 481ff4b). The limits are not the specification's unless named.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Two-step move, unchained, signal-dependent (per-bench runs of the regulated cascode) | 0.13 to 0.43% FS over the corners | move |
-| Two-step move, unchained, offset (same runs) | 0.39 to 0.67% FS over the corners | move |
-| Bus at the end of the coarse step | 0.29 to 0.52 V over the corners | move |
-| Hold, gate-node current estimate at 70 C | -1.5 to -13.1 pA | hold |
+| Two-step move, unchained, signal-dependent | 0.068 to 0.90% FS over the corners | move |
+| Two-step move, unchained, offset | -0.23 to +0.06% FS over the corners | move |
+| Bus at the end of the coarse step | 0.28 to 0.51 V over the corners | move |
+| Hold, gate-node current estimate at 70 C | 2.8 to 104 pA (ff_hot the largest) | hold |
 | Trim search, J 0.15 step under the J of codes 8 and 24 (run by hand, one `signoff sim` a corner on revision d7ec287) | 0.03 to 1.24% from the bench current over the five corners | trim_rounding |
 | Reference drift at a fixed code, 0 to 70 C | 0.16% at tt | trim_dac |
 | Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
 | Readout phase margin at the crossings (run by hand, 80 fF and 1J readout) | 63 to 70 degrees | tia_loop |
 
-The multiplier is still being reworked. Its figures from the multiply bench, one `signoff sim` run a corner, are
-below. The rows are y_B - k y_A with the offset included, the probe is the multiplier read straight into the
-readout (`mprobe`), and the idle case is the first multiply since power-up, read at 1/8 from a 25% FS input.
+The multiplier misses its 2%. Its figures from the multiply bench in the same run are below. The rows are
+y_B - k y_A with the offset included, the probe is the multiplier read straight into the readout (`mprobe`), and
+the idle case is the first multiply since power-up, read at 1/8 from a 25% FS input.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Error at 1/2, % | 3.73 | 5.05 | 8.28 | 4.26 | 7.45 |
-| Error at 1/4, % | 2.07 | 1.14 | 7.73 | 1.04 | 6.54 |
-| Error at 1/8, % | 1.63 | 3.90 | 10.86 | 4.21 | 9.30 |
-| Output offset at 1/8, nA | -0.62 | -2.09 | 5.91 | -2.96 | 5.63 |
-| Probe error at 1/2, 1/4, 1/8, % | 2.75, 1.67, 1.43 | 3.94, 1.75, 1.69 | 6.87, 5.75, 6.03 | 2.20, 0.30, 0.50 | 6.09, 4.64, 4.74 |
-| Probe offset at 1/8, nA | 0.95 | -0.01 | -0.32 | 0.37 | 0.16 |
-| First multiply after idle, error at 1/8, % | 2.25 | 1.69 | 6.33 | 4.63 | 5.69 |
+| Error at 1/2, % | 4.36 | 5.44 | 4.22 | 4.17 | 3.15 |
+| Error at 1/4, % | 2.59 | 0.55 | 3.79 | 0.69 | 3.23 |
+| Error at 1/8, % | 3.02 | 2.67 | 3.44 | 1.75 | 6.56 |
+| Output offset at 1/8, nA | 1.55 | -1.12 | 0.73 | -1.09 | -4.22 |
+| Probe error at 1/2, 1/4, 1/8, % | 2.22, 0.85, 0.75 | 3.62, 0.75, 1.35 | 4.89, 5.89, 9.15 | 2.97, 0.57, 0.65 | 3.26, 1.61, 2.54 |
+| Probe offset at 1/8, nA | -0.31 | 0.03 | -4.13 | -0.21 | -0.59 |
+| First multiply after idle, error at 1/8, % | 1.45 | 7.00 | 3.93 | 1.57 | 7.67 |
 
-The multiplier's own offset (probe) is within 1 nA at 1/8 at every corner. What the rows add to it is the
-destination's single-step offset, 2 to 3 nA cold and 5.5 nA hot against the 0.25 nA of its budget line. The gain
-error of the probe, largest at ff_hot and fs_hot, follows the source register's output conductance over the
-write bus, which sits at the write group's Vgs and moves 45 to 70 mV with the signal.
+Since the fine halves' sample switch got its dummies, the destination's single-step offset is within 4.2 nA at
+1/8 (it was -11 to -28 nA), and what is left is mostly gain error. Negative inputs read up to 4% short at ff_hot,
+which fits the source register's output conductance over the write bus, 14 to 20 mV from the read bus, and the
+half group reads about 1.3% further off than the others. The held gate's droop at 70 C is about 0.1 mV between
+the write and the probe, and feeding its measured leakage back in moved the probe figures by under 0.2%.

@@ -412,6 +412,19 @@ the same reason. Fix: the fine halves run at J/2 with twice the memory width, wh
 bench then reads 0.036% FS at tt and 0.068% at fs_hot, and the settle bench 0.20% at fs_hot (schematic, no bus
 wiring, runs j2_move_tt, j2_move_fs_hot and s_half2 against s_base at 0.31%).
 
+**Settling at ff_hot worse with the gate-side dummies.** The settle bench at ff_hot read 0.48% FS before the
+fine halves' sample dummies and the null register's change, 0.58% after them, and 0.72% with the register's
+nMOS dummy at 0.16 um (0.65% at ss_cold, 0.14 to 0.30% at the other corners, in the clean-clone run of 481ff4b).
+The bus estimate's 6 fF more did not matter (0.71% with 136 fF). Both steps move alike (error_up -0.67%,
+error_down -0.72% at ff_hot), and the cause is not traced. Not fixed: write_settling stays on the pending list.
+
+**A 1/8 multiply varies by 51% over mismatch.** The mismatch run's 1/8 multiply of a 25% FS input, printed and not
+gated, read -123% to +104% of the 62.5 nA output over 30 samples (sigma 51%). A unit carries J/8 of bias, and its
+own threshold mismatch against its pMOS source moves its current by several per cent of that, which the 1/8 read
+carries in full while the signal is divided by eight. Not fixed: holding it to 2% would take a unit mismatch near
+0.1%, far beyond any unit area here, so the array would need a per-element calibration of the multiplier's
+offset, which the plan does not have.
+
 ## Run time
 
 **The element with both drawn blocks extracted was too slow for CI.** With the bank and the multiplier taken
@@ -432,6 +445,12 @@ calibrates on three probes (82 s a sample). The move bench reuses its chained so
 bench drops its zero input (the droop at zero lies between those at +-FS), and the planted fault is judged on
 the whole-circuit program at tt (one run) instead of the move row at five corners. The move and multiply sweeps
 keep every input, because their worst figures came from inputs (+-1.5 uA) that a shorter sweep would drop.
+Not fixed: the clean-clone run of 481ff4b still took 2314 s and 3.7 CPU hours. Under eight runs at once each
+bench took more CPU than alone, the element's benches took 1610 s with the whole-circuit runs started last, and
+the planted fault's single whole-circuit run then took 536 s alone before the two drawn blocks ran, one after the
+other. Starting the longest benches first, running the drawn blocks' configurations beside the element's, and
+cutting the per-instruction cost of the core (its control logic is about half of its transistors) are the next
+steps.
 
 **Multiplier path offset with the halves at J/2.** In the CI run of the revision with the fine halves at J/2
 and the bus estimate at 136 fF, the multiply bench read 1/8 errors of 16.7 to 43.9% (offset included), with a

@@ -139,7 +139,7 @@ which the half Fa samples the error, and reads each back with Fa, on 0.1 pF of b
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ape_mult, 1/8 of a 25% FS write, share of the ideal output | 2% | 10.3% | 13.4% | 11.7% |
-| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 0.74% | 0.80% | 1.30% |
+| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 0.12% | 0.49% | 0.38% |
 
 These are extracted figures, and no mismatch was simulated. The multiplier bench raises men 0.8 us ahead of
 the first write and holds pre from then until mw first rises, as the element's latch does. On the schematic the
@@ -147,19 +147,18 @@ multiplier row gives 5.34%, 5.93% and 7.05%, so the new multiplier misses before
 takes 3 to 4 nA more from the 62.5 nA read. Both blocks are free of DRC errors and match their schematics. The
 multiplier (6304 um2, 609 fF of wiring) has a planted fault in its dummies, which LVS catches.
 
-The bank's reads with the J/2 halves are:
+The bank's reads, extracted, in the clean-clone run of 481ff4b:
 
-| Corner | Extracted, +FS | Extracted, -FS | Schematic, +FS | Schematic, -FS |
-|---|---|---|---|---|
-| tt | 0.64% | 0.74% | 0.55% | 0.54% |
-| ss_cold | 0.80% | 0.18% | 0.37% | 0.56% |
-| ff_hot | 1.06% | 1.30% | 1.03% | 1.00% |
+| Corner | +FS | -FS |
+|---|---|---|
+| tt | 0.016% | 0.12% |
+| ss_cold | 0.49% | 0.33% |
+| ff_hot | 0.090% | 0.38% |
 
-The schematic misses the row at every corner too, so the layout cannot close it alone. With the J/4 halves the
-extracted +FS reads were 0.15%, 0.13% and 0.49% FS and the worst reads 1.39%, 1.25% and 1.64%, all at -FS. The
-J/2 halves took the -FS reads down but raised the +FS reads, on the schematic and extracted alike, and that
-cause is not traced yet. At -FS the fine step starts with the bus at the register's own Vgs at 2 uA, under the
-half's, so the half's gate is pulled down and recovers at low gm, and the 74 fF of bus wiring slows it further.
+Before the fine halves' sample switch had dummies, with the same J/2 halves, they were 0.64% and 0.74% at tt,
+0.80% and 0.18% at ss_cold and 1.06% and 1.30% at ff_hot, and the schematic missed too (0.54 to 1.03%). The
+half's sample charge stood in every read, and at -FS the 79 fF of bus wiring also slows the fine step, which
+starts with the bus at the register's own Vgs at 2 uA, under the half's.
 
 The extraction gives these capacitances of the bank's wiring, the same in every register but the last:
 
