@@ -432,7 +432,12 @@ from their extracted layouts, every core bench (move, multiply) had run ten CPU 
 finishing, where the schematic move bench takes about four, so the whole sign-off would have run well past two
 hours on 8 cores. Fix, for now: the element's benches run both blocks from their schematics with the extracted
 bus wiring (73 fF of the bank, 23 fF of the multiplier) lumped on the bus in ape_core, and each drawn block is
-judged extracted in its own configuration. Not fixed: the element's rows on the extracted blocks.
+judged extracted in its own configuration. Not fixed: the element's rows on the extracted blocks. Since the
+control inputs got their 5 fF of wiring, a trial configuration with both blocks taken from their layouts (bus
+estimate cut to the 40 fF that is not theirs) ran the settle bench at tt in 83 s (55 s on the schematic) and the
+move bench in 329 s (193 s), so the run time is no longer the whole obstacle. The move bench then stopped
+because the half's gate that it probes has another name in the extracted netlist, and settle read 0.79% FS at tt
+against 0.21% on the schematic, a cause not traced yet.
 
 **Sign-off over its CPU budget.** The clean-clone run of c50e2a5 took 4258 s on 8 cores. Single `signoff sim`
 runs at tt, seven side by side, took these CPU seconds: top 454, multiply 380, move 219, hold 189, program 151,
