@@ -39,7 +39,7 @@ register bank at tt, ss_cold and ff_hot. Rows marked open are on `signoff/pendin
 | Multiplier error at 1/4, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 3.7944 % at ff_hot (0.55482 to 3.7944) | schematic | open |
 | Multiplier error at 1/8, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 6.5641 % at fs_hot (1.7542 to 6.5641) | schematic | open |
 | Stored value after a 250 ns write (coarse and fine steps) against a long write, worst FS step | at most 0.5 % FS | 0.71867 % FS at ff_hot (0.14014 to 0.71867) | schematic | open |
-| Change of a held value over 5 us at 70 C | at most 2 % FS | 0.80959 % FS at ff_hot, 70 C (0.024018 to 0.80959) | schematic | met |
+| Change of a held value over 5 us at 70 C | at most 2 % FS | 0.93903 % FS at ff_hot, 70 C (0.024137 to 0.93903; `signoff sim` runs of the hold bench with its zero input put back after the CI run) | schematic | met |
 | Sigma of the two-step move error at +FS, offset included | at most 0.5 % FS | 0.19507 % FS at tt, sigma of 30 samples | schematic | met |
 | Sigma of the two-step move error at -FS, offset included | at most 0.5 % FS | 0.16291 % FS at tt, sigma of 30 samples | schematic | met |
 | Reference current after the start-up search, distance from the 4 uA target | at most 2 % | 1.0114 % at ss_cold (0.10862 to 1.0114) | schematic | met |

@@ -446,10 +446,12 @@ planted fault's move runs at five corners and the two drawn blocks' configuratio
 against 3. Fix: the trim bench runs one search, and the two searches at the code boundaries moved to a bench of
 their own (`trim_rounding`, run by hand at each corner, see the datasheet). The mismatch program keeps the rows'
 moves at +-FS, reuses each chained source for the unchained move, keeps the 1/8 multiply at +25% FS only and
-calibrates on three probes (82 s a sample). The move bench reuses its chained sources in the same way, the hold
-bench drops its zero input (the droop at zero lies between those at +-FS), and the planted fault is judged on
-the whole-circuit program at tt (one run) instead of the move row at five corners. The move and multiply sweeps
-keep every input, because their worst figures came from inputs (+-1.5 uA) that a shorter sweep would drop.
+calibrates on three probes (82 s a sample). The move bench reuses its chained sources in the same way, and the planted fault is judged on
+the whole-circuit program at tt (one run) instead of the move row at five corners. The move, multiply and hold
+sweeps keep every input. Their worst figures came from inputs that a shorter sweep would drop: +-1.5 uA for move
+and multiply, and zero for hold, which the run of 481ff4b left out on the wrong guess that its droop lies between
+those at +-FS (0.94% FS at ff_hot at zero against 0.81% at -FS, in `signoff sim` runs of the hold bench with the
+zero input back).
 Not fixed: the clean-clone run of 481ff4b still took 2314 s and 3.7 CPU hours. Under eight runs at once each
 bench took more CPU than alone, the element's benches took 1610 s with the whole-circuit runs started last, and
 the planted fault's single whole-circuit run then took 536 s alone before the two drawn blocks ran, one after the
