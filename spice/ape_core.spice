@@ -119,8 +119,8 @@ xw_wg2b wg2b vss cparasitic c=10f
 xw_wg3b wg3b vss cparasitic c=10f
 xw_wg4b wg4b vss cparasitic c=10f
 xw_wg5b wg5b vss cparasitic c=10f
-* The bus estimate adds the drawn bank's 79 fF and the drawn multiplier's 23 fF of extracted bus wiring, since the
-* element's benches run the two blocks from their schematics
-xw_bus bus vss cparasitic c=142f
+* The bus wiring outside the two drawn blocks, to the input and readout switches, until the core is drawn;
+* the blocks' own bus wiring comes with their extracted netlists
+xw_bus bus vss cparasitic c=40f
 xw_vbp vbp vss cparasitic c=40f
 .ends ape_core
