@@ -3,9 +3,9 @@
 .include $ROOT/build/programs/hold.inc
 .include $ROOT/benches/core_fixture.inc
 
-.save v(vout) v(xcore.xbank.xr0.g)
+.save v(vout) v(xcore.xbank.xr0_g)
 
 .control
-wrdata wave.txt v(vout) v(xcore.xbank.xr0.g)
+wrdata wave.txt v(vout) v(xcore.xbank.xr0_g)
 .endc
 .end

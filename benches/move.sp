@@ -3,9 +3,9 @@
 .include $ROOT/build/programs/move.inc
 .include $ROOT/benches/core_fixture.inc
 
-.save v(vout) v(xcore.xbank.xfb.g) v(xcore.bus)
+.save v(vout) v(xcore.xbank.xfb_g) v(xcore.bus)
 
 .control
-wrdata wave.txt v(vout) v(xcore.xbank.xfb.g) v(xcore.bus)
+wrdata wave.txt v(vout) v(xcore.xbank.xfb_g) v(xcore.bus)
 .endc
 .end

@@ -52,7 +52,7 @@ option itl1=1000 itl2=1000
 * COARSE STEP AT +FS
 * The memory is a diode on the bus, so the low-frequency gain from the input to the gate is 1/gm
 alter iin dc = 2e-6
-noise v(xcore.xbank.xr0.g) iin dec 10 1 100g
+noise v(xcore.xbank.xr0_g) iin dec 10 1 100g
 let gate_uv = onoise_total * 1e6
 set coarse_gate = "$&gate_uv"
 setplot previous
@@ -70,7 +70,7 @@ alter vcw dc = 0
 alter vfa_on dc = $&supply
 alter vfa_smp dc = $&supply
 alter iin dc = 0
-noise v(xcore.xbank.xfa.g) iin dec 10 1 100g
+noise v(xcore.xbank.xfa_g) iin dec 10 1 100g
 let gate_uv = onoise_total * 1e6
 set fine_gate = "$&gate_uv"
 setplot previous
