@@ -12,9 +12,9 @@ PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard b
   build/programs/random_program.inc
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists programs logic layout pictures test check signoff top crossings clean
+.PHONY: all netlists programs logic layout reduced pictures test check signoff top crossings clean
 
-all: netlists programs logic layout
+all: netlists programs logic layout reduced
 
 netlists: $(NETLISTS)
 
@@ -65,6 +65,17 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
 	GDS=$(CURDIR)/$@ $(KLAYOUT) -r $<
+
+# The element's benches take each drawn block's extraction with shorted dummies dropped and identical parallel
+# transistors merged, exactly as LVS compares them, since every transistor costs a model evaluation at each step
+REDUCED := $(DRAWN:%=build/reduced/%.spice)
+
+reduced: $(REDUCED)
+
+build/reduced/%.spice: build/gds/%.gds build/xschem/%.spice scripts/reduce_extracted.py
+	@mkdir -p build/reduced
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/$*.spice $@
 
 # Pictures of the layouts for the documents, committed in doc/
 pictures: $(DRAWN:%=doc/%_layout.png)
