@@ -89,11 +89,22 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; OPEN exits 0 with every failure on signoff/pending
-# Every configuration runs, the element's first and then each drawn block's, even when one fails
-CONFIGS := signoff/ape.toml $(filter-out signoff/ape.toml %.limits.toml,$(wildcard signoff/*.toml))
+# The drawn blocks' configurations run beside the element's, and their logs follow its verdict. Every
+# configuration runs even when another fails.
+BLOCK_CONFIGS := $(filter-out signoff/ape.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; blocks=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; rm -f $$log.status; \
+	  { signoff run $$config > $$log 2>&1; echo $$? > $$log.status; } & blocks="$$blocks $$!"; \
+	done; \
+	signoff run signoff/ape.toml || status=1; \
+	wait $$blocks; \
+	for config in $(BLOCK_CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  echo; cat $$log; [ "$$(cat $$log.status 2>/dev/null)" = 0 ] || { echo "make: signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 check: test signoff
 
