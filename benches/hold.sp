@@ -3,6 +3,10 @@
 .include $ROOT/build/programs/hold.inc
 .include $ROOT/benches/core_fixture.inc
 
+* TOLERANCE
+* At tt and 70 C this reltol moved the droop by 0.0005% FS from the sign-off's 1e-4, in 40% less CPU.
+.option reltol=3e-4
+
 .save v(vout) v(xcore.xbank.xr0_g)
 
 .control

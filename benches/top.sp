@@ -4,6 +4,11 @@
 .include $ROOT/spice/ape_top.spice
 .include $ROOT/build/programs/top.inc
 
+* TOLERANCE
+* Results are judged to 3% FS. At tt this reltol moved the worst result by 0.02% FS and the flag change by
+* 0.002% FS from the sign-off's 1e-4, and took a third less CPU.
+.option reltol=3e-4
+
 * SUPPLY, CLOCK AND RESET
 Vsupply vdd 0 pwl(0 0 1u {vdd})
 Vclk clk_drive 0 pulse(0 {vdd} 1.25u 1n 1n 249n 500n)
