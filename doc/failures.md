@@ -459,6 +459,21 @@ other. Starting the longest benches first, running the drawn blocks' configurati
 cutting the per-instruction cost of the core (its control logic is about half of its transistors) are the next
 steps.
 
+**Extracted blocks cost more per step.** A profile of the move bench shows 82% of its CPU in the PSP model's
+evaluation, so the run time follows the transistor count. Magic's extraction of the multiplier has 156
+transistors against 87 instances in its schematic: the 63 dummies of its ring, with all four terminals on vss or
+vdd, and its units one by one where the schematic has m=8, 4 and 2. Fix: the element takes each drawn block's
+extraction with shorted dummies dropped and identical parallel transistors merged into one with their m
+(scripts/reduce_extracted.py, as LVS compares them), and ngspice's KLU solver. On the move bench at tt the
+extracted element then took 193 s against 224 s for the schematic with the default solver, and its figures moved
+by at most 0.01% FS from the unreduced netlist. A larger maximum step (50 ns) saved nothing.
+The whole-circuit, random-program, hold and mismatch benches run at reltol 3e-4, which moved their figures by
+0.0005 to 0.09% FS at the corners tried (each deck gives its comparison) and saved 18 to 40% of their CPU. The
+move, settling, recovery and multiply benches keep the sign-off's 1e-4: at 3e-4 the multiply bench's offset at
+1/8 moved by 0.8 nA, more than half of the row's 1.25 nA allowance, and on the move bench at tt reltol,
+abstol, vntol and trtol changes each moved a figure by 0.01 to 0.09% FS, which is the simulation's own resolution
+at these settings.
+
 **Multiplier path offset with the halves at J/2.** In the CI run of the revision with the fine halves at J/2
 and the bus estimate at 136 fF, the multiply bench read 1/8 errors of 16.7 to 43.9% (offset included), with a
 path offset at 1/8 of -11 to -28 nA, where the multiplier alone (mprobe) was within 1.8 nA and the offset-free
