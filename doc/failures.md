@@ -470,9 +470,9 @@ by at most 0.01% FS from the unreduced netlist. A larger maximum step (50 ns) sa
 The whole-circuit, random-program, hold and mismatch benches run at reltol 3e-4, which moved their figures by
 0.0005 to 0.09% FS at the corners tried (each deck gives its comparison) and saved 18 to 40% of their CPU. The
 move, settling, recovery and multiply benches keep the sign-off's 1e-4: at 3e-4 the multiply bench's offset at
-1/8 moved by 0.8 nA, more than half of the row's 1.25 nA allowance, and on the move bench at tt reltol,
-abstol, vntol and trtol changes each moved a figure by 0.01 to 0.09% FS, which is the simulation's own resolution
-at these settings.
+1/8 moved by 0.8 nA, more than half of the row's 1.25 nA allowance. On the move bench at tt (schematic) reltol
+3e-4, abstol 1e-11, vntol 1e-5 and trtol 14 each moved a figure by 0.01 to 0.03% FS, and reltol 1e-3 by up to
+0.12% FS.
 
 **Multiplier path offset with the halves at J/2.** In the CI run of the revision with the fine halves at J/2
 and the bus estimate at 136 fF, the multiply bench read 1/8 errors of 16.7 to 43.9% (offset included), with a
