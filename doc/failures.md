@@ -418,6 +418,31 @@ nMOS dummy at 0.16 um (0.65% at ss_cold, 0.14 to 0.30% at the other corners, in 
 The bus estimate's 6 fF more did not matter (0.71% with 136 fF). Both steps move alike (error_up -0.67%,
 error_down -0.72% at ff_hot), and the cause is not traced. Not fixed: write_settling stays on the pending list.
 
+**Write settling on the extracted bank: vcp and vcn, then the fine step at ss_cold and droop at ff_hot.** With
+both drawn blocks extracted the settle bench read 0.79% FS at tt, 1.28% at ff_hot, 1.15% at ss_cold, 0.79% at
+sf_cold and 0.98% at fs_hot (`signoff sim`, extracted bank and multiplier). Probes of the tt run show vbp
+within 7 uV at every fine sample and read, but vcp 8.8 mV over its settled 0.385 V at the fine sample of a
+250 ns write and vcn 1.6 mV over. Every connection pulls each drain switch's gate from VDD to vcp, and the
+extracted sg wiring lies 3.2 fF from vcp, so the opening pushes vcp up again; behind about 300 kohm and 0.5 pF,
+vcp recovers with about 270 ns, so the half connected at 125 ns leaves most of its kick at 240 ns, while a
+4 us write samples a settled vcp. The J sources at 0.25 V turn it into about 2.3 nA per mV. With vcp
+held by an ideal source the run read 0.22% FS at tt, and with vcp and vcn held 0.07% (probe copies of the tt
+run, extracted netlist edited). Tried, on edited copies of the extracted netlist: no capacitor on vcp or vcn,
+and the vcp branch at J/2 (RP 240 um, MPC and MPS 0.5 um wide). That gave 0.10% at tt, 0.07% at sf_cold,
+0.20% at fs_hot, 0.41% at ff_hot and 0.97% at ss_cold. Drawn into the bank (CV and CPC removed), DRC and LVS
+passed, but the bank's own write_error rose from 0.12 to 0.49% to 0.53 to 0.91% FS (tt, ss_cold, ff_hot):
+the slow vcp had been cancelling part of the bank's single-step error (10.6 nA at +FS, tt, with the biases
+settled at the sample and the read). Not committed. Two more causes stay when vcp and vcn are ideal:
+- ss_cold, falling step: 0.71% FS. The fine step rings (fb_g 0.9 mV from its settled value at 240 ns), since
+  the 0.3 um sample switches barely conduct at a 0.48 V bus at 1.08 V. Sample switches and their dummies at
+  twice the width gave 0.04% FS with ideal biases, and 0.07% with the J/2 branch (copies of the ss_cold run).
+- ff_hot, falling step: 0.42% FS. The long write is read 2.3 us after its fine sample and the short one after
+  0.5 us. Held gates rise 0.16 mV/us in a register and 0.05 mV/us in a half, and a DC check at ff, 70 C
+  puts 47 pA into a register's gate and 12 pA into a half's from the gate of the nMOS dummy, held on by wb
+  through every hold (the other devices give under 5 pA each). Wider sample dummies doubled that: 0.55% FS at
+  ff_hot with the J/2 branch.
+Not fixed: write_settling stays on the pending list.
+
 **A 1/8 multiply varies by 51% over mismatch.** The mismatch run's 1/8 multiply of a 25% FS input, printed and not
 gated, read -123% to +104% of the 62.5 nA output over 30 samples (sigma 51%). A unit carries J/8 of bias, and its
 own threshold mismatch against its pMOS source moves its current by several per cent of that, which the 1/8 read
