@@ -429,7 +429,7 @@ vcp recovers with about 270 ns, so the half connected at 125 ns leaves most of i
 held by an ideal source the run read 0.22% FS at tt, and with vcp and vcn held 0.07% (probe copies of the tt
 run, extracted netlist edited). Tried, on edited copies of the extracted netlist: no capacitor on vcp or vcn,
 and the vcp branch at J/2 (RP 240 um, MPC and MPS 0.5 um wide). That gave 0.10% at tt, 0.07% at sf_cold,
-0.20% at fs_hot, 0.41% at ff_hot and 0.97% at ss_cold. Drawn into the bank (CV and CPC removed), DRC and LVS
+0.20% at fs_hot, 0.41% at ff_hot and 0.82% at ss_cold. Drawn into the bank (CV and CPC removed), DRC and LVS
 passed, but the bank's own write_error rose from 0.12 to 0.49% to 0.53 to 0.91% FS (tt, ss_cold, ff_hot):
 the slow vcp had been cancelling part of the bank's single-step error (10.6 nA at +FS, tt, with the biases
 settled at the sample and the read). Not committed. Two more causes stay when vcp and vcn are ideal:
