@@ -51,14 +51,12 @@ NULL_REST = RESET                                   # MNQ
 CASCODE_SOURCE = QUARTER_SOURCE                     # MVJ
 CASCODE_DIODE = QUARTER_DIODE                       # MVQ
 CASCODE_RES = {"w": "0.5u", "l": "144u"}            # RV
-CASCODE_CAP = {"w": "18u", "l": "18u"}              # CV
 HALF_BIAS_SOURCE = HALF_SOURCE                      # MHJ
 HALF_BIAS_DIODE = HALF_MEMORY                       # MHD
 HALF_BIAS_CAP = {"w": "8u", "l": "8u"}              # CH
-VCP_RES = {"w": "0.5u", "l": "480u"}                # RP
-VCP_DIODE = {"w": "0.25u", "l": "0.25u", "ng": 1}   # MPC
-VCP_SINK = QUARTER_DIODE                            # MPS
-VCP_CAP = {"w": "18u", "l": "18u"}                  # CPC
+VCP_RES = {"w": "0.5u", "l": "240u"}                # RP
+VCP_DIODE = {"w": "0.5u", "l": "0.25u", "ng": 1}    # MPC
+VCP_SINK = {"w": "0.5u", "l": "1u", "ng": 1}        # MPS
 REF_SOURCE = QUARTER_SOURCE                         # MRJ
 REF_RES = {"w": "0.5u", "l": "384u"}                # RR
 PTAP = {"w": "0.78u", "l": "0.78u"}
@@ -180,8 +178,8 @@ NULL = {
     "taps": [1.0],
 }
 
-# Every branch from vbp, with the rppd resistors under the bank and three capacitors over it. CPC's top plate
-# is vdd. vref has no capacitor, and its track runs over the bank in A2.
+# Every branch from vbp, with the rppd resistors under the bank and CH over it. vcp, vcn and vref have no
+# capacitor, and vref's track runs over the bank in A2.
 BIAS = {
     "n": [("MVQ", "nmos", CASCODE_DIODE, ["vss", "vq"], "vq"),
           ("MHD", "nmos", HALF_BIAS_DIODE, ["vss", "vbh"], "vbh"),
@@ -192,11 +190,9 @@ BIAS = {
           ("MRJ", "pmos", REF_SOURCE, ["vdd", "vref"], "vbp")],
     "local": {"B1": {"vq": 0}, "A1": {"vq": 0, "vbh": 4}, "B2": {"vcn": 0, "vp1": 1, "vref": 3},
               "A2": {"vcp": 1}},
-    "straps": {"vbh": 43.0, "vcp": 7.0, "vref": 12.0, "vdd": 22.0},
+    "straps": {"vbh": 43.0, "vcp": 7.0, "vref": 12.0},
     "joins": {"vref": [("A2", 6)]},
-    "caps": [(CASCODE_CAP, 0.6, "vcn", None, "vss", 10.0),
-             (VCP_CAP, 20.8, "vdd", 22.0, "vcp", 30.0),
-             (HALF_BIAS_CAP, 41.0, "vbh", 43.0, "vss", 47.0)],
+    "caps": [(HALF_BIAS_CAP, 41.0, "vbh", 43.0, "vss", 47.0)],
     "taps": [1.0, 48.0],
 }
 # Each resistor is drawn straight (b=0) in two halves on neighbouring rows under the bank, joined at one end,
@@ -303,8 +299,6 @@ def main(path):
             else:
                 places = [(channel, slot) for (channel, shared), slot in rows.shared.items() if shared == net]
             rows.strap(net, x, places, extra=[y])
-    cv_x = [s for s in rows.straps if s[0] == "vcn"][0][1]
-    land(cv_x, "vcn", cap_y)
 
     # SHIELDS
     # Neighbouring top plates coupled 0.66 fF from one register's gate to the next, so a write moved the held

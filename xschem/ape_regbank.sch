@@ -129,10 +129,6 @@ C {lab_pin.sym} 780 500 0 0 {name=l124 lab=vq}
 C {lab_pin.sym} 820 530 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 820 500 0 0 {name=l126 lab=vss}
 T {fine-half memory at J/4: the memory density, within 30 mV of the register memory's Vgs at every corner} 845 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CV model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 0 {name=l127 lab=vcn}
-C {lab_pin.sym} 1000 530 0 0 {name=l128 lab=vss}
-T {0.5 pF: kicks from the halves and the multiplier stay small, and with about 180 kohm behind it vcn recovers to 0.1% of J by 120 ns} 1045 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MHJ l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l980 lab=vdd}
 C {lab_pin.sym} 1380 700 0 0 {name=l981 lab=vbp}
@@ -236,26 +232,23 @@ C {lab_pin.sym} 320 230 0 0 {name=l2084 lab=fb_sb}
 C {lab_pin.sym} 320 250 0 0 {name=l2085 lab=fb_r}
 C {lab_pin.sym} 320 270 0 0 {name=l2086 lab=fb_rb}
 T {CASCODE GATE BIAS} 1900 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RP w=0.5e-6 l=480e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {No capacitor on vcp or vcn. A connection kicks them by tens of mV, and a small node recovers within 40 ns; a 0.5 pF capacitor kept 5 to 10 mV for the whole 250 ns write, which the J sources' output conductance turned into a write-length offset} 1900 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RP w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 270 0 0 {name=l2100 lab=vdd}
 C {lab_pin.sym} 2000 330 0 0 {name=l2101 lab=vp1}
-T {248 kohm at J/4: the J sources keep 0.25 V across them} 2045 285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MPC l=0.25u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {124 kohm at J/2: the J sources keep 0.25 V across them} 2045 285 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MPC l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 0 {name=l2102 lab=vp1}
 C {lab_pin.sym} 1980 500 0 0 {name=l2103 lab=vcp}
 C {lab_pin.sym} 2020 530 0 0 {name=l2104 lab=vcp}
 C {lab_pin.sym} 2020 500 0 0 {name=l2105 lab=vdd}
-T {quarter of the register's J-source cascode at J/4, the same density} 2045 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MPS l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of the register's J-source cascode at J/2, the same density} 2045 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MPS l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 670 0 0 {name=l2106 lab=vcp}
 C {lab_pin.sym} 1980 700 0 0 {name=l2107 lab=vq}
 C {lab_pin.sym} 2020 730 0 0 {name=l2108 lab=vss}
 C {lab_pin.sym} 2020 700 0 0 {name=l2109 lab=vss}
-T {sinks J/4, a twin of the vcn branch's diode} 2045 735 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 700 0 0 {name=CPC model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 670 0 0 {name=l2110 lab=vdd}
-C {lab_pin.sym} 2300 730 0 0 {name=l2111 lab=vcp}
-T {0.5 pF against the cascode gates' switching charge} 2345 685 0 0 0.2 0.2 {}
+T {sinks J/2: twice the width of the vcn branch's diode} 2045 735 0 0 0.2 0.2 {}
 T {BOOSTER REFERENCE} 1900 850 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 950 0 0 {name=MRJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 920 0 0 {name=l2120 lab=vdd}
