@@ -432,7 +432,10 @@ and the vcp branch at J/2 (RP 240 um, MPC and MPS 0.5 um wide). That gave 0.10% 
 0.20% at fs_hot, 0.41% at ff_hot and 0.82% at ss_cold. Drawn into the bank (CV and CPC removed), DRC and LVS
 passed, but the bank's own write_error rose from 0.12 to 0.49% to 0.53 to 0.91% FS (tt, ss_cold, ff_hot):
 the slow vcp had been cancelling part of the bank's single-step error (10.6 nA at +FS, tt, with the biases
-settled at the sample and the read). Not committed. Two more causes stay when vcp and vcn are ideal:
+settled at the sample and the read). The change was kept all the same, since on the element it took the random
+program's worst result at ff_hot from 3.73 to 2.58% FS and the unchained move's offset at ss_cold from -0.50 to
+-0.05% FS (`signoff sim`, extracted); the bank's own row is on the pending list with the error that it shows.
+Two more causes stay when vcp and vcn are ideal:
 - ss_cold, falling step: 0.71% FS. The fine step rings (fb_g 0.9 mV from its settled value at 240 ns), since
   the 0.3 um sample switches barely conduct at a 0.48 V bus at 1.08 V. Sample switches and their dummies at
   twice the width gave 0.04% FS with ideal biases, and 0.07% with the J/2 branch (copies of the ss_cold run).
