@@ -99,6 +99,10 @@ FOLD_OFFSET = 1.5               # the second half of a folded resistor sits this
 # d takes the lowest strip slot, under vss, because beside the bus it added 2.2 fF of bus wiring a register.
 # vref has no capacitor and 200 kohm behind it, and w's gate track beside it put 1.7 fF of every register's w
 # on it, so only m, which the booster holds at vref, runs in the slot next to vref.
+# The write switches' bus and g strips stand 0.35 um apart, and their drops ran side by side to the tracks, with
+# three g drops under the bus track, which gave 0.94 fF from the bus to g. So each switch's g strip joins its
+# dummy's under the row and drops once, right of the dummy, MWN's bus drop steps 1.6 um left into the unit gap,
+# and MWP's bus strip joins MBP's. About 0.11 fF per switch is left between its own strips.
 # The capacitor covers the switches, the memory, the cascode and the booster's pair.
 REGISTER = {
     "n": [("MWN", "nmos", WRITE_N, ["bus", "g"], "wr"),
@@ -125,6 +129,8 @@ REGISTER = {
               "A1": {"g": 0, "c": 2, "gc": 2, "wr": 3, "cb": 3, "wrb": 4, "nd": 4},
               "B2": {"js": 0, "d": 1, "tl": 1, "sg": 3, "gc": 3, "ts": 3, "g": 5, "nd": 5},
               "A2": {"sg": 1, "c": 1, "cb": 2, "wrb": 3, "wr": 4, "m": 5}},
+    "ties": {"n": [("bus", [("MWN", 0)], -1.6), ("g", [("MWN", 1), ("MDN", 0), ("MDN", 1)], 0.0)],
+             "p": [("bus", [("MWP", 0), ("MBP", 1)], 0.0), ("g", [("MWP", 1), ("MDP", 0), ("MDP", 1)], 0.0)]},
     "straps": {"wr": 0.4, "wrb": 1.2, "c": 1.9, "sg": 3.0, "vcp": 3.7, "d": 4.5, "bus": 6.1, "g": 7.7,
                "m": 9.3, "gc": 10.4, "cb": 11.8, "nd": 16.5},
     "shields": [6.9, 8.5],
@@ -137,6 +143,9 @@ FREE_COLUMN = 26.0              # a register's x over its J source, with no Meta
 # The gate contacts of the short nMOS rise 4 um to their tracks beside the memory's own, and the one next to it
 # took 0.10 fF from g against 0.006 fF for its pMOS twin. The reset switch stands there now, because it opens
 # before the fine step samples, and the sample switch's contact keeps 3.6 um from the memory's (0.011 fF).
+# The sample switches' bus strips had g strips on both sides, and eight g drops crossed a bus track (1.2 fF from
+# the bus to g). MSP and MRP are turned so that g's pMOS strips stand together, and g's strips join under each
+# row and drop at the far ends of their groups.
 HALF = {
     "n": [("MM", "nmos", HALF_MEMORY, ["vss", "m"], "g"),
           ("MRN", "nmos", RESET, ["vbh", "g"], "r"),
@@ -146,15 +155,17 @@ HALF = {
           ("MBN", "nmos", HALF_BUS_N, ["bus", "d"], "c"),
           ("MGN", "nmos", GATE_N, ["sg", "vcp"], "c")],
     "p": [("MJ", "pmos", HALF_SOURCE, ["vdd", "js", "vdd"], "vbp"),
-          ("MSP", "pmos", SAMPLE, ["g", "bus"], "sb"),
+          ("MSP", "pmos", SAMPLE, ["bus", "g"], "sb"),
           ("MDP", "pmos", SAMPLE_DUMMY_P, ["g", "g"], "s"),
-          ("MRP", "pmos", RESET, ["vbh", "g"], "rb"),
+          ("MRP", "pmos", RESET, ["g", "vbh"], "rb"),
           ("MS", "pmos", HALF_DRAIN_SWITCH, ["js", "d"], "sg"),
           ("MBP", "pmos", BUS_P, ["d", "bus"], "cb"),
           ("MGP", "pmos", GATE_P, ["vcp", "sg"], "cb"),
           ("MGU", "pmos", GATE_P, ["vdd", "sg"], "c")],
     "local": {"B1": {"m": 0, "d": 1, "sg": 3, "g": 5}, "A1": {"g": 0, "c": 2, "s": 3, "r": 4, "sb": 4},
               "B2": {"js": 0, "d": 1, "sg": 3, "g": 5}, "A2": {"sg": 1, "cb": 2, "s": 2, "sb": 3, "c": 4, "rb": 5}},
+    "ties": {"n": [("g", [("MSN", 0), ("MRN", 1)], 0.0), ("g", [("MDN", 0), ("MDN", 1)], 0.0)],
+             "p": [("g", [("MSP", 1), ("MDP", 0), ("MDP", 1), ("MRP", 0)], 0.0)]},
     "straps": {"g": 1.3, "bus": 5.0, "sb": 6.2, "d": 7.4, "s": 8.6, "sg": 9.8, "vcp": 10.6, "c": 11.4},
     "caps": [(HALF_CAP, 0.6, "g", 1.3, "vss", 6.2)],
     "taps": [1.0],

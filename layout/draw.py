@@ -22,6 +22,7 @@ GATE_PAD_HEIGHT = 0.51          # poly beyond the gate end, with the contact 0.3
 GATE_CONT_OFFSET = 0.30
 GATE_PAD_WIDTH = 0.36
 M1_PAD = 0.32
+TIE_DROP = 0.25                 # Metal1 bar that ties strips, under the row's active edge
 
 
 def um(value):
@@ -195,6 +196,7 @@ class Rows:
         self.unit += 1
         used = {}
         devices = {}
+        strip_nets = {}
         right = x0
 
         def slot(channel, net):
@@ -204,14 +206,18 @@ class Rows:
 
         for row, (row_y, below, above) in self.rows.items():
             x = x0
+            tied = {member for _, members, _ in unit.get("ties", {}).get(row, []) for member in members}
             for label, kind, params, strips, gate in unit[row]:
                 device = self.block.pcell(kind, x, row_y, **params)
                 devices[label] = device
+                strip_nets[label] = strips
                 if len(strips) != len(device.strips):
                     # an unnamed strip would be left floating as a device of its own
                     raise RuntimeError(f"{label} has {len(device.strips)} strips and {len(strips)} nets")
                 x += device.active[2] - device.active[0] + self.gap
                 for k, net in enumerate(strips):
+                    if (label, k) in tied:
+                        continue
                     s = slot(below, net)
                     y = self.connect(below, s, name(net), device.strip_x(k))
                     self.block.drop(device.strip_x(k), device.strip(k)[1], y)
@@ -222,9 +228,27 @@ class Rows:
                 self.block.drop(pad[0], pad[1], y)
                 used.setdefault(gate, set()).add((above, s))
             right = max(right, x)
+            for net, members, shift in unit.get("ties", {}).get(row, []):
+                if any(strip_nets[label][k] != net for label, k in members):
+                    raise RuntimeError(f"a strip tied to {net} belongs to another net")
+                s = slot(below, net)
+                self.connect(below, s, name(net), self.tie(devices, members, shift, row_y, self.y(below, s)))
+                used.setdefault(net, set()).add((below, s))
         for net, dx in unit["straps"].items():
             self.strap(name(net), x0 + dx, used.get(net, set()) | set(unit.get("joins", {}).get(net, ())))
         return right, devices
+
+    def tie(self, devices, members, shift, row_y, y):
+        """Joins strips of one net with a Metal1 bar just below their row and drops once, from the last strip moved
+        by shift, to the track at y; returns the x of the drop."""
+        bar_y = row_y - TIE_DROP
+        xs = [devices[label].strip_x(k) for label, k in members]
+        for (label, k), x in zip(members, xs):
+            self.block.vwire("Metal1", x, bar_y, devices[label].strip(k)[1], 0.16)
+        x = xs[-1] + shift
+        self.block.hwire("Metal1", bar_y, min(xs + [x]) - 0.08, max(xs + [x]) + 0.08, 0.16)
+        self.block.drop(x, bar_y, y)
+        return x
 
     def strap(self, net, x, places, extra=()):
         ys = list(extra)

@@ -391,6 +391,19 @@ schematic. The -FS reads improved from the J/4 halves' 1.39% to 1.64%, but the +
 0.49% to between 0.64% and 1.06%, on the schematic as well, so the schematic's fine step misses before any
 wiring. Not fixed yet: the cause of the +FS error is not traced.
 
+**Bus wiring on the held gates.** The extracted bank put 0.94 fF between the bus and each register's g (0.84 fF
+on the last) and 1.2 fF on each fine half's, and the bus moves 50 to 100 mV between a write and a read. The write
+and sample switches' bus drops ran 0.35 um beside their g drops to the tracks, and g's drops crossed the bus
+tracks, three in a register and eight in a half. Fix: the g strips of each switch and its dummy join under the row
+and drop once, a register's MWN bus drop steps 1.6 um into the unit gap and its MWP bus strip joins MBP's, and
+the half's MSP and MRP are turned so that g's pMOS strips stand together. The extraction now gives 0.57 fF a
+register (0.46 fF on the last) and 0.76 fF a half. About 0.11 fF a register switch and 0.05 fF a half switch lie
+between the switch's own strips; the rest is spread over the remaining crossings and straps at 0.02 to 0.17 fF
+each. On the extracted layout, move at ss_cold read unchained_error_pct 1.25% FS (1.38% before), and program
+at ff_hot read worst_pct 3.75% (3.64% before). Not fixed yet: the Metal1 bars that tie g under a dummy's gate
+raised s to a half's g from 0.077 to 0.107 fF (sb 0.074 to 0.082), and w and wb to a register's g from 0.032
+and 0.047 to 0.046 and 0.062 fF.
+
 ## J recovery
 
 **J 0.3 to 0.96% high at every coarse sample.** The recovery bench showed J 0.65% high at 120 ns after a
