@@ -113,6 +113,11 @@ We kept the held gate g away from every switched net:
 - gc swings by about 0.6 V whenever a register connects, so its tracks start right of the cascode and the
   booster lies on the side of the cascode away from g.
 - The straps of w and wb lie left of g's tracks, in slots that g never reaches.
+- The bus and g meet at the write and sample switches. Each switch's g strips are tied by Metal1 under the row
+  and drop to their track once, beside the dummy, the write switch's bus drop steps into the gap between
+  units, and in the halves the pMOS strips are ordered so that the g strips stand together. That took the
+  wiring between the bus and a held gate from 0.94 to 0.57 fF in a register and from 1.2 to 0.76 fF in a half.
+  About 0.22 fF of what is left a register lies between the two strips of its switches themselves.
 - Register capacitors stand 20 um apart, which leaves no coupling between neighbouring held gates, so the vss
   strip of TopMetal1 is drawn only where two held plates are closer than 8 um (Fa, Fb and R0).
 
@@ -122,7 +127,7 @@ m, which the booster holds at vref, in the slot next to it.
 The bus runs the length of the bank once, in the channel under the nMOS row, and each unit joins it with its
 own strap. A register's d takes the lowest strip slot, under vss, because beside the bus it added 2.2 fF a
 register. The bus is a 0.3 um Metal2 track like the others, since a wider one would not keep the slot pitch,
-and its 117 ohm from end to end drop under 1 mV at 6 uA. The three rppd resistors (144, 480 and 384 um) are
+and its 117 ohm from end to end drop under 1 mV at 6 uA. The three rppd resistors (144, 240 and 384 um) are
 drawn straight (b=0) in two equal halves on neighbouring rows under the bank, joined at one end, so that each
 resistor's own ends rise together. RP and RV rise in the bias unit, and RR, whose nets (vref, vss) run the
 whole bank, rises over the last register's J source. LVS merges the halves in series.
