@@ -82,10 +82,10 @@ def main(argv=None):
         if args.mismatch:
             figure("error_pos_pct", error_at(pairs, full_scale) / full_scale * 100.0)
             figure("error_neg_pct", error_at(pairs, -full_scale) / full_scale * 100.0)
-            unchained = unchained_errors(reads, current)
-            if unchained:
-                figure("unchained_pos_pct", error_at(unchained, full_scale) / full_scale * 100.0)
-                figure("unchained_neg_pct", error_at(unchained, -full_scale) / full_scale * 100.0)
+            for value, error in unchained_errors(reads, current):
+                if abs(abs(value) - full_scale) > 1e-12:
+                    raise MeasureError(f"an unchained move at {value:g} A, not at +-FS")
+                figure(f"unchained_{'pos' if value > 0 else 'neg'}_pct", error / full_scale * 100.0)
             eighth = eighth_errors(reads, current)
             for value, error in sorted(eighth.items()):
                 figure(f"eighth_{'pos' if value > 0 else 'neg'}_pct", error)

@@ -481,3 +481,31 @@ def test_eighth_read_without_its_input_fails(run_folder):
     code, _, error = run_script("measure_move.py", run_folder,
                                 write_run(run_folder, compile_text(text), lambda read: read["expected"]), "--mismatch")
     assert code == 1 and "no multiplier input" in error
+
+
+def test_mismatch_prints_only_the_unchained_moves_run(run_folder):
+    text = PROBES + "clear\n"
+    for value in ("2u", "-2u"):
+        text += (f"in r0 {value} new=b\nread r0 old=b tag=a\nmove r0 -> r2 old=b new=a\n"
+                 "move r2 -> r1 old=a new=b\nread r1 old=b tag=b\n")
+    text += "in r0 2u new=b\nmove r0 -> r2 new=b\nmove r2 -> r1 old=b new=a\nread r1 old=a tag=unchained\n"
+
+    def current(read):
+        return read["expected"] + (-12e-9 if read["tag"] == "unchained" else 0.0)
+
+    code, figures, error = run_script("measure_move.py", run_folder,
+                                      write_run(run_folder, compile_text(text), current), "--mismatch")
+    assert code == 0, error
+    assert figures["unchained_pos_pct"] == pytest.approx(-0.6, abs=1e-3)
+    assert "unchained_neg_pct" not in figures
+
+
+def test_mismatch_unchained_move_off_full_scale_fails(run_folder):
+    text = PROBES + "clear\n"
+    for value in ("2u", "-2u", "1u"):
+        text += (f"in r0 {value} new=b\nread r0 old=b tag=a\nmove r0 -> r2 old=b new=a\n"
+                 "move r2 -> r1 old=a new=b\nread r1 old=b tag=b\n")
+    text += "in r0 1u new=b\nmove r0 -> r2 new=b\nmove r2 -> r1 old=b new=a\nread r1 old=a tag=unchained\n"
+    code, _, error = run_script("measure_move.py", run_folder,
+                                write_run(run_folder, compile_text(text), lambda read: read["expected"]), "--mismatch")
+    assert code == 1 and "not at +-FS" in error

@@ -508,12 +508,17 @@ extraction with shorted dummies dropped and identical parallel transistors merge
 (scripts/reduce_extracted.py, as LVS compares them), and ngspice's KLU solver. On the move bench at tt the
 extracted element then took 193 s against 224 s for the schematic with the default solver, and its figures moved
 by at most 0.01% FS from the unreduced netlist. A larger maximum step (50 ns) saved nothing.
-The whole-circuit, random-program, hold and mismatch benches run at reltol 3e-4, which moved their figures by
-0.0005 to 0.09% FS at the corners tried (each deck gives its comparison) and saved 18 to 40% of their CPU. The
-move, settling, recovery and multiply benches keep the sign-off's 1e-4: at 3e-4 the multiply bench's offset at
+The whole-circuit, random-program, move, hold and mismatch benches run at reltol 3e-4, which moved their figures
+by 0.0005 to 0.09% FS at the corners tried (each deck gives its comparison) and saved 18 to 40% of their CPU.
+The settling, recovery and multiply benches keep the sign-off's 1e-4: at 3e-4 the multiply bench's offset at
 1/8 moved by 0.8 nA, more than half of the row's 1.25 nA allowance. On the move bench at tt (schematic) reltol
 3e-4, abstol 1e-11, vntol 1e-5 and trtol 14 each moved a figure by 0.01 to 0.03% FS, and reltol 1e-3 by up to
 0.12% FS.
+The clean-clone run of 410b992 with these changes took 2070 s and 3.44 CPU hours. Each run took 35 to 45% more
+CPU under eight at once than alone (move 288 s against 193 s, a mismatch sample 91 s against 67 s), and the
+planted fault's whole-circuit run at tt took 545 s alone at the end. Fix: the fault is judged on the random
+program, which it puts 77% FS out at tt in 145 s, at five corners side by side; the mismatch run keeps its
+unchained move at +FS alone, where its sigma is larger; the move bench runs at reltol 3e-4.
 
 **Multiplier path offset with the halves at J/2.** In the CI run of the revision with the fine halves at J/2
 and the bus estimate at 136 fF, the multiply bench read 1/8 errors of 16.7 to 43.9% (offset included), with a
