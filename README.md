@@ -25,32 +25,33 @@ The design notes are in [doc/datasheet.md](doc/datasheet.md), the layout notes i
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on revision 481ff4b (SIGNOFF OPEN for the element
-and the multiplier, SIGNOFF PASS for the register bank). Rows of signoff/ape.toml come from the schematics, with
-the drawn blocks' extracted bus wiring lumped on the bus, and give the worst over the corners each row names (tt,
-ss_cold, ff_hot, sf_cold, fs_hot), with the range over the corners in brackets; the mismatch rows are the sigma
-of 30 fixed-seed samples at tt. The last two rows come from the extracted layouts of the multiplier and the
-register bank at tt, ss_cold and ff_hot. Rows marked open are on `signoff/pending` with their reasons.
+The figures below come from one clean-clone run of `.ci/run` on revision b943e90 (SIGNOFF OPEN for the element,
+the multiplier and the register bank). The element's benches simulate the register bank and the multiplier from
+their extracted layouts, with shorted dummies dropped and identical parallel transistors merged as LVS compares
+them, and every other block from its schematic. Each row gives the worst over the corners it names (tt, ss_cold,
+ff_hot, sf_cold, fs_hot), with the range over the corners in brackets; the mismatch rows are the sigma of 30
+fixed-seed samples at tt. The last two rows come from the drawn blocks' own configurations at tt, ss_cold and
+ff_hot. Rows marked open are on `signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure | Netlist | Status |
 |---|---|---|---|---|
-| Two-step move A to C to B, signal-dependent error over +-FS | at most 1.5 % FS | 1.175 % FS at ss_cold (0.030866 to 1.175) | schematic | met |
-| Multiplier error at 1/2, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 5.4428 % at ss_cold (3.1534 to 5.4428) | schematic | open |
-| Multiplier error at 1/4, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 3.7944 % at ff_hot (0.55482 to 3.7944) | schematic | open |
-| Multiplier error at 1/8, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 6.5641 % at fs_hot (1.7542 to 6.5641) | schematic | open |
-| Stored value after a 250 ns write (coarse and fine steps) against a long write, worst FS step | at most 0.5 % FS | 0.71867 % FS at ff_hot (0.14014 to 0.71867) | schematic | open |
-| Change of a held value over 5 us at 70 C | at most 2 % FS | 0.93903 % FS at ff_hot, 70 C (0.024137 to 0.93903; `signoff sim` runs of the hold bench with its zero input put back after the CI run) | schematic | met |
-| Sigma of the two-step move error at +FS, offset included | at most 0.5 % FS | 0.19507 % FS at tt, sigma of 30 samples | schematic | met |
-| Sigma of the two-step move error at -FS, offset included | at most 0.5 % FS | 0.16291 % FS at tt, sigma of 30 samples | schematic | met |
-| Reference current after the start-up search, distance from the 4 uA target | at most 2 % | 1.0114 % at ss_cold (0.10862 to 1.0114) | schematic | met |
+| Two-step move A to C to B, signal-dependent error over +-FS | at most 1.5 % FS | 1.2591 % FS at ss_cold (0.044385 to 1.2591) | bank and multiplier extracted | met |
+| Multiplier error at 1/2, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 5.8936 % at ss_cold (4.6134 to 5.8936) | bank and multiplier extracted | open |
+| Multiplier error at 1/4, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 5.7853 % at ss_cold (1.2292 to 5.7853) | bank and multiplier extracted | open |
+| Multiplier error at 1/8, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 8.5107 % at ff_hot (1.6692 to 8.5107) | bank and multiplier extracted | open |
+| Stored value after a 250 ns write (coarse and fine steps) against a long write, worst FS step | at most 0.5 % FS | 0.68882 % FS at ss_cold (0.056325 to 0.68882) | bank and multiplier extracted | open |
+| Change of a held value over 5 us at 70 C | at most 2 % FS | 0.86777 % FS at ff_hot, 70 C (0.029357 to 0.86777) | bank and multiplier extracted | met |
+| Sigma of the two-step move error at +FS, offset included | at most 0.5 % FS | 0.31321 % FS at tt, sigma of 30 samples | bank and multiplier extracted | met |
+| Sigma of the two-step move error at -FS, offset included | at most 0.5 % FS | 0.2724 % FS at tt, sigma of 30 samples | bank and multiplier extracted | met |
+| Reference current after the start-up search, distance from the 4 uA target | at most 2 % | 1.0114 % at ss_cold (0.1086 to 1.0114) | schematic | met |
 | Reference current at the lowest trim code (30% under the 4 uA target) | at most 2.8 uA | 2.7786 uA at tt | schematic | met |
 | Reference current at the highest trim code (30% over the 4 uA target) | at least 5.2 uA | 5.2347 uA at tt | schematic | met |
 | Largest step between adjacent trim codes, share of the 4 uA target | at most 2 % | 1.9876 % at tt | schematic | met |
-| Power of the whole IP over a repeating move sequence | at most 60 uW | 46.289 uW at tt | schematic | met |
+| Power of the whole IP over a repeating move sequence | at most 60 uW | 47.373 uW at tt | bank and multiplier extracted | met |
 | Model against transistors, two-step move error, largest difference over the input sweep | at most 0.3 % FS | not measured | - | open |
 | Model's 3x3 Sobel edge map on a 16x16 image, RMS distance from exact arithmetic | at most 2 % FS | not measured | - | stretch, not gated |
-| Whole IP from power-up: trim search, register pattern, move, add, multiply, flag; results outside tolerance | at most 0 results | 0 results at tt | schematic | met |
-| The same whole-circuit program at every corner | at most 0 results | 0 results at each of the five corners | schematic | met |
+| Whole IP from power-up: trim search, register pattern, move, add, multiply, flag; results outside tolerance | at most 0 results | 0 results at tt | bank and multiplier extracted | met |
+| The same whole-circuit program at every corner | at most 0 results | 0 results at each of the five corners | bank and multiplier extracted | met |
 | Phase margin of the transimpedance stage's loop, loaded by the bus | at least 60 deg | 70.488 deg at ff_hot (70.488 to 82.162) | schematic | met |
 | Reference within 2% of its final current after the supply reaches 90%, fast and slow ramps | at most 20 us | 1.898 us at ss_cold (1.5097 to 1.898) | schematic | met |
 | Self-checking bench of the search logic against the model | at most 0 failures | not measured | - | open |
@@ -58,22 +59,22 @@ register bank at tt, ss_cold and ff_hot. Rows marked open are on `signoff/pendin
 | Routing and antenna violations after the kit's stock OpenROAD flow | at most 0 violations | not measured | - | open |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | not measured | - | open |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | not measured | - | open |
-| Two-step move whose first read is unchained, signal-dependent error over -FS, 0 and +FS | at most 1 % FS | 0.89634 % FS at ss_cold (0.067941 to 0.89634) | schematic | met |
-| Offset of the same unchained move at zero input | at least -1, at most 1 % FS | -0.23495 % FS at fs_hot (-0.23495 to 0.057428) | schematic | met |
-| Change of a held register across a flag-blocked write or sum, against its read before | at most 0.5 % FS | 0.34916 % FS at ff_hot (0.011694 to 0.34916) | schematic | met |
-| Bus excursion from its held level while the null register takes a blocked instruction | at most 100 mV | 56.926 mV at fs_hot (46.038 to 56.926) | schematic | met |
-| Worst result of a seeded random program of moves, sums and multiplies against exact arithmetic | at most 3 % FS | 2.3561 % FS at ff_hot (0.58602 to 2.3561) | schematic | met |
-| J at the coarse sample against its idle value, after idle and after busy instructions | at most 0.1 % of J | 0.019548 % of J at ff_hot (0.014404 to 0.019548) | schematic | met |
+| Two-step move whose first read is unchained, signal-dependent error over -FS, 0 and +FS | at most 1 % FS | 1.4279 % FS at ss_cold (0.31335 to 1.4279) | bank and multiplier extracted | open |
+| Offset of the same unchained move at zero input | at least -1, at most 1 % FS | 0.35809 % FS at ff_hot (0.059301 to 0.35809) | bank and multiplier extracted | met |
+| Change of a held register across a flag-blocked write or sum, against its read before | at most 0.5 % FS | 0.32495 % FS at ff_hot (0.018574 to 0.32495) | bank and multiplier extracted | met |
+| Bus excursion from its held level while the null register takes a blocked instruction | at most 100 mV | 68.69 mV at ss_cold (48.65 to 68.69) | bank and multiplier extracted | met |
+| Worst result of a seeded random program of moves, sums and multiplies against exact arithmetic | at most 3 % FS | 2.2808 % FS at ss_cold (1.0945 to 2.2808) | bank and multiplier extracted | met |
+| J at the coarse sample against its idle value, after idle and after busy instructions | at most 0.1 % of J | 0.019108 % of J at fs_hot (0.012395 to 0.019108) | bank and multiplier extracted | met |
 | Multiplier alone, 1/8 of a 25% FS write, share of the ideal output, offset included | at most 2 % | 13.364 % at ss_cold (10.302 to 13.364) | extracted ape_mult | open |
-| Register bank alone, one register written at +FS and at -FS with a fine half and read back, worst error of the read | at most 0.5 % FS | 0.49294 % FS at ss_cold (0.12449 to 0.49294) | extracted ape_regbank | met |
+| Register bank alone, one register written at +FS and at -FS with a fine half and read back, worst error of the read | at most 0.5 % FS | 0.69165 % FS at ss_cold (0.38127 to 0.69165) | extracted ape_regbank | open |
 
-The mismatch run also prints, without gating, the unchained move (sigma 0.153% FS at +FS and 0.103% at -FS)
-and a 1/8 multiply of a 25% FS input, whose error has a sigma of 51% of the 62.5 nA output: the units' current
-mismatch is not divided down with the signal.
+The mismatch run also prints, without gating, the unchained move at +FS (sigma 0.211% FS) and a 1/8 multiply of
+a 25% FS input, whose error has a sigma of 55% of the 62.5 nA output: the units' current mismatch is not divided
+down with the signal.
 
-That run took 2314 s of wall time on 8 cores and 3.7 CPU hours in its children, over the 30 minutes and 3 CPU
-hours that CI aims at. The element's benches take 1610 s, the planted fault's whole-circuit run 536 s after
-them, and the two drawn blocks about 150 s each.
+That run took 1430 s of wall time on 8 cores and 2.96 CPU hours in its children, within the 30 minutes and
+3 CPU hours that CI aims at. The element's benches took 1271 s, the planted fault's five random-program runs
+145 s after them, and the two drawn blocks' configurations ran beside the element's.
 
 The sampled-noise estimate (`noise` bench, from .noise, not from a transient) is not run by sign-off, since no
 row uses it; run it with `signoff sim signoff/ape.toml noise`. The trim search's rounding at two code boundaries
@@ -110,7 +111,7 @@ Build everything, run the tests of the measurement scripts and the whole sign-of
 | `rtl/` | The trim search and its d_cosim wrapper |
 | `layout/` | KLayout scripts that draw ape_mult and ape_regbank from the kit's PCells, and their shared helpers |
 | `benches/` | ngspice testbenches, and `programs/` with the instruction programs they run |
-| `scripts/` | The program compiler and the measurement scripts that the benches call |
+| `scripts/` | The program compiler, the measurement scripts that the benches call and the reduction of the drawn blocks' extracted netlists |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners that `make crossings` runs |
 | `tests/` | Tests of the scripts, with `cases/` (inputs written here, such as the seeded random program) and `faults/` (planted test bugs) |

@@ -160,19 +160,20 @@ leakage. That is 40 fA at the memory Vgs, under 1% of the gate leakage at 70 C.
 
 ## Further figures
 
-Unless a row names its own run, these come from the same `.ci/run` of the schematic as the table in the README
-(revision 481ff4b). The limits are not the specification's unless named.
+Unless a row names its own run, these come from the same `.ci/run` as the table in the README (revision
+b943e90), with the register bank and the multiplier extracted and every other block from its schematic. The
+limits are not the specification's unless named.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Two-step move, unchained, signal-dependent | 0.068 to 0.90% FS over the corners | move |
-| Two-step move, unchained, offset | -0.23 to +0.06% FS over the corners | move |
+| Two-step move, unchained, signal-dependent | 0.31 to 1.43% FS over the corners | move |
+| Two-step move, unchained, offset | +0.06 to +0.36% FS over the corners | move |
 | Bus at the end of the coarse step | 0.28 to 0.51 V over the corners | move |
-| Hold, gate-node current estimate at 70 C | 2.8 to 104 pA (ff_hot the largest) | hold |
-| Trim search, J 0.15 step under the J of codes 8 and 24 (run by hand, one `signoff sim` a corner on revision d7ec287) | 0.03 to 1.24% from the bench current over the five corners | trim_rounding |
+| Hold, gate-node current estimate at 70 C | 2.5 to 98 pA (ff_hot the largest) | hold |
+| Trim search, J 0.15 step under the J of codes 8 and 24 (run by hand, one `signoff sim` a corner on revision d7ec287, schematic) | 0.03 to 1.24% from the bench current over the five corners | trim_rounding |
 | Reference drift at a fixed code, 0 to 70 C | 0.16% at tt | trim_dac |
 | Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
-| Readout phase margin at the crossings (run by hand, 80 fF and 1J readout) | 63 to 70 degrees | tia_loop |
+| Readout phase margin at the crossings (run by hand, 80 fF and 1J readout, schematic) | 63 to 70 degrees | tia_loop |
 
 The multiplier misses its 2%. Its figures from the multiply bench in the same run are below. The rows are
 y_B - k y_A with the offset included, the probe is the multiplier read straight into the readout (`mprobe`), and
@@ -180,16 +181,17 @@ the idle case is the first multiply since power-up, read at 1/8 from a 25% FS in
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Error at 1/2, % | 4.36 | 5.44 | 4.22 | 4.17 | 3.15 |
-| Error at 1/4, % | 2.59 | 0.55 | 3.79 | 0.69 | 3.23 |
-| Error at 1/8, % | 3.02 | 2.67 | 3.44 | 1.75 | 6.56 |
-| Output offset at 1/8, nA | 1.55 | -1.12 | 0.73 | -1.09 | -4.22 |
-| Probe error at 1/2, 1/4, 1/8, % | 2.22, 0.85, 0.75 | 3.62, 0.75, 1.35 | 4.89, 5.89, 9.15 | 2.97, 0.57, 0.65 | 3.26, 1.61, 2.54 |
-| Probe offset at 1/8, nA | -0.31 | 0.03 | -4.13 | -0.21 | -0.59 |
-| First multiply after idle, error at 1/8, % | 1.45 | 7.00 | 3.93 | 1.57 | 7.67 |
+| Error at 1/2, % | 4.61 | 5.89 | 4.96 | 5.13 | 5.37 |
+| Error at 1/4, % | 1.23 | 5.79 | 5.54 | 3.90 | 3.53 |
+| Error at 1/8, % | 1.67 | 6.02 | 8.51 | 7.97 | 5.93 |
+| Output offset at 1/8, nA | 0.15 | -1.31 | 4.52 | -4.38 | -2.33 |
+| Probe error at 1/2, 1/4, 1/8, % | 3.39, 1.33, 1.06 | 5.69, 0.99, 1.76 | 5.57, 4.52, 7.32 | 5.15, 1.15, 1.13 | 5.49, 2.00, 1.31 |
+| Probe offset at 1/8, nA | -0.29 | -0.74 | -3.95 | -0.27 | -0.26 |
+| First multiply after idle, error at 1/8, % | 2.38 | 0.95 | 1.72 | 7.39 | 8.02 |
 
-Since the fine halves' sample switch got its dummies, the destination's single-step offset is within 4.2 nA at
-1/8 (it was -11 to -28 nA), and what is left is mostly gain error. Negative inputs read up to 4% short at ff_hot,
+Since the fine halves' sample switch got its dummies, the path offset at 1/8 is within 4.5 nA with the drawn
+blocks extracted (4.2 nA on the schematic, -11 to -28 nA before), and what is left is mostly gain error. On the
+schematic negative inputs read up to 4% short at ff_hot,
 which fits the source register's output conductance over the write bus, 14 to 20 mV from the read bus, and the
 half group reads about 1.3% further off than the others. The held gate's droop at 70 C is about 0.1 mV between
 the write and the probe, and feeding its measured leakage back in moved the probe figures by under 0.2%.

@@ -518,7 +518,16 @@ The clean-clone run of 410b992 with these changes took 2070 s and 3.44 CPU hours
 CPU under eight at once than alone (move 288 s against 193 s, a mismatch sample 91 s against 67 s), and the
 planted fault's whole-circuit run at tt took 545 s alone at the end. Fix: the fault is judged on the random
 program, which it puts 77% FS out at tt in 145 s, at five corners side by side; the mismatch run keeps its
-unchained move at +FS alone, where its sigma is larger; the move bench runs at reltol 3e-4.
+unchained move at +FS alone, where its sigma is larger; the move bench runs at reltol 3e-4. The clean-clone run
+of b943e90 then took 1430 s and 2.96 CPU hours (element 1271 s, fault 145 s). At ss_cold the move bench read
+0.09% FS more chained error (1.26%) and 0.12% more unchained error (1.43%) than the same netlist at 1e-4
+(`signoff sim` of 856dd92), more than the 0.03% FS at tt, so its figures carry that much of the solver.
+
+**Move sigma rose with the extracted element.** The mismatch rows read a sigma of 0.31% FS at +FS and 0.27% at
+-FS in the clean-clone runs of 410b992 and b943e90, against 0.20 and 0.16% in the run of 481ff4b on the
+schematic. Both are under the 0.5% limit. The cause is not traced: the runs differ in the extracted bank, the
+capacitor-free cascode bias and the mismatch bench's reltol of 3e-4, which moved the nominal run's moves by
+0.014% FS.
 
 **Multiplier path offset with the halves at J/2.** In the CI run of the revision with the fine halves at J/2
 and the bus estimate at 136 fF, the multiply bench read 1/8 errors of 16.7 to 43.9% (offset included), with a
