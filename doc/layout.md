@@ -144,7 +144,7 @@ which the half Fa samples the error, and reads each back with Fa, on 0.1 pF of b
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ape_mult, 1/8 of a 25% FS write, share of the ideal output | 2% | 10.3% | 13.4% | 11.7% |
-| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 0.12% | 0.49% | 0.38% |
+| ape_regbank, one register written at +FS and at -FS and read back, worst error | 0.5% FS | 0.38% | 0.69% | 0.56% |
 
 These are extracted figures, and no mismatch was simulated. The multiplier bench raises men 0.8 us ahead of
 the first write and holds pre from then until mw first rises, as the element's latch does. On the schematic the
@@ -152,30 +152,38 @@ multiplier row gives 5.34%, 5.93% and 7.05%, so the new multiplier misses before
 takes 3 to 4 nA more from the 62.5 nA read. Both blocks are free of DRC errors and match their schematics. The
 multiplier (6304 um2, 609 fF of wiring) has a planted fault in its dummies, which LVS catches.
 
-The bank's reads, extracted, in the clean-clone run of 481ff4b:
+The bank's reads, extracted, in the clean-clone run of b943e90, after vcp and vcn lost their capacitors:
 
 | Corner | +FS | -FS |
 |---|---|---|
-| tt | 0.016% | 0.12% |
-| ss_cold | 0.49% | 0.33% |
-| ff_hot | 0.090% | 0.38% |
+| tt | 0.38% | 0.28% |
+| ss_cold | 0.19% | 0.69% |
+| ff_hot | 0.56% | 0.33% |
+
+With the capacitors, in the run of 481ff4b, they were 0.016% and 0.12% at tt, 0.49% and 0.33% at ss_cold and
+0.090% and 0.38% at ff_hot. The slow recovery of vcp after each connection had cancelled part of the bank's own
+single-step error, which this bench reads without the element's readout calibration. The element's settling and
+random program gained from the change (see the failure notes), so the bank's row is open.
 
 Before the fine halves' sample switch had dummies, with the same J/2 halves, they were 0.64% and 0.74% at tt,
 0.80% and 0.18% at ss_cold and 1.06% and 1.30% at ff_hot, and the schematic missed too (0.54 to 1.03%). The
 half's sample charge stood in every read, and at -FS the 79 fF of bus wiring also slows the fine step, which
 starts with the bus at the register's own Vgs at 2 uA, under the half's.
 
-The extraction gives these capacitances of the bank's wiring, the same in every register but the last:
+The extraction of revision b943e90 gives these capacitances of the bank's wiring, the same in every register
+but the last:
 
 | Net pair | Wiring capacitance |
 |---|---|
-| bus, all nets | 79.5 fF (32.7 fF to vss) |
-| register g to w, wb | 0.032 fF, 0.043 fF |
-| register g to c, cb | 0.078 fF, 0.018 fF |
-| register g to gc, m, d | 0.116 fF, 0.19 fF, 0.16 fF |
-| register g to bus | 0.94 fF (0.83 fF in R5) |
+| bus, all nets | 76.6 fF (34.5 fF to vss) |
+| register g to w, wb | 0.046 fF, 0.062 fF |
+| register g to c, cb | 0.077 fF, 0.024 fF |
+| register g to gc, m, d | 0.115 fF, 0.18 fF, 0.16 fF |
+| register g to bus | 0.57 fF (0.46 fF in R5) |
+| register g to vcp | 0.65 fF |
 | register g to the next register's g | under 0.001 fF |
-| half g to s, sb, r, rb | 0.012 fF, 0.006 fF, 0.102 fF, 0.004 fF |
+| half g to s, sb, r, rb | 0.107 fF, 0.082 fF, 0.102 fF, 0.004 fF |
+| half g to bus | 0.76 fF |
 | Fb's g to R0's g, Fa's g to Fb's g | under 0.001 fF |
 | vref, all nets (w of each register) | 36.6 fF (0.47 fF) |
 
