@@ -185,7 +185,7 @@ but the last:
 | half g to s, sb, r, rb | 0.107 fF, 0.082 fF, 0.102 fF, 0.004 fF |
 | half g to bus | 0.76 fF |
 | Fb's g to R0's g, Fa's g to Fb's g | under 0.001 fF |
-| vref, all nets (w of each register) | 36.6 fF (0.47 fF) |
+| vref, all nets (w of each register) | 35.4 fF (0.47 fF) |
 
 The register bank has an area of 11115 um2. The null register's diodes have their own gate switch (MNGN, MNGP)
 and rest switch (MNQ) on the net ng, and its bus switch is 1 um and 2 um, which lowered the pMOS row of the
