@@ -4,8 +4,8 @@
 .include $ROOT/benches/core_fixture.inc
 
 * TOLERANCE
-* At tt this reltol moved each figure by at most 0.03% FS from the sign-off's 1e-4 and took 30% less CPU. At
-* ss_cold it read the chained move 0.09% FS and the unchained move 0.12% FS worse (1.26 and 1.43% FS).
+* At tt (schematic) this reltol moved each figure by at most 0.03% FS from the sign-off's 1e-4 and took 30% less
+* CPU. At ss_cold (extracted) it read the chained move 0.09% FS and the unchained move 0.12% FS worse.
 .option reltol=3e-4
 
 .save v(vout) v(xcore.xbank.xfb_g) v(xcore.bus)
