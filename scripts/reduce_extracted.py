@@ -51,6 +51,7 @@ def reduce(text):
     output = []
     merged = None
     dropped = 0
+    subcircuits = 0
     for line in logical_lines(text):
         words = line.split()
         head = words[0].lower() if words else ""
@@ -59,6 +60,7 @@ def reduce(text):
             if merged is not None:
                 raise NetlistError("a subcircuit opens inside another")
             merged = {}
+            subcircuits += 1
             output.append(line)
             continue
 
@@ -88,7 +90,7 @@ def reduce(text):
 
     if merged is not None:
         raise NetlistError("the last subcircuit has no .ends")
-    if not any(line.split()[:1] and line.split()[0].lower() == ".subckt" for line in output):
+    if not subcircuits:
         raise NetlistError("no subcircuit")
     return "\n".join(output) + "\n", dropped
 
