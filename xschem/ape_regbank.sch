@@ -232,7 +232,7 @@ C {lab_pin.sym} 320 230 0 0 {name=l2084 lab=fb_sb}
 C {lab_pin.sym} 320 250 0 0 {name=l2085 lab=fb_r}
 C {lab_pin.sym} 320 270 0 0 {name=l2086 lab=fb_rb}
 T {CASCODE GATE BIAS} 1900 150 0 0 0.3 0.3 {}
-T {No capacitor on vcp or vcn. A connection kicks them by tens of mV, and a small node recovers within 40 ns; a 0.5 pF capacitor kept 5 to 10 mV for the whole 250 ns write, which the J sources' output conductance turned into a write-length offset} 1900 100 0 0 0.2 0.2 {}
+T {No capacitor on vcp or vcn. With 0.5 pF each, vcp was still 8.8 mV and vcn 1.6 mV high at the fine sample of a 250 ns write (tt, extracted), which the J sources turned into a write-length offset} 1900 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RP w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 270 0 0 {name=l2100 lab=vdd}
 C {lab_pin.sym} 2000 330 0 0 {name=l2101 lab=vp1}

@@ -43,9 +43,10 @@ ss_cold, ff_hot and fs_hot (single-write `signoff sim` runs, schematic; sf_cold 
 The plain cascodes of the halves and the multiplier take vcn, made in the register bank from J/4 through a
 diode of the fine half's geometry and 75 kohm, which balances the memory drain at +FS against the cascode drain
 at -FS. vcp is J/2 through 124 kohm from VDD and a half-size replica of the pMOS cascode. vref is J/4 through
-200 kohm of rppd. None of the three has a capacitor. A connection kicks vcn and vcp by tens of mV, and the bare
-nodes recover well inside the fine step, where 0.5 pF on each kept 5 to 10 mV for the whole 250 ns write and
-turned it, through the J sources' output conductance, into an offset that depended on the write's length.
+200 kohm of rppd. None of the three has a capacitor. With 0.5 pF on vcp and on vcn, a connection's kick left
+vcp 8.8 mV and vcn 1.6 mV high at the fine sample of a 250 ns write (tt, extracted), which the J sources' output
+conductance turned into an offset that depended on the write's length. Without them the settling bench read
+0.06 to 0.69% FS over the corners, against 0.79 to 1.28% (clean-clone run of b943e90 against `signoff sim` runs).
 
 The J sources are switched at the drain with their gates held on vbp. Switching the gates would carry about
 50 fC from VDD into vbp at every connection and shift J with the program. The drain switch is also a pMOS

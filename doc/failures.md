@@ -507,7 +507,10 @@ vdd, and its units one by one where the schematic has m=8, 4 and 2. Fix: the ele
 extraction with shorted dummies dropped and identical parallel transistors merged into one with their m
 (scripts/reduce_extracted.py, as LVS compares them), and ngspice's KLU solver. On the move bench at tt the
 extracted element then took 193 s against 224 s for the schematic with the default solver, and its figures moved
-by at most 0.01% FS from the unreduced netlist. A larger maximum step (50 ns) saved nothing.
+by at most 0.01% FS from the unreduced netlist. A larger maximum step (50 ns) saved nothing. Under mismatch a
+merged transistor takes one draw. The kit scales its threshold and mobility spread by 1/sqrt(m), as for m
+devices apart, but its width and length offsets are shared by all m, as in the schematic's own m= devices. The
+merges are the multiplier's units and two fingers each of the null register's 2J source and diode.
 The whole-circuit, random-program, move, hold and mismatch benches run at reltol 3e-4, which moved their figures
 by 0.0005 to 0.09% FS at the corners tried (each deck gives its comparison) and saved 18 to 40% of their CPU.
 The settling, recovery and multiply benches keep the sign-off's 1e-4: at 3e-4 the multiply bench's offset at
