@@ -12,7 +12,7 @@ PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard b
   build/programs/random_program.inc
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists programs logic layout reduced pictures test check signoff top crossings clean
+.PHONY: all netlists programs logic layout reduced pictures test check signoff top sar crossings clean
 
 all: netlists programs logic layout reduced
 
@@ -110,6 +110,11 @@ check: test signoff
 
 top: all
 	signoff sim signoff/ape.toml top --corner tt
+
+# The search logic's own benches in Icarus, a few seconds together
+sar:
+	signoff sim signoff/ape.toml sar_bench
+	signoff sim signoff/ape.toml sar_reset
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, run once outside CI (make -j4
