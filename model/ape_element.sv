@@ -128,7 +128,10 @@ module ape_element
     case (instruction.op)
       IN, IMAGE, MOVE, MREAD: write(instruction.destination, t, instruction.new_on, instruction.new_half);
       MUL: multiply(t);
-      READ, PROBE, MPROBE: readout <= $realtobits(-t);
+      // A register read into the readout delivers its current at the readout's bus level, not at the level
+      // of a write, so it takes the read terms that a move between registers does not
+      READ: readout <= $realtobits(-t * (1.0 + read_gain) + read_offset);
+      PROBE, MPROBE: readout <= $realtobits(-t);
       // The resets of the halves are not gated by the flag, unlike the writes
       CLEAR: begin
         for (int d = 0; d < 6; d++) write(d, 0.0, 1'b0, 1'b0);
