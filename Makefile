@@ -12,7 +12,7 @@ PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard b
   build/programs/random_program.inc
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists programs logic layout reduced pictures test check signoff top crossings clean
+.PHONY: all netlists programs logic sar_flow layout reduced pictures test check signoff top crossings clean
 
 all: netlists programs logic layout reduced
 
@@ -53,6 +53,10 @@ logic: build/logic/ape_sar.vvp
 build/logic/ape_sar.vvp: $(LOGIC_SOURCES)
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -s ape_sar_cosim -o $@ $(LOGIC_SOURCES)
+
+# The search logic through the kit's stock OpenROAD flow on one thread, into build/sar_flow
+sar_flow:
+	$(PYTHON) scripts/sar_flow.py
 
 # LAYOUT
 # KLayout finds the kit's PCells (library SG13_dev) through KLAYOUT_PATH
