@@ -11,6 +11,10 @@ import numpy
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from apemeasure import MeasureError, figure, load_schedule, load_wave  # noqa: E402
 from measure_move import move_errors  # noqa: E402
+import apeprog  # noqa: E402
+import model_sobel  # noqa: E402
+from apeprog import ProgramError  # noqa: E402
+from run_model import ModelError, run_program  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PROGRAM = os.path.join(ROOT, "benches", "programs", "model.prog")
@@ -147,8 +151,11 @@ def fit_register(reads, full_scale):
             "read_offset": read_offset}
 
 
-def fit_droop(reads, tag_start, tag_end, scale=1.0):
+def fit_droop(reads, tag_start, tag_end, scale=1.0, last=False):
+    """A rate from two reads of one held value; with last, the start is the last read of its tag."""
     start, end = tagged(reads, tag_start), tagged(reads, tag_end)
+    if last:
+        start = start[-1:]
     if len(start) != 1 or len(end) != 1:
         raise MeasureError(f"expected one {tag_start} and one {tag_end} read")
     return scale * (end[0]["value"] - start[0]["value"]) / (end[0]["time"] - start[0]["time"])
@@ -186,23 +193,72 @@ def move_delta(transistor_reads, model_reads, full_scale):
     return max(abs(model[value] - transistor[value]) for value in transistor) / full_scale * 100.0
 
 
+def write_params(path, terms, full_scale, instruction_time):
+    values = dict(full_scale=full_scale, instruction_time=instruction_time, mult_write_offset=0.0,
+                  mult_write_gain=0.0, droop_half=0.0, droop_multiplier=0.0,
+                  **{f"mult_{kind}_{factor}": 0.0 for kind in ("gain", "offset") for factor in FACTORS})
+    values.update(terms)
+    with open(path, "w") as handle:
+        handle.write("# fitted by scripts/model_bench.py at this corner; the multiplier's write terms are folded into\n"
+                     "# each group's read terms, and the halves' droop is not fitted\n")
+        for name, value in values.items():
+            handle.write(f"{name} {value:.9g}\n")
+    return path
+
+
+def print_terms(terms):
+    for name, value in terms.items():
+        if name.startswith("droop"):
+            figure(f"{name}_na_per_us", value * 1e3)
+        elif "offset" in name:
+            figure(f"{name}_na", value * 1e9)
+        elif name != "fine_carry":
+            figure(f"{name}_pct", value * 100.0)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the model's error terms at this corner and compare its two-step move with the transistors")
     parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR") or "."
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set; the model bench runs under signoff")
         schedule = load_schedule(SCHEDULE)
-        reads = readouts(schedule, simulate(folder))
-        import json
-        json.dump(reads, open(os.path.join(folder, "reads.json"), "w"), indent=1)
         full_scale = schedule["full_scale"]
+        reads = readouts(schedule, simulate(folder))
+        sense = tagged(reads, "sense")
+        if len(sense) != 1 or abs(sense[0]["value"] - sense[0]["expected"]) > SENSE_TOLERANCE * abs(sense[0]["expected"]):
+            raise MeasureError("the readout's sense current does not match the probe; check the fixture")
+        with open(PROGRAM) as handle:
+            program = handle.read()
+        instruction_time = apeprog.PERIOD_NS * 1e-9
+
+        # registers, then the multiplier against the model's own ideal groups
         terms = fit_register(reads, full_scale)
-        for name, value in terms.items():
-            print(f"{name} = {value:.6g}")
-    except MeasureError as error:
+        terms["droop_register"] = fit_droop(reads, "droop_start", "droop_end", 1.0 / (1.0 + terms["read_gain"]))
+        params = os.path.join(folder, "model.params")
+        write_params(params, terms, full_scale, instruction_time)
+        ideal_groups = run_program(program, params, os.path.join(folder, "model_ideal_groups"))
+        terms.update(fit_multiplier(reads, ideal_groups))
+        terms["droop_multiplier"] = fit_droop(reads, "fit_eighth", "fit_eighth_late", 8.0, last=True)
+        write_params(params, terms, full_scale, instruction_time)
+        model_reads = run_program(program, params, os.path.join(folder, "model"))
+
+        # comparison
+        fitted = [(model["value"] - read["value"]) for read, model in zip(reads, model_reads)
+                  if read["tag"].startswith("fit_")]
+        figure("move_delta_pct", move_delta(reads, model_reads, full_scale))
+        figure("transistor_move_error_pct", max(map(abs, signal_errors(reads).values())) / full_scale * 100.0)
+        figure("model_move_error_pct", max(map(abs, signal_errors(model_reads).values())) / full_scale * 100.0)
+        figure("fit_rms_pct", float(numpy.sqrt(numpy.mean(numpy.square(fitted)))) / full_scale * 100.0)
+        figure("fit_worst_pct", max(map(abs, fitted)) / full_scale * 100.0)
+        print_terms(terms)
+    except (MeasureError, ModelError, ProgramError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    return 0
+
+    # the Sobel kernel on the array, with this corner's terms
+    return model_sobel.main(["--params", params, "--out", os.path.join(folder, "sobel")])
 
 
 if __name__ == "__main__":

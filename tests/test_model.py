@@ -71,6 +71,16 @@ def test_fine_gain_scales_a_chained_read(tmp_path):
     assert found["unchained"][0] == pytest.approx(-1.5 * U, abs=1e-18)
 
 
+def test_read_terms_touch_register_reads_and_not_moves_or_probes(tmp_path):
+    text = ("in r0 1u new=a\nread r0 old=a tag=read\nmove r0 -> r1 old=a new=b\nread r1 old=b tag=moved\n"
+            "probe -2u tag=probe\nmul r1 old=b\nmprobe 2 tag=group\n")
+    found = values(tmp_path, text, read_gain=-0.01, read_offset=5e-9)
+    assert found["read"][0] == pytest.approx(1 * U * 0.99 + 5e-9, abs=1e-18)
+    assert found["moved"][0] == pytest.approx(-1 * U * 0.99 + 5e-9, abs=1e-18)
+    assert found["probe"][0] == pytest.approx(2 * U, abs=1e-18)
+    assert found["group"][0] == pytest.approx(0.5 * U, abs=1e-18)
+
+
 def test_fine_carry_leaves_a_share_of_the_coarse_error(tmp_path):
     text = "in r0 1u new=a\nread r0 old=a tag=chained\n"
     found = values(tmp_path, text, coarse_gain=0.02, fine_carry=0.25)
