@@ -110,6 +110,33 @@ def load_run(schedule_path, columns=1):
     return schedule, bias, times, waves, readouts(schedule, times, waves[0])
 
 
+SENSE_WINDOW = 10e-9  # a sensed read averages the readout's current over this window before its sample
+
+
+def sensed_readouts(schedule, times, sense):
+    """Each scheduled readout as the current that the readout takes, sensed in series with its input.
+
+    A register holding +x pulls x from the readout, so the sensed current is -x and the value is +x.
+    """
+    reads = []
+    for entry in schedule["readouts"]:
+        start = entry["time"] - SENSE_WINDOW
+        if start < times[0] or entry["time"] > times[-1]:
+            raise MeasureError(f"no record around the read {entry['tag']} at {entry['time']:.4g} s")
+        points = [start + SENSE_WINDOW * k / 20 for k in range(21)]
+        reads.append(dict(entry, value=-sum(sample(times, sense, t) for t in points) / len(points)))
+    return reads
+
+
+def load_sensed_run(schedule_path):
+    """The schedule and sensed readouts of a run of the drawn blocks alone in SIGNOFF_DIR."""
+    schedule = load_schedule(schedule_path)
+    times, waves = load_wave(os.path.join(run_dir(), "wave.txt"))
+    if len(waves) != 1:
+        raise MeasureError(f"wave.txt has {len(waves)} value columns, not the sensed current alone")
+    return schedule, sensed_readouts(schedule, times, waves[0])
+
+
 def calibration(reads, tag="cal"):
     """Readout voltage to bus current, by interpolation between probes of known bench currents.
 

@@ -9,7 +9,7 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from apemeasure import MeasureError, figure, load_schedule, load_wave  # noqa: E402
+from apemeasure import MeasureError, figure, load_schedule, load_wave, sensed_readouts  # noqa: E402
 from measure_move import move_errors  # noqa: E402
 import apeprog  # noqa: E402
 import model_sobel  # noqa: E402
@@ -21,7 +21,6 @@ PROGRAM = os.path.join(ROOT, "benches", "programs", "model.prog")
 SCHEDULE = os.path.join(ROOT, "build", "programs", "model.json")
 STIMULUS = os.path.join(ROOT, "build", "programs", "model.inc")
 FIXTURE = os.path.join(ROOT, "benches", "model_fixture.inc")
-AVERAGE = 10e-9       # a read is the readout's current averaged over this window before its sample
 SENSE_TOLERANCE = 0.02
 FACTORS = {2: "half", 4: "quarter", 8: "eighth"}
 
@@ -67,19 +66,10 @@ def simulate(folder):
 
 
 def readouts(schedule, wave_path):
-    """Each scheduled read as the current that the readout delivers, positive for a register holding +x."""
     times, columns = load_wave(wave_path)
     if len(columns) != 1:
         raise MeasureError(f"{wave_path}: expected one saved current, found {len(columns)}")
-    times = numpy.asarray(times)
-    sense = numpy.asarray(columns[0])
-    reads = []
-    for read in schedule["readouts"]:
-        if read["time"] - AVERAGE < times[0] or read["time"] > times[-1]:
-            raise MeasureError(f"no record around the read {read['tag']} at {read['time']:.4g} s")
-        window = numpy.linspace(read["time"] - AVERAGE, read["time"], 21)
-        reads.append(dict(read, value=-float(numpy.mean(numpy.interp(window, times, sense)))))
-    return reads
+    return sensed_readouts(schedule, times, columns[0])
 
 
 # FIT
