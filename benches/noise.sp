@@ -32,6 +32,7 @@ Vmw mw 0 0
 Vm2 m2 0 0
 Vm4 m4 0 0
 Vm8 m8 0 0
+Vmen men 0 0
 Vs_in s_in 0 {vdd}
 Vs_ro s_ro 0 0
 Vflag flag 0 {vdd}
@@ -41,7 +42,7 @@ Vcw cw 0 {vdd}
 Iin 0 iin dc 0 ac 1
 Rin iin 0 1g
 xcore vdd 0 iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on
-+ mw m2 m4 m8 s_in s_ro flag cw ape_core
++ mw m2 m4 m8 men s_in s_ro flag cw ape_core
 
 .control
 set num_threads=1

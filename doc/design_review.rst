@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it by hand. A second
 review of the plan added cases R1 to R6. The landed circuit was then run whole at the five corners and probed
-register by register (L1 to L8), and the plan revised after it was reviewed again (P1 to P5). Each finding
-below names the bench or test that covers it. Where the design took another fix than the one proposed, the
+register by register (L1 to L8), and the plan revised after it was reviewed again (P1 to P5). The element
+with both blocks drawn and extracted was then run whole, read input by input and checked with seeded programs
+that no design here was tuned on (E1 to E9), and the revised Multiplier and Coarse accuracy sections of the
+plan were reviewed once more (Q1 to Q5). Each finding below names the bench or test that covers it. Where the design took another fix than the one proposed, the
 reason is given.
 
 .. list-table::
@@ -251,3 +253,83 @@ reason is given.
        write, and the multiplier's own bias branch stays on.
      - ``multiply`` prints ``multiply.idle_error_eighth_pct``, the first ``mul`` after a long idle, at every
        corner (ff_hot is the case).
+   * - E1
+     - The multiplier's static transfer. A group's output conductance (19 to 46 nS a unit, half of it from the
+       uncascoded pMOS source) against a write bus up to 80 mV from the read level reads negative inputs 2.5
+       to 3.1% short at ff, 70 C.
+     - high
+     - Open. The change waits for a budget measured line by line in the multiplier's own bench.
+     - The three locked multiplier rows, on ``signoff/pending``. The model bench prints each group's fitted
+       gain (``model.mult_gain_*_pct``, -4.7 to -7.3% over the corners).
+   * - E2
+     - The multiplier's history. A write after the opposite full scale reads 3.7 to 9.2% short, because vbm,
+       the unit sources' gate, is kicked by the step and is still recovering at the read.
+     - high
+     - Open, as E1.
+     - Multiplier rows; ``multiply`` at every corner.
+   * - E3
+     - The 1/8 read of a 25% FS input varies by 51 to 55% of its output over mismatch, with minimum-width
+       units.
+     - medium
+     - Open. No row covers it. The figure is printed and stated in the datasheet.
+     - ``mismatch`` prints ``mismatch.eighth_pos_pct`` (sigma 67.5% in the run of the drawn blocks alone).
+   * - E4
+     - The unchained read reads 1.43% FS at ss_cold on the extracted bank against 0.90% on the schematic.
+     - high
+     - Open. Part of it is the bus wiring on each held gate. The rest is not traced.
+     - ``move.unchained_error_pct``, on ``signoff/pending``.
+   * - E5
+     - Seeded programs on other seeds read 3.2 and 4.4% FS worst at ss_cold, while the CI seed reads 2.28%.
+     - high
+     - Open. Follows from E2 and E4.
+     - ``program`` on its own seed; other seeds are not run yet.
+   * - E6
+     - write_settling reads 0.69% FS at ss_cold, and the dummies' gate leakage droops the held gates at
+       ff_hot.
+     - medium
+     - Open.
+     - ``settle``, on ``signoff/pending``.
+   * - E7
+     - ``make top`` stops at the first netlist on a machine without PDK_ROOT in its environment.
+     - medium
+     - Open.
+     - Not covered yet.
+   * - E8
+     - The registers' boosters are feedback amplifiers whose stability no bench shows.
+     - high
+     - Open. The locked row booster_phase_margin has no bench yet.
+     - ``booster_phase_margin``, on ``signoff/pending``.
+   * - E9
+     - The readout's transfer is far from straight (gain 0.116 to 0.148 V/uA, straight-line error up to
+       4.7% FS at the hot corners), and every element figure rests on a per-run calibration.
+     - medium
+     - Open. The model and mismatch benches sense the readout's current directly and need no calibration.
+     - Not printed yet.
+   * - Q1
+     - Multiplier units at ten to thirteen times the area fail the gate's droop line at 70 C.
+     - high
+     - Units are sized from the settling and droop bounds together when the multiplier is changed.
+     - Multiplier rows at ff_hot.
+   * - Q2
+     - A static line that holds every group node at one read level measures no drain shift between write and
+       read.
+     - high
+     - The multiplier's static line reads into the readout's level and into a register's coarse-step level.
+     - Not built yet.
+   * - Q3
+     - An amplifier from the bus to the multiplier's gate closes a loop over two high-impedance nodes.
+     - high
+     - Not taken. If it is, one node is made low-impedance and the loop gets a phase-margin bench.
+     - None needed yet.
+   * - Q4
+     - A multiply whose source is read unchained adds k times the source's coarse error.
+     - medium
+     - Open for the multiply bench, which does not yet rewrite its source before each ``mul``. The model
+       carries both cases, and its Sobel program reads the pixel chained in its first ``mul`` and unchained in
+       the two after it.
+     - ``multiply``; ``model.sobel_rms_pct``.
+   * - Q5
+     - An offset-cancelling sequence doubles the offset if the product and the zero pass are simply summed.
+     - medium
+     - Not built. The sequence will be written out with its signs and halves.
+     - None yet.

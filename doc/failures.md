@@ -564,3 +564,33 @@ first blocked instruction starts near its own level. The bus switch only has to 
 it went down to 1 um and 2 um, which loads the bus less. The whole-circuit bench then read 49.0 mV at ss_cold,
 51.0 mV at tt and 56.8 mV at ff_hot. A blocked sum of three full-scale registers that draws 6 uA out of the null
 still pulls the bus down 108 to 117 mV, since the diodes are left at 2 uA; no program of the benches does that.
+
+**Sign-off over its CPU budget again with the model, the flow and the logic.** The model bench takes about
+115 CPU s a corner, the stock flow about 100 s, and a planted fault on the model row reruns that row's bench.
+With the clean-clone run of b943e90 at 2.96 CPU hours that would have been about 3.5. Fix: the mismatch samples
+run on the drawn bank and multiplier with the readout alone (the model bench's fixture, J from a diode of the J
+source's geometry), and sense the readout's current in series with its input instead of calibrating vout. A
+sample then needs no reference start-up and no probes, and took 40 CPU s against 91 s (30 samples at tt,
+eight at once, `signoff sim` of c849a6a). The sigma at +FS and -FS read 0.257 and 0.252% FS, against 0.313 and
+0.272% FS on the element in the run of b943e90, and the unchained move at +FS 0.151% against 0.211%. The
+difference was not traced; the block run leaves out the reference's, the DAC's and the logic's mismatch and the
+readout's calibration between probes. The 1/8 multiply's sigma read 67.5% of its output against 55%.
+
+## Model
+
+**The first fit put the readout's gain into the stored value.** The model's first form had a coarse error, a
+fine error and a carry (the share of the coarse error that the fine step leaves), fitted from single writes read
+back chained and unchained. At tt the chained reads were 0.76% short of the written value, and the fit put that
+in the fine step. Worked by hand from those terms, the model's two-step move error would have been about -1.6% FS
+at +FS, where the transistors read -0.06% FS. The carry also came out at 0.85, because the coarse error is nearly a straight line in the
+written value and the fit could not tell it from the fine terms. The shortfall belongs to the read: a register
+read into the readout delivers its current at the readout's bus level, while a move hands it to the next
+register at the fine step's level. Fix: each single write is also moved once, chained, into another register
+and read back, which separates a read gain and offset from the fine terms, and the carry is dropped. The
+prediction of the held-out sweep then lay within 0.02% FS of the transistors at tt and sf_cold, 0.17% at ss_cold
+and 0.05 to 0.06% at the hot corners (`signoff sim` of d03664c at each corner).
+
+**The Sobel map misses its stretch row at three corners.** With each corner's fitted terms, the model's Sobel maps
+lie 1.79% FS RMS from exact arithmetic at tt and 1.90% at sf_cold, and 2.39 to 2.77% at fs_hot, ff_hot and
+ss_cold (the same runs). Each pixel passes through the multiplier three times, and the multiplier's gain is 4.7
+to 7.3% short over the corners, which is the largest term. Not fixed: the multiplier's rows are open.
