@@ -84,10 +84,11 @@ row uses it; run it with `signoff sim signoff/ape.toml noise`. The trim search's
 ## Set-up
 
 The project needs the tools of this machine on PATH: ngspice with its XSPICE code models and the Icarus
-bridge (ivlng), xschem, KLayout, Icarus Verilog, GNU make, Python 3 with pytest, and `signoff`, the project's sign-off
-command, with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from
-`signoff` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI
-prints.
+bridge (ivlng), xschem, KLayout, Magic, Netgen, Icarus Verilog, Yosys (with its built-in read_slang), OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), GNU make, Python 3 with pytest and
+numpy, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT` (default
+`/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every
+failure is listed in `signoff/pending`, which CI prints.
 
 Run the whole-circuit bench at the typical corner and print its results:
 
@@ -97,6 +98,12 @@ Run each block's shortest bench once at the crossings of the supply, temperature
 CI, recorded in doc/crossings.md):
 
     make -j4 crossings
+
+Run the search logic's bench and reset test in Icarus (a few seconds), and take the search logic through the
+kit's stock OpenROAD flow (about 100 s on one thread):
+
+    make sar
+    make sar_flow
 
 Build everything, run the tests of the measurement scripts and the whole sign-off (this is what CI runs):
 
@@ -109,9 +116,11 @@ Build everything, run the tests of the measurement scripts and the whole sign-of
 | `xschem/` | Leaf cells: ape_regbank, ape_mult, ape_tia, ape_ref, ape_trimdac, ape_cmp and their sub-schematics |
 | `spice/` | ape_core, ape_top and the search logic's co-simulation wrapper, above the leaves |
 | `rtl/` | The trim search and its d_cosim wrapper |
+| `model/` | Real-number SystemVerilog model of the element and of a 16x16 array with neighbour reads, its testbench, and the Sobel program |
+| `flow/` | Configuration of the stock OpenROAD flow for the trim search |
 | `layout/` | KLayout scripts that draw ape_mult and ape_regbank from the kit's PCells, and their shared helpers |
-| `benches/` | ngspice testbenches, and `programs/` with the instruction programs they run |
-| `scripts/` | The program compiler, the measurement scripts that the benches call and the reduction of the drawn blocks' extracted netlists |
+| `benches/` | ngspice testbenches, the search logic's SystemVerilog bench and reset test, and `programs/` with the instruction programs they run |
+| `scripts/` | The program compiler, the measurement scripts that the benches call, the model's fit, runner and Sobel run, the flow script, the datasheet's plots and the reduction of the drawn blocks' extracted netlists |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners that `make crossings` runs |
 | `tests/` | Tests of the scripts, with `cases/` (inputs written here, such as the seeded random program) and `faults/` (planted test bugs) |
