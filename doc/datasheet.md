@@ -115,6 +115,44 @@ which the regulated register cascodes turn into a few nA at most. The phase marg
 the five corners with 0.5 pF on vout. Rf is 150 kohm of rppd in six segments and Cf
 120 fF of MIM.
 
+## The port to 1.2 V
+
+The architecture follows a switched-current array built in a 0.8 um CMOS process ("An SIMD Array of Analogue
+Microprocessors for Early Vision", Section III.D). Two things change at 1.2 V on the sg13_lv devices, and together
+they set the storage capacitance, the memory's overdrive and the switch sizes.
+
+### Headroom at 1.08 V, slow and cold
+
+At ss, 1.08 V and 0 C a memory at 6 uA needs a Vgs near 0.5 V, and its pMOS J source needs about 0.2 V of Vsd
+to stay saturated. The rest of the stack (bus switch, cascode and the memory's own drain at vref) must fit in
+what is left, so:
+
+- The memory is W=1u L=1u, which puts its Vgs at 0.354, 0.410 and 0.450 V at 2, 4 and 6 uA (tt). The overdrive
+  is kept low enough that the bus, which sits at the memory's Vgs in every step, stays under about 0.55 V at
+  ss, 1.08 V. The nMOS half of every transmission gate then still conducts.
+- The bus sits at a Vgs, not at a supply-derived level, so the fine halves and the readout's input device are
+  nMOS at the memory's current density.
+- The J source is switched at its drain by a pMOS cascode whose gate goes to vcp, which holds 0.25 V across
+  the source whatever the bus does.
+- The bus nMOS is 1.5 um, so its drop at 6 uA stays out of the write loop, and the write switch's halves are
+  1 um. A 0.3 um switch sits near threshold at a 0.5 V bus, forms a second pole with C_M, and rang.
+- The booster of the regulated cascode has a pMOS input pair, because the memory drain sits near 0.19 V where
+  an nMOS pair has no headroom.
+
+### Gate leakage when hot
+
+The kit's lv cards model gate tunnelling, several pA per um2 at 70 C. A held gate has no DC path, so its droop
+is its leakage over its capacitance:
+
+- The memory's gate is 1 um2 and the write switch faces the bus side of the bus switch, never the memory's
+  drain, which falls to 0 V while the register holds.
+- C_M is set from the other side first. A full-scale coarse step must settle in 110 ns, which bounds C_M to
+  about 0.3 pF with 0.2 pF of bus (tau near 28 ns at 2 uA), so C_M is 0.29 pF of MIM. The hold row then reads
+  0.87% FS over 5 us at ff_hot against its 2% limit.
+- The fine halves hold 150 fF, because 50 fF let switch leakage move a held half by 15 nA in 500 ns at ff_hot.
+- The multiplier's units are minimum width, and its shared gate is bounded by its leakage, which the droop line
+  of the multiply budget sets (about 3 pA a unit at ff, 70 C).
+
 ## Ports of ape_top
 
 | Port | Direction | Function |
@@ -143,6 +181,76 @@ holds its gate switch from 10 to 240 ns. An `mprobe` connects its read group and
 instruction. A readout samples vout at 240 ns. From 250 to 500 ns the readout holds
 the bus. A program starts with a clear instruction that diode-connects all six registers together, so no first
 write starts from a gate at 0 V.
+
+### Controller rules
+
+The array controller must follow these rules:
+
+- A program starts with `clear`, which diode-connects all six registers together, so no first write starts
+  from a gate at 0 V.
+- A destination is written with a new half (new=a or new=b), and the two halves alternate.
+- A read is chained (its register's half connected as old) only in the instruction right after that
+  register's write, while the half is untouched. Every other read is unchained and carries the register's
+  coarse error.
+- A read that follows a flag-conditional write is never chained.
+- The multiplier is never chained. men rises one instruction ahead of each `mul` and falls after the last
+  `mread` or `mprobe` of its sequence, and each factor is read right after its own `mul`.
+- A register connects to one bus in an instruction, its own element's or one neighbour's, so a kernel that
+  needs a value twice keeps copies in separate registers.
+
+## Behavioural model
+
+The model in model/ is real-number SystemVerilog, run in Icarus. One element holds its six registers, its two
+fine halves and the multiplier's held value as reals, and an array module joins 16x16 elements with neighbour
+reads (north, east, south, west, zero outside the array). Currents are in amperes and FS is 2 uA. A write
+of bus current t into a register whose coarse value was p gives:
+
+| Step | Model |
+|---|---|
+| Coarse step | c = t + e_c, with e_c = o_c + g_c t + k_c t^2/FS + r_c (p - t) |
+| Fine step of the new half | v = (t - c)(1 - carry) + o_f + g_f t + k_f t^2/FS |
+| Chained read into the readout | (c + v)(1 + g_r) + o_r |
+| Unchained read into the readout | c (1 + g_r) + o_r |
+| Source of a move | c, plus v when chained, with no read terms |
+| Multiplier write | m = t (1 + g_mw) + o_mw |
+| Multiplier group 1/K | m (1 + g_K)/K + o_K |
+| Droop | every value not written moves by its rate over each 500 ns instruction |
+| Flag low | no write and no fine sample; the sources are still read |
+
+The read terms exist because a register read into the readout delivers its current at the readout's bus
+level, while a move hands it to the next register at the fine step's level. A chained read is 0.8 to 1.4% short
+of its written value (read_gain), while a chained move is not, and a model without the read terms cannot tell
+that from a fine-step gain. Writes whose current or value passes +-FS are counted, never clamped. The
+parameters come from a file at run time (model/ideal.params has every term at zero).
+
+### Fitting
+
+The `model` bench fits the terms at each corner. It simulates the drawn bank and multiplier from their
+extracted layouts with the readout from its schematic, J from a diode of the J source's geometry, and the
+blocks' ports driven with the levels that the core's gating cells make from the program's controls
+(`scripts/apeprog.py --block`). The readout's current is sensed in series with its input, so no calibration
+is needed. The program (benches/programs/model.prog) holds:
+
+- seven writes of r3 over -FS to +FS, each read back chained and unchained and moved once, chained, into r4,
+  which is read back chained (coarse, fine and read terms);
+- two multiplier writes, from r0 holding +FS and then -FS/2, each read at 1/2, 1/4 and 1/8 straight into the
+  readout, and a late 1/8 read (group terms and the gate's droop);
+- r5 written at the start and read at the end (register droop);
+- the two-step sweep A to C to B over nine inputs (r0, r2, r1), which the fit never uses.
+
+The carry is held at zero and the multiplier's write terms are folded into each group's terms. The halves'
+droop is not fitted. The bench then runs the whole program in the model and prints model.move_delta_pct, the
+largest difference between the model's and the transistors' e(x) - e(0) over the sweep.
+
+### Sobel
+
+model/sobel.prog computes Gx/8 and Gy/8 on the 16x16 array in 16 instructions, `clear` and the two readouts
+included. Pixels span -1.6 to +1.6 uA, so no register goes beyond +-1.6 uA. Each pixel is divided by 8 twice
+and by 4 once, each after its own `mul`, into separate registers, because a register connects to one bus only.
+The column sums V/8 = (p_n + 2p + p_s)/8 are formed from those copies and their neighbours, then Gx/8 is the
+east value less the west one, and Gy/8 likewise with the directions turned. The test image
+(tests/cases/sobel_image.txt, from scripts/make_sobel_image.py) holds edges at several angles and a ramp, with
+zero outside the image for both the model and the exact maps.
 
 ## Verification
 
