@@ -12,7 +12,7 @@ PROGRAMS := $(patsubst benches/programs/%.prog,build/programs/%.inc,$(wildcard b
   build/programs/random_program.inc
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym)
 
-.PHONY: all netlists programs logic layout reduced pictures test check signoff top sar crossings clean
+.PHONY: all netlists programs logic layout reduced pictures plots test check signoff top sar crossings clean
 
 all: netlists programs logic layout reduced
 
@@ -82,6 +82,10 @@ pictures: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds layout/png.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/png.py
+
+# Plots for the datasheet, committed in doc/plots, from the run folders of the last `make signoff`
+plots: programs
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/ape --out doc/plots
 
 # TESTS
 

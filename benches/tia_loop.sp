@@ -62,5 +62,9 @@ let margin = 180 + 180/pi*cph(loop)
 let mhz = real(frequency)/1e6
 meas ac phase_margin_deg find margin when loop_db=0 fall=1
 meas ac unity_gain_mhz find mhz when loop_db=0 fall=1
+
+* SAVED LOOP
+let loop_phase_deg = 180/pi*cph(loop)
+wrdata loop.txt loop_db loop_phase_deg
 .endc
 .end

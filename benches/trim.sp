@@ -31,5 +31,10 @@ let error_pct = abs(iref - 4e-6) / 4e-6 * 100
 print code
 print converged
 print error_pct
+
+* SAVED SEARCH
+* Resampled at the 0.1 us step of the run, because the co-simulation leaves some 16000 raw points
+linearize v(t4) v(t3) v(t2) v(t1) v(t0) v(done) i(vjrep)
+wrdata search.txt v(t4) v(t3) v(t2) v(t1) v(t0) v(done) i(vjrep)
 .endc
 .end

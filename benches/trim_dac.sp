@@ -43,11 +43,13 @@ save i(Vsense) i(Vhalf) v(out)
 tran 10n 106u
 let j = vector(32)
 let k = 0
+echo "code iout_a" > dac.txt
 while k < 32
   let ta = 10e-6 + k*3e-6 + 2.1e-6
   let tb = 10e-6 + k*3e-6 + 2.85e-6
   meas tran jk avg i(Vsense) from=$&ta to=$&tb
   let j[k] = jk
+  echo "$&k $&jk" >> dac.txt
   let k = k + 1
 end
 let step = 0
