@@ -248,7 +248,7 @@ def main(argv=None):
         return 1
 
     # the Sobel kernel on the array, with this corner's terms
-    return model_sobel.main(["--params", params, "--out", os.path.join(folder, "sobel")])
+    return model_sobel.main(["--params", params, "--out", folder])
 
 
 if __name__ == "__main__":

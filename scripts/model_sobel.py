@@ -61,12 +61,11 @@ def rms_pct(exact_maps, model_maps):
     return math.sqrt(sum(d * d for d in differences) / len(differences)) / FULL_SCALE * 100.0
 
 
-def write_maps(path, maps):
-    with open(path, "w") as handle:
-        for name, grid in maps:
-            handle.write(f"# {name}, uA\n")
-            for row in grid:
-                handle.write(" ".join(f"{value * 1e6:9.5f}" for value in row) + "\n")
+def write_map(folder, name, grid):
+    """One 16x16 map in amperes, a row a line, as the datasheet's plot reads it."""
+    with open(os.path.join(folder, f"sobel_{name}.txt"), "w") as handle:
+        for row in grid:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
 def main(argv=None):
@@ -86,9 +85,9 @@ def main(argv=None):
         figure("sobel_rms_pct", rms_pct(exact, model))
         print(f"sobel_instructions = {run.instructions}")
         print(f"sobel_saturations = {run.saturations}")
-        write_maps(os.path.join(args.out, "input.txt"), [("pixels", image)])
-        write_maps(os.path.join(args.out, "exact.txt"), [("gx/8", exact[0]), ("gy/8", exact[1])])
-        write_maps(os.path.join(args.out, "model.txt"), [("gx/8", model[0]), ("gy/8", model[1])])
+        for name, grid in (("input", image), ("exact_gx", exact[0]), ("exact_gy", exact[1]),
+                           ("model_gx", model[0]), ("model_gy", model[1])):
+            write_map(args.out, name, grid)
     except (OSError, ProgramError, ModelError, MeasureError) as error:
         print(f"model_sobel: {error}", file=sys.stderr)
         return 1

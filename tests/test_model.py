@@ -335,8 +335,12 @@ def test_ideal_sobel_is_exact(tmp_path, capsys):
     assert figures["sobel_rms_pct"] < 1e-9
     assert figures["sobel_instructions"] == 16
     assert figures["sobel_saturations"] == 0
-    for name in ("input", "exact", "model"):
-        assert (tmp_path / f"{name}.txt").stat().st_size > 0
+    maps = {name: [[float(word) for word in line.split()] for line in (tmp_path / f"sobel_{name}.txt").open()]
+            for name in ("input", "exact_gx", "exact_gy", "model_gx", "model_gy")}
+    assert all(len(grid) == 16 and all(len(row) == 16 for row in grid) for grid in maps.values())
+    flat = {name: [value for row in grid for value in row] for name, grid in maps.items()}
+    assert flat["model_gx"] == pytest.approx(flat["exact_gx"], abs=1e-15)
+    assert max(map(abs, flat["exact_gy"])) > 0.1e-6
 
 
 def test_sobel_scales_with_the_multiplier_gain(tmp_path, capsys):
