@@ -37,6 +37,18 @@ def parse_register(text):
     return int(match.group(1))
 
 
+def split_words(words):
+    """An instruction's plain words and its key=value options."""
+    plain, options = [], {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            options[key] = value
+        else:
+            plain.append(word)
+    return plain, options
+
+
 class Program:
     """Instruction timing and the ideal register values that the instructions produce."""
 
@@ -117,14 +129,7 @@ class Program:
         self.time_ns += length
 
     def step(self, words, line_number):
-        options = {}
-        plain = []
-        for word in words:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                options[key] = value
-            else:
-                plain.append(word)
+        plain, options = split_words(words)
         op = plain[0]
         length = round(parse_value(options.pop("len", "500n")) * 1e9, 6)
         phase = self.phases(length)

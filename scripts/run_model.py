@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from apeprog import ProgramError, compile_program, parse_register, parse_value, schedule  # noqa: E402
+from apeprog import ProgramError, compile_program, parse_register, parse_value, schedule, split_words  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", name)
@@ -78,14 +78,7 @@ def multiplier_factor(text):
 
 
 def translate_line(words, readouts):
-    options = {}
-    plain = []
-    for word in words:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            options[key] = value
-        else:
-            plain.append(word)
+    plain, options = split_words(words)
     op, operands = plain[0], plain[1:]
     parse_value(options.pop("len", "500n"))
     options.pop("mark", None)
