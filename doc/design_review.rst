@@ -108,7 +108,9 @@ reason is given.
        shorted dummies dropped and parallel devices merged, ngspice uses KLU, the benches whose limits allow it
        run at reltol 3e-4, the planted fault is judged on the random program at five corners side by side, and
        the drawn blocks' configurations run beside the element's. The clean-clone run of b943e90 took 1430 s
-       and 2.96 CPU hours.
+       and 2.96 CPU hours. The mismatch samples now run on the drawn blocks with the readout alone, and the model
+       fault is judged at tt. Not met: the clean-clone run of 59f50bf took 2913 s and 5.18 CPU hours on a
+       machine that runs the move bench at tt in 257 CPU s against 193 s before.
      - ``.ci/run`` prints its own wall time and its children's CPU time.
    * - R1
      - An unchained read that resets the old half to vbn and keeps it on the bus adds that half's mismatch

@@ -25,13 +25,14 @@ The design notes are in [doc/datasheet.md](doc/datasheet.md), the layout notes i
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on revision b943e90 (SIGNOFF OPEN for the element,
-the multiplier and the register bank). The element's benches simulate the register bank and the multiplier from
-their extracted layouts, with shorted dummies dropped and identical parallel transistors merged as LVS compares
-them, and every other block from its schematic. Each row gives the worst over the corners it names (tt, ss_cold,
-ff_hot, sf_cold, fs_hot), with the range over the corners in brackets; the mismatch rows are the sigma of 30
-fixed-seed samples at tt. The last two rows come from the drawn blocks' own configurations at tt, ss_cold and
-ff_hot. Rows marked open are on `signoff/pending` with their reasons.
+The figures below come from one clean-clone run of `.ci/run` on revision 59f50bf (SIGNOFF OPEN for the element,
+the multiplier and the register bank, all four planted faults caught). The element's benches simulate the
+register bank and the multiplier from their extracted layouts, with shorted dummies dropped and identical
+parallel transistors merged as LVS compares them, and every other block from its schematic. The model and
+mismatch benches run the same extracted bank and multiplier with the readout alone. Each row gives the worst over
+the corners it names (tt, ss_cold, ff_hot, sf_cold, fs_hot), with the range over the corners in brackets; the
+mismatch rows are the sigma of 30 fixed-seed samples at tt. The last two rows come from the drawn blocks' own
+configurations at tt, ss_cold and ff_hot. Rows marked open are on `signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure | Netlist | Status |
 |---|---|---|---|---|
@@ -41,40 +42,46 @@ ff_hot. Rows marked open are on `signoff/pending` with their reasons.
 | Multiplier error at 1/8, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 8.5107 % at ff_hot (1.6692 to 8.5107) | bank and multiplier extracted | open |
 | Stored value after a 250 ns write (coarse and fine steps) against a long write, worst FS step | at most 0.5 % FS | 0.68882 % FS at ss_cold (0.056325 to 0.68882) | bank and multiplier extracted | open |
 | Change of a held value over 5 us at 70 C | at most 2 % FS | 0.86777 % FS at ff_hot, 70 C (0.029357 to 0.86777) | bank and multiplier extracted | met |
-| Sigma of the two-step move error at +FS, offset included | at most 0.5 % FS | 0.31321 % FS at tt, sigma of 30 samples | bank and multiplier extracted | met |
-| Sigma of the two-step move error at -FS, offset included | at most 0.5 % FS | 0.2724 % FS at tt, sigma of 30 samples | bank and multiplier extracted | met |
+| Sigma of the two-step move error at +FS, offset included | at most 0.5 % FS | 0.25739 % FS at tt, sigma of 30 samples | bank and multiplier extracted, readout alone | met |
+| Sigma of the two-step move error at -FS, offset included | at most 0.5 % FS | 0.25178 % FS at tt, sigma of 30 samples | bank and multiplier extracted, readout alone | met |
 | Reference current after the start-up search, distance from the 4 uA target | at most 2 % | 1.0114 % at ss_cold (0.1086 to 1.0114) | schematic | met |
 | Reference current at the lowest trim code (30% under the 4 uA target) | at most 2.8 uA | 2.7786 uA at tt | schematic | met |
 | Reference current at the highest trim code (30% over the 4 uA target) | at least 5.2 uA | 5.2347 uA at tt | schematic | met |
 | Largest step between adjacent trim codes, share of the 4 uA target | at most 2 % | 1.9876 % at tt | schematic | met |
 | Power of the whole IP over a repeating move sequence | at most 60 uW | 47.373 uW at tt | bank and multiplier extracted | met |
-| Model against transistors, two-step move error, largest difference over the input sweep | at most 0.3 % FS | not measured | - | open |
-| Model's 3x3 Sobel edge map on a 16x16 image, RMS distance from exact arithmetic | at most 2 % FS | not measured | - | stretch, not gated |
+| Model against transistors, two-step move error, largest difference over the input sweep | at most 0.3 % FS | 0.17301 % FS at ss_cold (0.017433 to 0.17301) | model, fitted at each corner, against the extracted bank and multiplier | met |
+| Model's 3x3 Sobel edge map on a 16x16 image, RMS distance from exact arithmetic | at most 2 % FS | 2.7668 % FS at ss_cold (1.7908 to 2.7668) | model, fitted at each corner | stretch, missed at ss_cold, ff_hot and fs_hot, not gated |
 | Whole IP from power-up: trim search, register pattern, move, add, multiply, flag; results outside tolerance | at most 0 results | 0 results at tt | bank and multiplier extracted | met |
 | The same whole-circuit program at every corner | at most 0 results | 0 results at each of the five corners | bank and multiplier extracted | met |
 | Phase margin of the transimpedance stage's loop, loaded by the bus | at least 60 deg | 70.488 deg at ff_hot (70.488 to 82.162) | schematic | met |
+| Phase margin of a register's cascode booster loop, the register connected at -FS, 0 and +FS, worst | at least 60 deg | not measured | - | open |
 | Reference within 2% of its final current after the supply reaches 90%, fast and slow ramps | at most 20 us | 1.898 us at ss_cold (1.5097 to 1.898) | schematic | met |
-| Self-checking bench of the search logic against the model | at most 0 failures | not measured | - | open |
-| Outputs unknown after reset in Icarus | at most 0 outputs | not measured | - | open |
-| Routing and antenna violations after the kit's stock OpenROAD flow | at most 0 violations | not measured | - | open |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | not measured | - | open |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | not measured | - | open |
+| Self-checking bench of the search logic against the model | at most 0 failures | 0 failures of 882 searches | RTL in Icarus | met |
+| Outputs unknown after reset in Icarus | at most 0 outputs | 0 outputs | RTL in Icarus | met |
+| Routing and antenna violations after the kit's stock OpenROAD flow | at most 0 violations | 0 violations | routed search logic | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 399.13 ns (500 ns clock) | routed search logic, flow's extraction | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.1728 ns, at the fast corner | routed search logic, flow's extraction | met |
 | Two-step move whose first read is unchained, signal-dependent error over -FS, 0 and +FS | at most 1 % FS | 1.4279 % FS at ss_cold (0.31335 to 1.4279) | bank and multiplier extracted | open |
 | Offset of the same unchained move at zero input | at least -1, at most 1 % FS | 0.35809 % FS at ff_hot (0.059301 to 0.35809) | bank and multiplier extracted | met |
 | Change of a held register across a flag-blocked write or sum, against its read before | at most 0.5 % FS | 0.32495 % FS at ff_hot (0.018574 to 0.32495) | bank and multiplier extracted | met |
 | Bus excursion from its held level while the null register takes a blocked instruction | at most 100 mV | 68.69 mV at ss_cold (48.65 to 68.69) | bank and multiplier extracted | met |
 | Worst result of a seeded random program of moves, sums and multiplies against exact arithmetic | at most 3 % FS | 2.2808 % FS at ss_cold (1.0945 to 2.2808) | bank and multiplier extracted | met |
 | J at the coarse sample against its idle value, after idle and after busy instructions | at most 0.1 % of J | 0.019108 % of J at fs_hot (0.012395 to 0.019108) | bank and multiplier extracted | met |
+| Model against transistors at tt alone, the planted model fault's target | at most 0.3 % FS | 0.021359 % FS at tt | model against the extracted bank and multiplier | met |
 | Multiplier alone, 1/8 of a 25% FS write, share of the ideal output, offset included | at most 2 % | 13.364 % at ss_cold (10.302 to 13.364) | extracted ape_mult | open |
 | Register bank alone, one register written at +FS and at -FS with a fine half and read back, worst error of the read | at most 0.5 % FS | 0.69165 % FS at ss_cold (0.38127 to 0.69165) | extracted ape_regbank | open |
 
-The mismatch run also prints, without gating, the unchained move at +FS (sigma 0.211% FS) and a 1/8 multiply of
-a 25% FS input, whose error has a sigma of 55% of the 62.5 nA output: the units' current mismatch is not divided
+The mismatch run also prints, without gating, the unchained move at +FS (sigma 0.151% FS) and a 1/8 multiply of
+a 25% FS input, whose error has a sigma of 67.5% of the 62.5 nA output: the units' current mismatch is not divided
 down with the signal.
 
-That run took 1430 s of wall time on 8 cores and 2.96 CPU hours in its children, within the 30 minutes and
-3 CPU hours that CI aims at. The element's benches took 1271 s, the planted fault's five random-program runs
-145 s after them, and the two drawn blocks' configurations ran beside the element's.
+That run took 2913 s of wall time on 8 cores and 5.18 CPU hours in its children (309 min user, 1.4 min system),
+well over the 30 minutes and 3 CPU hours that CI aims at. The element's benches took 2238 s, the three planted
+faults 638 s after them. Most of the excess is this machine: the move bench at tt took 257 CPU s alone here
+(`signoff sim` of 59f50bf), where the failure notes give 193 s for it on the extracted element before its reltol
+went to 3e-4, which saved 18 to 40% of the benches' CPU. The single runs of this CI sum to what it printed
+(multiply 4676 s over its five corners, whole circuit 3816 s, move 2237 s, hold 1647 s). This change added the model bench (624 s over five corners), the stock flow
+(104 s) and the model fault, and cut the mismatch run to 30 to 40 s a sample.
 
 The sampled-noise estimate (`noise` bench, from .noise, not from a transient) is not run by sign-off, since no
 row uses it; run it with `signoff sim signoff/ape.toml noise`. The trim search's rounding at two code boundaries

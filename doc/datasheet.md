@@ -267,11 +267,141 @@ J is read by a J source of the register geometry with its drain held at the bus 
 sign-off adds a 10 Tohm shunt on every node (ngspice's rshunt), because a held gate has no DC path but switch
 leakage. That is 40 fA at the memory Vgs, under 1% of the gate leakage at 70 C.
 
+The model and mismatch benches simulate the drawn bank and multiplier with the readout alone. Their ports are
+driven with the levels that the core's gating cells would make, J comes from a diode of the J source's geometry
+fed from a bench current, and the readout's current is sensed by a 0 V source in series with its input, so a
+read is a current averaged over the 10 ns before its sample and needs no calibration.
+
+The search logic has benches of its own in Icarus. sar_bench (benches/sar_bench.sv) runs 882 searches against
+a real-number model of the reference, DAC and comparator: untrimmed references of 3.2, 4.0 and 5.1 uA,
+comparator offsets of -16, 0 and +12 nA, the middle of every code, 0.001 step either side of every code boundary
+and currents beyond both ends of the range. The model comparator answers wrongly while it is auto-zeroed or
+idle, so a decision taken on the wrong clock shows in the code. The bench checks the code, the timing of srch,
+az and done (done at clock 138) and that done rises once. sar_reset (benches/sar_reset.sv) drives every input
+unknown before and during reset and counts the outputs still unknown after its release. sar_flow
+(scripts/sar_flow.py, flow/ape_sar) takes rtl/ape_sar.sv through the kit's stock OpenROAD flow at 2 MHz on one
+thread, with Yosys's read_slang, repair at the slow and fast corners and 5% derates, and stops before the
+flow's LVS, which fails as installed. It reads the router's DRC count and check_antennas on the final
+database, and the worst setup and hold slack at both corners from OpenSTA with the flow's extraction.
+
+### Planted faults
+
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, rebuilds and
+runs against one row, which must then fail.
+
+| Fault | Kind | Slip | Row that catches it |
+|---|---|---|---|
+| null_on_active_writes | circuit | the null register's enable takes the flag instead of its complement, so the null diode shares every write | program_worst (every corner) |
+| fault_circuit_model | circuit | register r1's booster reference pin is on vbp instead of vref, in the schematic and the layout alike, so LVS still matches | model_agreement_typical (tt) |
+| mult_dummy_drain | layout | the multiplier's dummy units lose their source drop, so their pads float | LVS of ape_mult |
+| fault_logic | logic | the comparator passes through a flip-flop before the search takes it, so each bit is decided one clock early | sar_bench |
+
+The model fault leaves r1's cascode unregulated, so r1 delivers a current that follows the bus. The model's fit
+never uses r1, which only its two-step sweep reads, so the model and the transistors part by 4.6% FS at tt
+(`signoff sim` of the patched copy).
+
+## Results
+
+Every figure in this section comes from the clean-clone `.ci/run` of revision 59f50bf (SIGNOFF OPEN), unless it
+names another run. The element's benches simulate the register bank and the multiplier from their extracted
+layouts and every other block from its schematic. The model and mismatch benches run the same extracted blocks
+with the readout alone (see Verification). "Model" marks a figure of the behavioural model, fitted at the same
+corner.
+
+| Row | Limit | Figure, worst (range over the corners) | From |
+|---|---|---|---|
+| Two-step move, signal-dependent error | 1.5% FS | 1.26% FS at ss_cold (0.044 to 1.26) | extracted |
+| Multiplier error at 1/2, 1/4, 1/8 | 2% | 5.89%, 5.79%, 8.51% worst (see the multiplier's table) | extracted, open |
+| Write settling in 250 ns | 0.5% FS | 0.69% FS at ss_cold (0.056 to 0.69) | extracted, open |
+| Hold droop over 5 us at 70 C | 2% FS | 0.87% FS at ff_hot (0.029 to 0.87) | extracted |
+| Move sigma at +FS and -FS, 30 samples at tt | 0.5% FS | 0.257 and 0.252% FS | extracted, readout alone |
+| Reference after the search | 2% | 1.01% at ss_cold (0.11 to 1.01) | schematic |
+| DAC at codes 0 and 31, largest step | 2.8 uA, 5.2 uA, 2% | 2.779 uA, 5.235 uA, 1.99% at tt | schematic |
+| Power over a move sequence | 60 uW | 47.4 uW at tt | extracted |
+| Model against transistors, two-step move | 0.3% FS | 0.173% FS at ss_cold (0.017 to 0.173) | model against extracted |
+| Sobel map against exact arithmetic (stretch) | 2% FS | 2.77% FS at ss_cold (1.79 to 2.77) | model |
+| Whole-circuit program, results outside 3% FS | 0 | 0 at each corner | extracted |
+| Readout phase margin | 60 deg | 70.5 deg at ff_hot (70.5 to 82.2) | schematic |
+| Booster phase margin | 60 deg | no bench yet | open |
+| Reference start-up | 20 us | 1.90 us at ss_cold (1.51 to 1.90) | schematic |
+| Search logic bench, reset test | 0, 0 | 0 failures in 882 searches, 0 unknown outputs | RTL in Icarus |
+| Flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 399.13 ns, 0.173 ns (fast corner) | routed search logic |
+| Unchained move, signal-dependent and offset | 1% FS, +-1% FS | 1.43% FS at ss_cold (0.31 to 1.43), offset 0.06 to 0.36% FS | extracted, open |
+| Flag-blocked write, change and bus excursion | 0.5% FS, 100 mV | 0.32% FS at ff_hot, 68.7 mV at ss_cold | extracted |
+| Seeded random program | 3% FS | 2.28% FS at ss_cold (1.09 to 2.28) | extracted |
+| J recovery at the coarse sample | 0.1% of J | 0.019% at fs_hot | extracted |
+
+### Model terms by corner
+
+The model bench prints every fitted term. Offsets are in nA, gains and curvatures in % of the value, droop in
+nA/us. The transistors' and the model's move errors are the largest e(x) - e(0) of the bench's own sweep on the
+blocks alone, so they differ from the element's move bench.
+
+| Term | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Model against transistors, % FS | 0.021 | 0.173 | 0.050 | 0.017 | 0.058 |
+| Transistors' move error, % FS | 0.061 | 1.185 | 0.043 | 0.162 | 0.085 |
+| Model's move error, % FS | 0.058 | 1.012 | 0.007 | 0.144 | 0.086 |
+| Fit residual, RMS and worst, % FS | 0.017, 0.036 | 0.102, 0.321 | 0.077, 0.206 | 0.014, 0.034 | 0.046, 0.109 |
+| Coarse offset o_c | 7.37 | 5.00 | 6.22 | 6.69 | -1.50 |
+| Coarse gain g_c | 0.135 | 0.268 | 0.164 | 0.170 | 0.103 |
+| Coarse curvature k_c | -0.061 | -0.022 | -0.137 | -0.050 | -0.000 |
+| Coarse residue r_c | -0.018 | -0.076 | -0.038 | -0.009 | -0.032 |
+| Fine offset o_f | 0.09 | 2.04 | -0.05 | -2.16 | -6.30 |
+| Fine gain g_f | -0.029 | -0.510 | -0.003 | -0.073 | 0.043 |
+| Fine curvature k_f | -0.040 | 0.526 | 0.029 | 0.026 | 0.044 |
+| Read gain g_r | -0.760 | -1.381 | -1.125 | -0.892 | -1.169 |
+| Read offset o_r | 6.80 | 3.90 | 16.82 | 2.93 | 17.43 |
+| Group 1/2 gain and offset | -4.92, -9.12 | -7.33, -13.92 | -6.90, -9.42 | -5.22, -10.82 | -6.52, -10.70 |
+| Group 1/4 gain and offset | -4.72, -4.55 | -6.72, -6.55 | -6.73, -2.42 | -4.79, -5.65 | -6.16, -4.28 |
+| Group 1/8 gain and offset | -4.83, -2.20 | -6.50, -2.67 | -6.91, 1.24 | -4.75, -2.87 | -6.26, -1.08 |
+| Register droop | -0.30 | -0.18 | 2.49 | -0.31 | -0.39 |
+| Multiplier gate droop | -2.18 | 0.11 | -2.98 | -1.73 | -3.22 |
+| Sobel RMS against exact, % FS | 1.79 | 2.77 | 2.56 | 1.90 | 2.39 |
+
+At tt and the cold corners the register droop is larger than the gate leakage there. r5, which measures it, is
+held over the whole program while the bus serves the others, so the figure also holds what those instructions
+couple onto its gate.
+
+### Sobel
+
+The kernel takes 16 instructions on the array, and no register saturated at any corner. The Sobel row misses its
+stretch 2% at ss_cold, ff_hot and fs_hot, because each pixel passes through the multiplier, whose groups are 4.7
+to 7.3% short (its rows are open).
+
+![Sobel](plots/sobel.png)
+
+### Sampled noise
+
+ngspice has no periodic noise analysis and its transient devices are silent, so the sampled noise is an
+estimate. The `noise` bench takes .noise at the coarse step of a +FS write and at the fine step, integrates the
+noise on the held gate and multiplies it by the memory's gm. At tt (`signoff sim` of 59f50bf's noise bench, with
+the extracted bank) the coarse step holds 192 uV rms on the gate, 10.1 nA (0.51% FS) rms through a gm of
+52.7 uS, and the fine half 227 uV, 4.3 nA rms through 18.8 uS. A chained read keeps the fine half's part and
+the coarse part is corrected, so about 4 nA (0.2% FS) rms is left, and an unchained read carries about 10 nA.
+
+### Plots
+
+The plots are made by `make plots` (scripts/plot_datasheet.py) from the run folders of the clean-clone run of
+59f50bf. Each names its run folder, corners and netlists in its caption line.
+
+| Plot | Bench | Contents |
+|---|---|---|
+| ![](plots/move_error.png) | move | Two-step move error e(x) - e(0) against the input, each corner |
+| ![](plots/multiply_error.png) | multiply | Error at 1/2, 1/4 and 1/8 against the input, offset included |
+| ![](plots/settling.png) | settle | Readout of a 250 ns write minus that of a 2 us write, rising and falling full-scale steps |
+| ![](plots/hold.png) | hold | Held gate of r0 between two unchained reads at 70 C, and the droop at -FS, 0 and +FS |
+| ![](plots/trim.png) | trim_dac, trim | DAC current against code, and the search's trial code from power-up |
+| ![](plots/tia_loop.png) | tia_loop | Loop gain and phase of the transimpedance stage |
+| ![](plots/sobel.png) | model | Input, exact and model Sobel magnitude of the 16x16 image |
+
+The layouts are in doc/layout.md.
+
 ## Further figures
 
-Unless a row names its own run, these come from the same `.ci/run` as the table in the README (revision
-b943e90), with the register bank and the multiplier extracted and every other block from its schematic. The
-limits are not the specification's unless named.
+Unless a row names its own run, these come from the same `.ci/run` as the results above (revision 59f50bf),
+with the register bank and the multiplier extracted and every other block from its schematic. The limits are
+not the specification's unless named.
 
 | Figure | Value | Bench |
 |---|---|---|
@@ -284,7 +414,8 @@ limits are not the specification's unless named.
 | Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
 | Readout phase margin at the crossings (run by hand, 80 fF and 1J readout, schematic) | 63 to 70 degrees | tia_loop |
 
-The multiplier misses its 2%. Its figures from the multiply bench in the same run are below. The rows are
+The multiplier misses its 2%. Its figures from the multiply bench in the same run are below (the same to the
+last digit as in the run of b943e90, since neither the netlists nor the bench changed). The rows are
 y_B - k y_A with the offset included, the probe is the multiplier read straight into the readout (`mprobe`), and
 the idle case is the first multiply since power-up, read at 1/8 from a 25% FS input.
 

@@ -575,6 +575,12 @@ eight at once, `signoff sim` of c849a6a). The sigma at +FS and -FS read 0.257 an
 0.272% FS on the element in the run of b943e90, and the unchained move at +FS 0.151% against 0.211%. The
 difference was not traced; the block run leaves out the reference's, the DAC's and the logic's mismatch and the
 readout's calibration between probes. The 1/8 multiply's sigma read 67.5% of its output against 55%.
+Not fixed: the clean-clone run of 59f50bf still took 2913 s and 5.18 CPU hours, because this machine runs the
+same decks far more slowly. The move bench at tt took 257 CPU s alone (`signoff sim` of 59f50bf) against the
+193 s noted above before its reltol went to 3e-4, and the CI's single runs sum to what it printed: multiply
+4676 s over five corners, whole circuit 3816 s, move 2237 s, hold 1647 s, program 1340 s, mismatch 1030 s,
+recovery 715 s, model 624 s, settle 561 s. The multiply bench, the largest, is rewritten with the multiplier's
+budget; the core's control logic, about half of the element's transistors, is the other lever.
 
 ## Model
 
