@@ -110,7 +110,7 @@ reason is given.
        the drawn blocks' configurations run beside the element's. The clean-clone run of b943e90 took 1430 s
        and 2.96 CPU hours. The mismatch samples now run on the drawn blocks with the readout alone, and the model
        fault is judged at tt. Not met: the clean-clone run of 59f50bf took 2913 s and 5.18 CPU hours on a
-       machine that runs the move bench at tt in 257 CPU s against 193 s before.
+       machine that runs the move bench at tt in 257 CPU s, where 193 s were noted before its reltol went to 3e-4.
      - ``.ci/run`` prints its own wall time and its children's CPU time.
    * - R1
      - An unchained read that resets the old half to vbn and keeps it on the bus adds that half's mismatch
