@@ -36,12 +36,10 @@ build/programs/%.inc: benches/programs/%.prog scripts/apeprog.py
 	@mkdir -p build/programs
 	$(PYTHON) scripts/apeprog.py $< $@ build/programs/$*.json
 
-# The model and mismatch benches drive the drawn blocks alone, through the levels that the core's gating makes
-BLOCK_PROGRAMS := model mismatch
-
-$(BLOCK_PROGRAMS:%=build/programs/%.inc): build/programs/%.inc: benches/programs/%.prog scripts/apeprog.py
+# The model bench drives the drawn blocks alone, through the levels that the core's gating makes
+build/programs/model.inc: benches/programs/model.prog scripts/apeprog.py
 	@mkdir -p build/programs
-	$(PYTHON) scripts/apeprog.py --block $< $@ build/programs/$*.json
+	$(PYTHON) scripts/apeprog.py --block $< $@ build/programs/model.json
 
 build/programs/%.inc: tests/cases/%.prog scripts/apeprog.py
 	@mkdir -p build/programs

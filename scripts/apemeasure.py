@@ -128,15 +128,6 @@ def sensed_readouts(schedule, times, sense):
     return reads
 
 
-def load_sensed_run(schedule_path):
-    """The schedule and sensed readouts of a run of the drawn blocks alone in SIGNOFF_DIR."""
-    schedule = load_schedule(schedule_path)
-    times, waves = load_wave(os.path.join(run_dir(), "wave.txt"))
-    if len(waves) != 1:
-        raise MeasureError(f"wave.txt has {len(waves)} value columns, not the sensed current alone")
-    return schedule, sensed_readouts(schedule, times, waves[0])
-
-
 def calibration(reads, tag="cal"):
     """Readout voltage to bus current, by interpolation between probes of known bench currents.
 

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from apemeasure import MeasureError, calibration, figure, load_run, load_sensed_run, sample  # noqa: E402
+from apemeasure import MeasureError, calibration, figure, load_run, sample  # noqa: E402
 
 
 def move_errors(reads, current):
@@ -72,20 +72,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Two-step move figures: signal-dependent error, offset, unchained reads and the held half's gate")
     parser.add_argument("schedule")
     parser.add_argument("--mismatch", action="store_true", help="print the signed errors at +FS and -FS")
-    parser.add_argument("--sense", action="store_true",
-                        help="the run sensed the readout's current of the drawn blocks alone, with no trim record")
     args = parser.parse_args(argv)
     try:
-        if args.sense:
-            schedule, reads = load_sensed_run(args.schedule)
-            bias, columns = None, []
-
-            def current(value):
-                return value
-        else:
-            schedule, bias, times, columns, reads = load_run(args.schedule)
-            current = calibration(reads)
+        schedule, bias, times, columns, reads = load_run(args.schedule)
         full_scale = schedule["full_scale"]
+        current = calibration(reads)
         pairs = move_errors(reads, current)
 
         if args.mismatch:
@@ -122,9 +113,8 @@ def main(argv=None):
                 start, length = mark["start"], mark["length"]
                 figure("half_gate_250_v", sample(times, columns[1], start + 0.5 * length))
                 figure("half_gate_500_v", sample(times, columns[1], start + length))
-        if bias:
-            figure("iref_ua", bias["iref"] * 1e6)
-            figure("trim_code", bias["code"])
+        figure("iref_ua", bias["iref"] * 1e6)
+        figure("trim_code", bias["code"])
     except MeasureError as error:
         print(f"measure_move: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,3 @@
-import json
 import pytest
 
 from conftest import compile_text, run_script, write_run
@@ -510,48 +509,3 @@ def test_mismatch_unchained_move_off_full_scale_fails(run_folder):
     code, _, error = run_script("measure_move.py", run_folder,
                                 write_run(run_folder, compile_text(text), lambda read: read["expected"]), "--mismatch")
     assert code == 1 and "not at +-FS" in error
-
-
-# SENSED READOUT
-
-def write_sensed_run(folder, schedule, current_of, glitch=0.0):
-    """wave.txt as a run of the drawn blocks alone leaves it: the readout's sensed current, which is minus the
-    value of what is read. glitch adds a spike just before each sensing window, which must not be averaged."""
-    path = folder / "schedule.json"
-    path.write_text(json.dumps(schedule))
-    rows = [(0.0, 0.0)]
-    for read in schedule["readouts"]:
-        level = -current_of(read)
-        rows += [(read["time"] - 30e-9, glitch), (read["time"] - 12e-9, level), (read["time"] + 1e-9, level)]
-    rows.append((schedule["stop"], 0.0))
-    (folder / "wave.txt").write_text("".join(f"{t:.12e} {v:.12e}\n" for t, v in rows))
-    return str(path)
-
-
-def test_sensed_mismatch_keeps_the_sign_and_needs_no_trim_record(run_folder):
-    schedule = move_program(["2u", "-2u", "0"])
-    errors = {2e-6: 10e-9, -2e-6: -6e-9}
-
-    def current(read):
-        return read["expected"] + (errors.get(round(read["expected"], 15), 0.0) if read["tag"] == "b" else 0.0)
-
-    path = write_sensed_run(run_folder, schedule, current, glitch=5e-6)
-    code, figures, error = run_script("measure_move.py", run_folder, path, "--mismatch", "--sense")
-    assert code == 0, error
-    assert figures["error_pos_pct"] == pytest.approx(0.5, abs=1e-4)
-    assert figures["error_neg_pct"] == pytest.approx(-0.3, abs=1e-4)
-    assert "iref_ua" not in figures
-
-
-def test_sensed_run_with_a_voltage_record_fails(run_folder):
-    schedule = move_program(["2u", "-2u", "0"])
-    path = write_run(run_folder, schedule, lambda read: read["expected"], extra=lambda time: [0.4])
-    code, _, error = run_script("measure_move.py", run_folder, path, "--mismatch", "--sense")
-    assert code == 1 and "sensed current" in error
-
-
-def test_sensed_run_without_a_record_fails(run_folder):
-    path = run_folder / "schedule.json"
-    path.write_text(json.dumps(move_program(["2u", "-2u", "0"])))
-    code, _, error = run_script("measure_move.py", run_folder, str(path), "--mismatch", "--sense")
-    assert code == 1 and "wave.txt" in error

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 import model_bench
-from apemeasure import MeasureError
+from apemeasure import MeasureError, sensed_readouts
 from conftest import ROOT
 
 FS = 2e-6
@@ -96,3 +96,30 @@ def test_bench_outside_signoff_fails():
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 1 and "SIGNOFF_DIR" in result.stderr
     assert " = " not in result.stdout
+
+
+# SENSED READOUT
+
+def test_sensed_read_is_minus_the_current_averaged_before_its_sample():
+    schedule = {"readouts": [{"tag": "a", "time": 1e-6}, {"tag": "b", "time": 2e-6}]}
+    # -0.5 uA flat over the window before the first sample, with a spike at 970 ns that lies outside it,
+    # and a ramp from +1 to +3 uA over the window before the second
+    times = [0.0, 0.97e-6, 0.985e-6, 1.001e-6, 1.99e-6, 2e-6, 2.1e-6]
+    sense = [0.0, 5e-6, -0.5e-6, -0.5e-6, 1e-6, 3e-6, 0.0]
+    reads = sensed_readouts(schedule, times, sense)
+    assert reads[0]["value"] == pytest.approx(0.5e-6, rel=1e-9)
+    assert reads[1]["value"] == pytest.approx(-2e-6, rel=1e-9)
+    assert reads[1]["tag"] == "b"
+
+
+def test_sensed_read_outside_the_record_fails():
+    schedule = {"readouts": [{"tag": "late", "time": 3e-6}]}
+    with pytest.raises(MeasureError, match="no record around the read late"):
+        sensed_readouts(schedule, [0.0, 2e-6], [0.0, 0.0])
+
+
+def test_bench_record_with_more_than_the_sensed_current_fails(tmp_path):
+    wave = tmp_path / "wave.txt"
+    wave.write_text("0 0 0 0.4\n1e-6 0 1e-6 0.4\n")
+    with pytest.raises(MeasureError, match="one saved current"):
+        model_bench.readouts({"readouts": []}, str(wave))
