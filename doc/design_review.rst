@@ -108,9 +108,9 @@ reason is given.
        shorted dummies dropped and parallel devices merged, ngspice uses KLU, the benches whose limits allow it
        run at reltol 3e-4, the planted fault is judged on the random program at five corners side by side, and
        the drawn blocks' configurations run beside the element's. The clean-clone run of b943e90 took 1430 s
-       and 2.96 CPU hours. The mismatch samples now run on the drawn blocks with the readout alone, and the model
-       fault is judged at tt. Not met: the clean-clone run of 59f50bf took 2913 s and 5.18 CPU hours on a
-       machine that runs the move bench at tt in 257 CPU s, where 193 s were noted before its reltol went to 3e-4.
+       and 2.96 CPU hours. The planted model fault is judged at tt alone. Not met: the clean-clone run of
+       db8767c took 3319 s and 6.20 CPU hours on a machine that runs the move bench at tt in 257 CPU s, where
+       193 s were noted before its reltol went to 3e-4.
      - ``.ci/run`` prints its own wall time and its children's CPU time.
    * - R1
      - An unchained read that resets the old half to vbn and keeps it on the bus adds that half's mismatch
@@ -274,7 +274,7 @@ reason is given.
        units.
      - medium
      - Open. No row covers it. The figure is printed and stated in the datasheet.
-     - ``mismatch`` prints ``mismatch.eighth_pos_pct`` (sigma 67.5% in the run of the drawn blocks alone).
+     - ``mismatch`` prints ``mismatch.eighth_pos_pct`` (sigma 55% of the 62.5 nA output).
    * - E4
      - The unchained read reads 1.43% FS at ss_cold on the extracted bank against 0.90% on the schematic.
      - high
@@ -305,7 +305,7 @@ reason is given.
      - The readout's transfer is far from straight (gain 0.116 to 0.148 V/uA, straight-line error up to
        4.7% FS at the hot corners), and every element figure rests on a per-run calibration.
      - medium
-     - Open. The model and mismatch benches sense the readout's current directly and need no calibration.
+     - Open. The model bench senses the readout's current directly and needs no calibration.
      - Not printed yet.
    * - Q1
      - Multiplier units at ten to thirteen times the area fail the gate's droop line at 70 C.

@@ -25,11 +25,11 @@ The design notes are in [doc/datasheet.md](doc/datasheet.md), the layout notes i
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on revision 59f50bf (SIGNOFF OPEN for the element,
+The figures below come from one clean-clone run of `.ci/run` on revision db8767c (SIGNOFF OPEN for the element,
 the multiplier and the register bank, all four planted faults caught). The element's benches simulate the
 register bank and the multiplier from their extracted layouts, with shorted dummies dropped and identical
-parallel transistors merged as LVS compares them, and every other block from its schematic. The model and
-mismatch benches run the same extracted bank and multiplier with the readout alone. Each row gives the worst over
+parallel transistors merged as LVS compares them, and every other block from its schematic. The model bench fits its terms on the same extracted bank and
+multiplier with the readout alone. Each row gives the worst over
 the corners it names (tt, ss_cold, ff_hot, sf_cold, fs_hot), with the range over the corners in brackets; the
 mismatch rows are the sigma of 30 fixed-seed samples at tt. The last two rows come from the drawn blocks' own
 configurations at tt, ss_cold and ff_hot. Rows marked open are on `signoff/pending` with their reasons.
@@ -42,8 +42,8 @@ configurations at tt, ss_cold and ff_hot. Rows marked open are on `signoff/pendi
 | Multiplier error at 1/8, inputs 25 to 100% FS, share of the ideal output | at most 2 % | 8.5107 % at ff_hot (1.6692 to 8.5107) | bank and multiplier extracted | open |
 | Stored value after a 250 ns write (coarse and fine steps) against a long write, worst FS step | at most 0.5 % FS | 0.68882 % FS at ss_cold (0.056325 to 0.68882) | bank and multiplier extracted | open |
 | Change of a held value over 5 us at 70 C | at most 2 % FS | 0.86777 % FS at ff_hot, 70 C (0.029357 to 0.86777) | bank and multiplier extracted | met |
-| Sigma of the two-step move error at +FS, offset included | at most 0.5 % FS | 0.25739 % FS at tt, sigma of 30 samples | bank and multiplier extracted, readout alone | met |
-| Sigma of the two-step move error at -FS, offset included | at most 0.5 % FS | 0.25178 % FS at tt, sigma of 30 samples | bank and multiplier extracted, readout alone | met |
+| Sigma of the two-step move error at +FS, offset included | at most 0.5 % FS | 0.31321 % FS at tt, sigma of 30 samples | bank and multiplier extracted | met |
+| Sigma of the two-step move error at -FS, offset included | at most 0.5 % FS | 0.2724 % FS at tt, sigma of 30 samples | bank and multiplier extracted | met |
 | Reference current after the start-up search, distance from the 4 uA target | at most 2 % | 1.0114 % at ss_cold (0.1086 to 1.0114) | schematic | met |
 | Reference current at the lowest trim code (30% under the 4 uA target) | at most 2.8 uA | 2.7786 uA at tt | schematic | met |
 | Reference current at the highest trim code (30% over the 4 uA target) | at least 5.2 uA | 5.2347 uA at tt | schematic | met |
@@ -71,17 +71,18 @@ configurations at tt, ss_cold and ff_hot. Rows marked open are on `signoff/pendi
 | Multiplier alone, 1/8 of a 25% FS write, share of the ideal output, offset included | at most 2 % | 13.364 % at ss_cold (10.302 to 13.364) | extracted ape_mult | open |
 | Register bank alone, one register written at +FS and at -FS with a fine half and read back, worst error of the read | at most 0.5 % FS | 0.69165 % FS at ss_cold (0.38127 to 0.69165) | extracted ape_regbank | open |
 
-The mismatch run also prints, without gating, the unchained move at +FS (sigma 0.151% FS) and a 1/8 multiply of
-a 25% FS input, whose error has a sigma of 67.5% of the 62.5 nA output: the units' current mismatch is not divided
+The mismatch run also prints, without gating, the unchained move at +FS (sigma 0.211% FS) and a 1/8 multiply of
+a 25% FS input, whose error has a sigma of 55% of the 62.5 nA output: the units' current mismatch is not divided
 down with the signal.
 
-That run took 2913 s of wall time on 8 cores and 5.18 CPU hours in its children (309 min user, 1.4 min system),
-well over the 30 minutes and 3 CPU hours that CI aims at. The element's benches took 2238 s, the three planted
-faults 638 s after them. Most of the excess is this machine: the move bench at tt took 257 CPU s alone here
-(`signoff sim` of 59f50bf), where the failure notes give 193 s for it on the extracted element before its reltol
-went to 3e-4, which saved 18 to 40% of the benches' CPU. The single runs of this CI sum to what it printed
-(multiply 4676 s over its five corners, whole circuit 3816 s, move 2237 s, hold 1647 s). This change added the model bench (624 s over five corners), the stock flow
-(104 s) and the model fault, and cut the mismatch run to 30 to 40 s a sample.
+That run took 3319 s of wall time on 8 cores and 6.20 CPU hours in its children (371 min user, 1.4 min system),
+well over the 30 minutes and 3 CPU hours that CI aims at. The element's benches took 2713 s and the three planted
+faults 571 s after them. Most of the excess is this machine: the move bench at tt took 257 CPU s alone here
+(`signoff sim` of 59f50bf, the same netlists), where the failure notes give 193 s for it on the extracted element
+before its reltol went to 3e-4, which saved 18 to 40% of the benches' CPU. The single runs of this CI sum to what
+it printed: multiply 5281 s over its five corners, whole circuit 3801 s, mismatch 3759 s over 30 samples, move
+2578 s, hold 1753 s, program 1314 s. This change added the model bench (666 s over five corners), the stock flow
+(115 s) and the model fault, which reruns the model bench once at tt.
 
 The sampled-noise estimate (`noise` bench, from .noise, not from a transient) is not run by sign-off, since no
 row uses it; run it with `signoff sim signoff/ape.toml noise`. The trim search's rounding at two code boundaries

@@ -267,10 +267,11 @@ J is read by a J source of the register geometry with its drain held at the bus 
 sign-off adds a 10 Tohm shunt on every node (ngspice's rshunt), because a held gate has no DC path but switch
 leakage. That is 40 fA at the memory Vgs, under 1% of the gate leakage at 70 C.
 
-The model and mismatch benches simulate the drawn bank and multiplier with the readout alone. Their ports are
-driven with the levels that the core's gating cells would make, J comes from a diode of the J source's geometry
-fed from a bench current, and the readout's current is sensed by a 0 V source in series with its input, so a
-read is a current averaged over the 10 ns before its sample and needs no calibration.
+The model bench simulates the drawn bank and multiplier with the readout alone, as a block simulation for the
+model's fit. Their ports are driven with the levels that the core's gating cells would make, J comes from a
+diode of the J source's geometry fed from a bench current, and the readout's current is sensed by a 0 V source
+in series with its input, so a read is a current averaged over the 10 ns before its sample and needs no
+calibration. Every row of the specification but the model's rests on the element's own benches.
 
 The search logic has benches of its own in Icarus. sar_bench (benches/sar_bench.sv) runs 882 searches against
 a real-number model of the reference, DAC and comparator: untrimmed references of 3.2, 4.0 and 5.1 uA,
@@ -302,10 +303,10 @@ never uses r1, which only its two-step sweep reads, so the model and the transis
 
 ## Results
 
-Every figure in this section comes from the clean-clone `.ci/run` of revision 59f50bf (SIGNOFF OPEN), unless it
+Every figure in this section comes from the clean-clone `.ci/run` of revision db8767c (SIGNOFF OPEN), unless it
 names another run. The element's benches simulate the register bank and the multiplier from their extracted
-layouts and every other block from its schematic. The model and mismatch benches run the same extracted blocks
-with the readout alone (see Verification). "Model" marks a figure of the behavioural model, fitted at the same
+layouts and every other block from its schematic. The model bench runs the same extracted blocks with the
+readout alone (see Verification). "Model" marks a figure of the behavioural model, fitted at the same
 corner.
 
 | Row | Limit | Figure, worst (range over the corners) | From |
@@ -314,7 +315,7 @@ corner.
 | Multiplier error at 1/2, 1/4, 1/8 | 2% | 5.89%, 5.79%, 8.51% worst (see the multiplier's table) | extracted, open |
 | Write settling in 250 ns | 0.5% FS | 0.69% FS at ss_cold (0.056 to 0.69) | extracted, open |
 | Hold droop over 5 us at 70 C | 2% FS | 0.87% FS at ff_hot (0.029 to 0.87) | extracted |
-| Move sigma at +FS and -FS, 30 samples at tt | 0.5% FS | 0.257 and 0.252% FS | extracted, readout alone |
+| Move sigma at +FS and -FS, 30 samples at tt | 0.5% FS | 0.313 and 0.272% FS | extracted |
 | Reference after the search | 2% | 1.01% at ss_cold (0.11 to 1.01) | schematic |
 | DAC at codes 0 and 31, largest step | 2.8 uA, 5.2 uA, 2% | 2.779 uA, 5.235 uA, 1.99% at tt | schematic |
 | Power over a move sequence | 60 uW | 47.4 uW at tt | extracted |
@@ -383,7 +384,7 @@ the coarse part is corrected, so about 4 nA (0.2% FS) rms is left, and an unchai
 ### Plots
 
 The plots are made by `make plots` (scripts/plot_datasheet.py) from the run folders of the clean-clone run of
-59f50bf. Each names its run folder, corners and netlists in its caption line.
+db8767c. Each names its run folder, corners and netlists in its caption line.
 
 | Plot | Bench | Contents |
 |---|---|---|
@@ -399,7 +400,7 @@ The layouts are in doc/layout.md.
 
 ## Further figures
 
-Unless a row names its own run, these come from the same `.ci/run` as the results above (revision 59f50bf),
+Unless a row names its own run, these come from the same `.ci/run` as the results above (revision db8767c),
 with the register bank and the multiplier extracted and every other block from its schematic. The limits are
 not the specification's unless named.
 

@@ -566,21 +566,20 @@ it went down to 1 um and 2 um, which loads the bus less. The whole-circuit bench
 still pulls the bus down 108 to 117 mV, since the diodes are left at 2 uA; no program of the benches does that.
 
 **Sign-off over its CPU budget again with the model, the flow and the logic.** The model bench takes about
-115 CPU s a corner, the stock flow about 100 s, and a planted fault on the model row reruns that row's bench.
-With the clean-clone run of b943e90 at 2.96 CPU hours that would have been about 3.5. Fix: the mismatch samples
-run on the drawn bank and multiplier with the readout alone (the model bench's fixture, J from a diode of the J
-source's geometry), and sense the readout's current in series with its input instead of calibrating vout. A
-sample then needs no reference start-up and no probes, and took 40 CPU s against 91 s (30 samples at tt,
-eight at once, `signoff sim` of c849a6a). The sigma at +FS and -FS read 0.257 and 0.252% FS, against 0.313 and
-0.272% FS on the element in the run of b943e90, and the unchained move at +FS 0.151% against 0.211%. The
-difference was not traced; the block run leaves out the reference's, the DAC's and the logic's mismatch and the
-readout's calibration between probes. The 1/8 multiply's sigma read 67.5% of its output against 55%.
-Not fixed: the clean-clone run of 59f50bf still took 2913 s and 5.18 CPU hours, because this machine runs the
-same decks far more slowly. The move bench at tt took 257 CPU s alone (`signoff sim` of 59f50bf) against the
-193 s noted above before its reltol went to 3e-4, and the CI's single runs sum to what it printed: multiply
-4676 s over five corners, whole circuit 3816 s, move 2237 s, hold 1647 s, program 1340 s, mismatch 1030 s,
-recovery 715 s, model 624 s, settle 561 s. The multiply bench, the largest, is rewritten with the multiplier's
-budget; the core's control logic, about half of the element's transistors, is the other lever.
+125 CPU s a corner, the stock flow about 100 s, and the planted model fault reruns the model bench once at tt.
+Tried: the mismatch samples on the drawn bank and multiplier with the readout alone (the model bench's fixture),
+sensing the readout's current instead of calibrating vout. A sample then needed no reference start-up and no
+probes and took 30 to 40 CPU s against about 100 s, and the sigma at +FS and -FS read 0.257 and 0.252% FS
+(clean-clone run of 59f50bf) against 0.313 and 0.272% FS on the element. Not kept: in that fixture a bench
+current into a diode stands in for the reference and the DAC, and the bench's own sources for the core's
+gating cells, which a row of the specification may not rest on. The mismatch run is on the element again.
+Not fixed: the clean-clone run of db8767c took 3319 s and 6.20 CPU hours (59f50bf, with the mismatch on the
+blocks alone, 2913 s and 5.18 CPU hours), because this machine runs the same decks far more slowly. The move bench at tt took 257 CPU s alone (`signoff sim` of 59f50bf) against the 193 s
+noted above before its reltol went to 3e-4, and the single runs of db8767c's CI sum to what it printed:
+multiply 5281 s over five corners, whole circuit 3801 s, mismatch 3759 s over 30 samples, move 2578 s, hold
+1753 s, program 1314 s, recovery 675 s, model 666 s, settle 637 s. Per simulated microsecond the element costs about 11 CPU s and the
+drawn blocks alone about 2.5, so the core's gating cells and the bias blocks take most of it. The multiply bench,
+the largest, is rewritten with the multiplier's budget, and the core's control logic is the other lever.
 
 ## Model
 
