@@ -91,12 +91,13 @@ def gauss_newton(predict, data, count, scale):
     data = numpy.asarray(data)
     parameters = numpy.zeros(count)
     for _ in range(20):
-        residual = data - predict(parameters * scale)
+        base = predict(parameters * scale)
+        residual = data - base
         jacobian = numpy.empty((len(data), count))
         for index in range(count):
             step = numpy.zeros(count)
             step[index] = 1e-6
-            jacobian[:, index] = (predict((parameters + step) * scale) - predict(parameters * scale)) / 1e-6
+            jacobian[:, index] = (predict((parameters + step) * scale) - base) / 1e-6
         if numpy.linalg.matrix_rank(jacobian) < count:
             raise MeasureError("the fit's inputs do not separate its terms")
         change, *_ = numpy.linalg.lstsq(jacobian, residual, rcond=None)
