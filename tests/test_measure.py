@@ -206,6 +206,50 @@ def test_multiply_fails_on_an_idle_case_without_its_output(run_folder):
     assert "no idle_eighth read" in error
 
 
+def first_write_multiply_program(inputs):
+    """The multiply bench's layout: the source written again before every mul, one factor a write."""
+    text = PROBES + "clear\n"
+    for factor, tag in [(2, "half"), (4, "quarter"), (8, "eighth")]:
+        for value in inputs:
+            text += (f"in r0 {value} new=b\nread r0 old=b tag=a\nmul r0 old=b\nmread {factor} -> r1 new=a\n"
+                     f"read r1 old=a tag={tag}\nmprobe {factor} tag=probe_{tag}\n")
+    return compile_text(text)
+
+
+@pytest.mark.parametrize("worst", [5e-7, -2e-6])
+def test_multiply_per_factor_writes_give_each_input_its_own_error(run_folder, worst):
+    schedule = first_write_multiply_program(["-2u", "500n", "-500n", "2u", "0"])
+    inputs = []
+
+    def current(read):
+        if read["tag"] == "a":
+            inputs.append(read["expected"])
+        if read["tag"] == "eighth" and abs(inputs[-1] - worst) < 1e-12:
+            return read["expected"] - 2e-9
+        if read["tag"] == "probe_half":
+            return read["expected"] + 1e-9
+        return read["expected"]
+
+    code, figures, _ = run_script("measure_multiply.py", run_folder, write_run(run_folder, schedule, current))
+    assert code == 0
+    label = "p500" if worst > 0 else "m2000"
+    assert figures[f"eighth_error_na_{label}"] == pytest.approx(-2.0, abs=1e-3)
+    other = "m2000" if worst > 0 else "p500"
+    assert figures[f"eighth_error_na_{other}"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["error_eighth_pct"] == pytest.approx(100 * 2e-9 / abs(worst / 8), rel=1e-3)
+    assert figures["probe_half_error_na_p500"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["half_error_na_zero"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_multiply_fails_when_one_input_misses_a_factor(run_folder):
+    schedule = first_write_multiply_program(["500n", "-500n", "0"])
+    dropped = [read for read in schedule["readouts"] if read["tag"] == "quarter"][1]
+    schedule["readouts"] = [read for read in schedule["readouts"] if read is not dropped]
+    code, _, error = run_script("measure_multiply.py", run_folder, write_run(run_folder, schedule, lambda read: read["expected"]))
+    assert code == 1
+    assert "has no quarter read" in error
+
+
 # HOLD
 
 def hold_program():
