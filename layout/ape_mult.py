@@ -15,15 +15,20 @@ GATE_N = {"w": "1u", "l": "0.13u", "ng": 1}         # MGN
 GATE_P = {"w": "1u", "l": "0.13u", "ng": 1}         # MGP
 HALF_N = {"w": "0.5u", "l": "0.13u", "ng": 1}       # MGND, MSN
 HALF_P = {"w": "0.5u", "l": "0.13u", "ng": 1}       # MGPD, MSP
-BIAS_N = {"w": "0.15u", "l": "2u", "ng": 1}         # MBB, MBC1, MBC2
-BIAS_P = {"w": "1u", "l": "4u", "ng": 1}            # MBA, MBD1, MBD2
-BIAS_RES = {"w": "0.5u", "l": "60u", "b": 0}        # RB
+BIAS_N = {"w": "0.15u", "l": "2u", "ng": 1}         # MBG, MBC1..MBC4, MBB..MBB4
+BIAS_P = {"w": "1u", "l": "4u", "ng": 1}            # MBD1..MBD4, MBA..MBA4, MBF
+BIAS_RES = {"w": "1u", "l": "50u", "b": 0}          # RB
+# The bias rows from the left: vbm's diode and its four sinks, then vcm's four diodes; vbm's four pMOS diodes,
+# vcm's four feeds, then the feed of vbm's diode
+BIAS_N_ROW = ["vnm2_diode"] + ["vbm_sink"] * 4 + ["vnm_diode"] * 4
+BIAS_P_ROW = ["vbm_diode"] * 4 + ["vcm_feed"] * 4 + ["vnm2_feed"]
 DUMP_SOURCE = {"w": "4u", "l": "2u", "ng": 4}       # MDJ1, MDJ2
 DUMP_SOURCES = 2
 DUMP_DIODE = {"w": "1u", "l": "1u", "ng": 1}        # MDD1, MDD2
 DUMP_DIODES = 2
 CAP = {"w": "16.3u", "l": "16.3u"}                  # CM
 PTAP = {"w": "0.78u", "l": "0.78u"}
+PTAP_SIZE = 0.78
 NTAP = {"w": "1u", "l": "1u"}                       # 1 um for NBL.a
 
 # COMMON-CENTROID ARRAY
@@ -316,67 +321,98 @@ def main(path):
     track_to("dump", dump_y, switch_columns[0], straps["dump"] + 0.3, WIRE, "dump")
 
     # BIAS BRANCH
-    # The nMOS mirror sits on the dump diodes' vss track, the pMOS diodes and MBA on a free stretch of the second
+    # The nMOS mirror sits on the dump diodes' vss track, the pMOS diodes and feeds on a free stretch of the second
     # pMOS row, and the resistor stands outside the well on the right, from vnm at the bottom to vcm at the top.
+    # vnm2 comes down beside the resistor in Metal3 and runs under the nMOS row to its diode.
     x = straps["menb"] + 1.5
     bias_n = []
-    for _ in range(3):
+    for k, _ in enumerate(BIAS_N_ROW):
         device = block.pcell("nmos", x, diode_y, **BIAS_N)
         bias_n.append(device)
         x = device.active[2] + 0.9
+        if k == 4:
+            # a substrate tap mid-row, so no device is 20 um from one (LU.b)
+            block.pcell("ptap1", x, vss_y_diode - 0.39, **PTAP)
+            block.via(x + 0.39, vss_y_diode, top_pad=False)
+            x += PTAP_SIZE + 0.9
     block.hwire("Metal2", vss_y_diode, straps["vss_right"], x + 0.8, WIRE)
     block.pcell("ptap1", x + 0.2, vss_y_diode - 0.39, **PTAP)
     block.via(x + 0.59, vss_y_diode, top_pad=False)
     vbm_y = n_bottom - 0.4
+    vnm2_low_y = vbm_y - WIRE_PITCH
     pads = [block.gate_contact(device, "top") for device in bias_n]
     vnm_y = pads[0][1]
-    for k, (device, pad) in enumerate(zip(bias_n, pads)):
+    for role, device, pad in zip(BIAS_N_ROW, bias_n, pads):
         block.drop(device.strip_x(0), device.strip(0)[1] + 0.05, vss_y_diode)
         block.via(pad[0], pad[1], top_pad=False)
-        if k == 0:
+        if role == "vbm_sink":
+            block.drop(device.strip_x(1), device.strip(1)[1] + 0.05, vbm_y)
+        else:
             block.vwire("Metal1", device.strip_x(1), device.strip(1)[3] - 0.1, pad[1] + 0.16, 0.16)
             block.hwire("Metal1", pad[1], pad[0], device.strip_x(1) + 0.08, 0.32)
-        else:
-            block.drop(device.strip_x(1), device.strip(1)[1] + 0.05, vbm_y)
-    track_to("vbm", vbm_y, straps["vbm"] - 0.3, bias_n[-1].strip_x(1) + 0.3, WIRE, "vbm")
-    bias_right = straps["vdd"] + 1.0 + 3 * (block.outline("pmos", **BIAS_P)[2] + 1.0)
+    sinks = [k for k, role in enumerate(BIAS_N_ROW) if role == "vbm_sink"]
+    vnm_diodes = [k for k, role in enumerate(BIAS_N_ROW) if role == "vnm_diode"]
+    track_to("vbm", vbm_y, straps["vbm"] - 0.3, bias_n[sinks[-1]].strip_x(1) + 0.3, WIRE, "vbm")
+    block.hwire("Metal2", vnm_y, pads[0][0] - 0.3, pads[sinks[-1]][0] + 0.3, WIRE)
+    vnm2_diode = bias_n[BIAS_N_ROW.index("vnm2_diode")]
+    block.drop(vnm2_diode.strip_x(1), vnm2_diode.strip(1)[1] + 0.05, vnm2_low_y)
+    bias_right = straps["vdd"] + 1.0 + len(BIAS_P_ROW) * (block.outline("pmos", **BIAS_P)[2] + 1.0) + 2 * 2.0
     resistor_x = max(x, bias_right) + 3.0
     resistor = block.pcell("rhigh", resistor_x, diode_y - 1.0, **BIAS_RES)
     bottom, top = sorted(resistor.strips, key=lambda box: box[1])
     centre = lambda box: ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     block.drop(centre(bottom)[0], centre(bottom)[1], vnm_y)
-    block.hwire("Metal2", vnm_y, pads[0][0] - 0.3, centre(bottom)[0] + 0.3, WIRE)
+    block.hwire("Metal2", vnm_y, pads[vnm_diodes[0]][0] - 0.3, centre(bottom)[0] + 0.3, WIRE)
+    vnm2_x = resistor_x - 1.5
+    block.hwire("Metal2", vnm2_low_y, vnm2_diode.strip_x(1) - 0.3, vnm2_x + 0.2, WIRE)
+    block.via(vnm2_x, vnm2_low_y, "Metal2", "Metal3", bottom_pad=False)
 
     row_y = p_origin(2, 0)[1]
     x = straps["vdd"] + 1.0
     bias_p = []
-    for _ in range(3):
+    for k, _ in enumerate(BIAS_P_ROW):
         device = block.pcell("pmos", x, row_y, **BIAS_P)
         bias_p.append(device)
         x = device.active[2] + 1.0
+        if k in (3, len(BIAS_P_ROW) - 1):
+            # well taps after the vbm diodes and at the row's end, so no device is 20 um from one (LU.a)
+            block.pcell("ntap1", x, row_y + p_track_y["vdd"] - 0.5, **NTAP)
+            block.via(x + 0.5, row_y + p_track_y["vdd"], top_pad=False)
+            x += 1.0 + 1.0
     block.hwire("Metal2", row_y + p_track_y["vdd"], straps["vdd"], x, WIRE)
     block.box("NWell", well_right - 1.0, row_y + p_track_y["vdd"] - 1.0, x + 0.5, row_y + gate_y + 0.8)
     pads = [block.gate_contact(device, "top") for device in bias_p]
-    for k, (device, pad) in enumerate(zip(bias_p, pads)):
+    vcm_y = row_y + p_track_y["pw"]
+    vnm2_y = row_y + p_track_y["ph"]
+    for role, device, pad in zip(BIAS_P_ROW, bias_p, pads):
         block.drop(device.strip_x(0), row_y, row_y + p_track_y["vdd"])
         block.via(pad[0], pad[1], top_pad=False)
-        if k < 2:
+        if role == "vbm_diode":
             block.vwire("Metal1", device.strip_x(1), device.strip(1)[3] - 0.1, pad[1] + 0.16, 0.16)
             block.hwire("Metal1", pad[1], pad[0], device.strip_x(1) + 0.08, 0.32)
-    block.hwire("Metal2", row_y + gate_y, p_right, pads[1][0] + 0.3, WIRE)
-    block.hwire("Metal2", row_y + gate_y, pads[2][0] - 0.3, x + 1.0, WIRE)
+        elif role == "vcm_feed":
+            block.drop(device.strip_x(1), row_y, vcm_y)
+        else:
+            block.drop(device.strip_x(1), row_y, vnm2_y)
+    diodes = [k for k, role in enumerate(BIAS_P_ROW) if role == "vbm_diode"]
+    feeds = [k for k, role in enumerate(BIAS_P_ROW) if role == "vcm_feed"]
+    block.hwire("Metal2", row_y + gate_y, p_right, pads[diodes[-1]][0] + 0.3, WIRE)
+    block.hwire("Metal2", row_y + gate_y, pads[feeds[0]][0] - 0.3, x + 1.0, WIRE)
     block.label("Metal2", x + 0.8, row_y + gate_y, "vbp")
-    vcm_y = row_y + p_track_y["pw"]
-    block.drop(bias_p[2].strip_x(1), row_y, vcm_y)
+    first_feed = bias_p[feeds[0]]
     top_x, top_y = centre(top)
-    block.hwire("Metal2", vcm_y, bias_p[2].strip_x(1) - 0.3, top_x + 0.2, WIRE)
+    block.hwire("Metal2", vcm_y, first_feed.strip_x(1) - 0.3, top_x + 0.2, TRACK)
     block.via(top_x, top_y)
     block.vwire("Metal2", top_x, min(top_y, vcm_y) - 0.2, max(top_y, vcm_y) + 0.15, WIRE)
-    link_x = bias_p[2].strip_x(1) + 1.0
+    link_x = first_feed.strip_x(1) + 1.0
     block.via(link_x, vcm_y, "Metal2", "Metal4", bottom_pad=False)
     block.hwire("Metal4", vcm_y, straps["vcm"] - 0.2, link_x + 0.2, WIRE)
     block.via(straps["vcm"], vcm_y, "Metal3", "Metal4", top_pad=False)
     reach["vcm"].append(vcm_y)
+    vnm2_feed = bias_p[BIAS_P_ROW.index("vnm2_feed")]
+    block.hwire("Metal2", vnm2_y, vnm2_feed.strip_x(1) - 0.3, vnm2_x + 0.2, TRACK)
+    block.via(vnm2_x, vnm2_y, "Metal2", "Metal3", bottom_pad=False)
+    block.vwire("Metal3", vnm2_x, vnm2_low_y - 0.2, vnm2_y + 0.2, WIRE)
 
     # GATE SWITCH, DUMMIES, PRESET AND CAPACITOR
     # The gate switch sits under the left end of the array, next to the gm strap, so the held gate never runs

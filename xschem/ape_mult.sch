@@ -427,28 +427,28 @@ C {lab_pin.sym} 20 3770 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} -20 3800 0 0 {name=l302 lab=vbp}
 C {lab_pin.sym} 20 3830 0 0 {name=l303 lab=vcm}
 C {lab_pin.sym} 20 3800 0 0 {name=l304 lab=vdd}
-T {J/8 from vbp, the unit geometry; always on} 45 3755 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 3900 0 0 {name=RB w=0.5e-6 l=60e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {MBA to MBA4: J/8 each from vbp in the unit geometry, J/2 in all; always on. Four times the current of one unit, with RB a quarter, keeps vcm's level and gives its node a quarter of the impedance, so the kicks of the fifteen cascodes' sources on it settle within the write} 45 3705 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 3900 0 0 {name=RB w=1e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 3870 0 0 {name=l305 lab=vcm}
 C {lab_pin.sym} 200 3930 0 0 {name=l306 lab=vnm}
-T {about 0.1 V at J/8: vcm holds the unit drains near 0.2 V, where the unit is saturated and the cascode still is at the lowest write bus} 245 3885 0 0 0.2 0.2 {}
+T {about 0.15 V at J/2: vcm holds the unit drains near 0.25 V at tt, as high as the cascode allows at the lowest write bus; 65 mV lower, the units at +FS read in triode at ff, 70 C (static line)} 245 3885 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 4100 0 0 {name=MBB l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 4070 0 0 {name=l307 lab=vnm}
 C {lab_pin.sym} 180 4100 0 0 {name=l308 lab=vnm}
 C {lab_pin.sym} 220 4130 0 0 {name=l309 lab=vss}
 C {lab_pin.sym} 220 4100 0 0 {name=l310 lab=vss}
-T {unit replica diode, so vcm tracks the unit Vgs} 245 4135 0 0 0.2 0.2 {}
+T {MBB to MBB4: unit replica diodes at J/8 each, so vcm tracks the unit Vgs} 245 4135 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 4100 0 0 {name=MBC1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 4070 0 0 {name=l311 lab=vbm}
-C {lab_pin.sym} 380 4100 0 0 {name=l312 lab=vnm}
+C {lab_pin.sym} 380 4100 0 0 {name=l312 lab=vnm2}
 C {lab_pin.sym} 420 4130 0 0 {name=l313 lab=vss}
 C {lab_pin.sym} 420 4100 0 0 {name=l314 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4100 0 0 {name=MBC2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4070 0 0 {name=l315 lab=vbm}
-C {lab_pin.sym} 580 4100 0 0 {name=l316 lab=vnm}
+C {lab_pin.sym} 580 4100 0 0 {name=l316 lab=vnm2}
 C {lab_pin.sym} 620 4130 0 0 {name=l317 lab=vss}
 C {lab_pin.sym} 620 4100 0 0 {name=l318 lab=vss}
-T {two unit replicas: J/4 into the vbm diodes} 445 4135 0 0 0.2 0.2 {}
+T {MBC1 to MBC4: unit replicas on vnm2, J/2 into the vbm diodes; on vnm, vcm's kicks moved vbm by 0.8 to 1.4 mV between a write's end and its read} 445 4165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3800 0 0 {name=MBD1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 3770 0 0 {name=l319 lab=vdd}
 C {lab_pin.sym} 380 3800 0 0 {name=l320 lab=vbm}
@@ -459,7 +459,68 @@ C {lab_pin.sym} 620 3770 0 0 {name=l323 lab=vdd}
 C {lab_pin.sym} 580 3800 0 0 {name=l324 lab=vbm}
 C {lab_pin.sym} 620 3830 0 0 {name=l325 lab=vbm}
 C {lab_pin.sym} 620 3800 0 0 {name=l326 lab=vdd}
-T {vbm diodes, two units at J/8 each: twice the unit gm, so vbm recovers from the enable within the instruction ahead of the write} 445 3755 0 0 0.2 0.2 {}
+T {MBD1 to MBD4: vbm diodes, four units at J/8 each: four times the unit gm, so vbm recovers from the enable and from the drains' kicks within the write} 445 3755 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3800 0 0 {name=MBA2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3770 0 0 {name=l901 lab=vdd}
+C {lab_pin.sym} 780 3800 0 0 {name=l902 lab=vbp}
+C {lab_pin.sym} 820 3830 0 0 {name=l903 lab=vcm}
+C {lab_pin.sym} 820 3800 0 0 {name=l904 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4100 0 0 {name=MBB2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 4070 0 0 {name=l905 lab=vnm}
+C {lab_pin.sym} 780 4100 0 0 {name=l906 lab=vnm}
+C {lab_pin.sym} 820 4130 0 0 {name=l907 lab=vss}
+C {lab_pin.sym} 820 4100 0 0 {name=l908 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3800 0 0 {name=MBA3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3770 0 0 {name=l909 lab=vdd}
+C {lab_pin.sym} 980 3800 0 0 {name=l910 lab=vbp}
+C {lab_pin.sym} 1020 3830 0 0 {name=l911 lab=vcm}
+C {lab_pin.sym} 1020 3800 0 0 {name=l912 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4100 0 0 {name=MBB3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 4070 0 0 {name=l913 lab=vnm}
+C {lab_pin.sym} 980 4100 0 0 {name=l914 lab=vnm}
+C {lab_pin.sym} 1020 4130 0 0 {name=l915 lab=vss}
+C {lab_pin.sym} 1020 4100 0 0 {name=l916 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3800 0 0 {name=MBA4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3770 0 0 {name=l917 lab=vdd}
+C {lab_pin.sym} 1180 3800 0 0 {name=l918 lab=vbp}
+C {lab_pin.sym} 1220 3830 0 0 {name=l919 lab=vcm}
+C {lab_pin.sym} 1220 3800 0 0 {name=l920 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4100 0 0 {name=MBB4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4070 0 0 {name=l921 lab=vnm}
+C {lab_pin.sym} 1180 4100 0 0 {name=l922 lab=vnm}
+C {lab_pin.sym} 1220 4130 0 0 {name=l923 lab=vss}
+C {lab_pin.sym} 1220 4100 0 0 {name=l924 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3800 0 0 {name=MBD3 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3770 0 0 {name=l925 lab=vdd}
+C {lab_pin.sym} 1380 3800 0 0 {name=l926 lab=vbm}
+C {lab_pin.sym} 1420 3830 0 0 {name=l927 lab=vbm}
+C {lab_pin.sym} 1420 3800 0 0 {name=l928 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4100 0 0 {name=MBC3 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 4070 0 0 {name=l929 lab=vbm}
+C {lab_pin.sym} 1380 4100 0 0 {name=l930 lab=vnm2}
+C {lab_pin.sym} 1420 4130 0 0 {name=l931 lab=vss}
+C {lab_pin.sym} 1420 4100 0 0 {name=l932 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3800 0 0 {name=MBD4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3770 0 0 {name=l933 lab=vdd}
+C {lab_pin.sym} 1580 3800 0 0 {name=l934 lab=vbm}
+C {lab_pin.sym} 1620 3830 0 0 {name=l935 lab=vbm}
+C {lab_pin.sym} 1620 3800 0 0 {name=l936 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 4100 0 0 {name=MBC4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 4070 0 0 {name=l937 lab=vbm}
+C {lab_pin.sym} 1580 4100 0 0 {name=l938 lab=vnm2}
+C {lab_pin.sym} 1620 4130 0 0 {name=l939 lab=vss}
+C {lab_pin.sym} 1620 4100 0 0 {name=l940 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3800 0 0 {name=MBF l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3770 0 0 {name=l941 lab=vdd}
+C {lab_pin.sym} 1780 3800 0 0 {name=l942 lab=vbp}
+C {lab_pin.sym} 1820 3830 0 0 {name=l943 lab=vnm2}
+C {lab_pin.sym} 1820 3800 0 0 {name=l944 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4100 0 0 {name=MBG l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 4070 0 0 {name=l945 lab=vnm2}
+C {lab_pin.sym} 1780 4100 0 0 {name=l946 lab=vnm2}
+C {lab_pin.sym} 1820 4130 0 0 {name=l947 lab=vss}
+C {lab_pin.sym} 1820 4100 0 0 {name=l948 lab=vss}
+T {MBF and MBG: vbm's mirror gets its own J/8 feed and diode, so nothing that moves vcm and vnm reaches the unit sources' gate} 1845 3955 0 0 0.2 0.2 {}
 T {GATE} 0 4300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4400 0 0 {name=MGN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4370 0 0 {name=l327 lab=gm}
