@@ -260,21 +260,32 @@ reason is given.
        uncascoded pMOS source) against a write bus up to 80 mV from the read level reads negative inputs 2.5
        to 3.1% short at ff, 70 C.
      - high
-     - Open. The change waits for a budget measured line by line in the multiplier's own bench.
-     - The three locked multiplier rows, on ``signoff/pending``. The model bench prints each group's fitted
-       gain (``model.mult_gain_*_pct``, -4.7 to -7.3% over the corners).
+     - Partly fixed. The multiplier's own bench measures the static line into the readout's level and into a
+       register's coarse-step level. vcm was raised 65 mV, which took the line at 1/2 of +FS into a register at
+       tt from 15.3 to 7.5 nA; at ff_hot it is still the largest line (25 nA), with the units at +FS near triode
+       under a 0.34 V read level. Lower output conductance without a level shift at zero input was not found
+       (pMOS cascodes a group, wider units: doc/failures.md, Multiplier budget).
+     - ``mult_budget`` prints ``*_static_na`` and ``*_conductance_ns_unit``; the three locked multiplier rows, on
+       ``signoff/pending``.
    * - E2
      - The multiplier's history. A write after the opposite full scale reads 3.7 to 9.2% short, because vbm,
        the unit sources' gate, is kicked by the step and is still recovering at the read.
      - high
-     - Open, as E1.
-     - Multiplier rows; ``multiply`` at every corner.
+     - Fixed in the multiplier: vbm's sinks mirror a diode of their own, vcm's branch carries four times the
+       current over a quarter of the resistance, and vbm has four diodes. The bias line fell from 24 to 46 nA
+       to at most 0.65 nA at 1/2 of FS, and from 3.7 to 7.5 nA to 0.13 nA at 1/8 of 25% FS. The multiply bench
+       takes every factor from a first write after a step of the opposite sign. At ss_cold the multiplier's
+       own row still reads 4.14%, with the write ringing (doc/failures.md).
+     - ``mult_budget`` (``*_bias_na``, ``*_write_na``, ``*_vbm_end_to_read_mv``); ``mult_eighth``;
+       ``multiply`` at every corner.
    * - E3
      - The 1/8 read of a 25% FS input varies by 51 to 55% of its output over mismatch, with minimum-width
        units.
      - medium
-     - Open. No row covers it. The figure is printed and stated in the datasheet.
-     - ``mismatch`` prints ``mismatch.eighth_pos_pct`` (sigma 55% of the 62.5 nA output).
+     - Not fixed. No row covers it. The units stay at 0.3 um2: twice the width moved the write level 43 mV
+       under the read level, and four times the area doubled the step and droop lines at ff_hot (Q1). The
+       figure is printed and stated in the datasheet with the unit area.
+     - ``mismatch`` prints ``mismatch.eighth_pos_pct``.
    * - E4
      - The unchained read reads 1.43% FS at ss_cold on the extracted bank against 0.90% on the schematic.
      - high
@@ -310,25 +321,27 @@ reason is given.
    * - Q1
      - Multiplier units at ten to thirteen times the area fail the gate's droop line at 70 C.
      - high
-     - Units are sized from the settling and droop bounds together when the multiplier is changed.
-     - Multiplier rows at ff_hot.
+     - Units at four times the area (W=0.3u L=4u) were run through the whole budget: the step and droop lines
+       grew two to three times at ff_hot (1/8 of 25% FS at 4.4%), so the units stay at W=0.15u L=2u.
+     - ``mult_budget`` (``*_droop_na``, ``*_step_na``) at ff_hot; multiplier rows at ff_hot.
    * - Q2
      - A static line that holds every group node at one read level measures no drain shift between write and
        read.
      - high
-     - The multiplier's static line reads into the readout's level and into a register's coarse-step level.
-     - Not built yet.
+     - The multiplier's static line reads into the readout's level and into a register's coarse-step level,
+       the latter the level a memory on J takes with the group's own current.
+     - ``mult_budget`` prints ``*_readout_static_na`` and ``*_register_static_na``.
    * - Q3
      - An amplifier from the bus to the multiplier's gate closes a loop over two high-impedance nodes.
      - high
-     - Not taken. If it is, one node is made low-impedance and the loop gets a phase-margin bench.
-     - None needed yet.
+     - Not taken: no change here adds a loop from the bus to the gate.
+     - None needed.
    * - Q4
      - A multiply whose source is read unchained adds k times the source's coarse error.
      - medium
-     - Open for the multiply bench, which does not yet rewrite its source before each ``mul``. The model
-       carries both cases, and its Sobel program reads the pixel chained in its first ``mul`` and unchained in
-       the two after it.
+     - Fixed in the multiply bench: the source is written again before each ``mul``, y_A comes from that
+       write and the ``mul`` reads it chained. The model carries both cases, and its Sobel program reads the
+       pixel chained in its first ``mul`` and unchained in the two after it.
      - ``multiply``; ``model.sobel_rms_pct``.
    * - Q5
      - An offset-cancelling sequence doubles the offset if the product and the zero pass are simply summed.

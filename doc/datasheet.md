@@ -63,23 +63,165 @@ holds the drain.
 
 ### Multiplier
 
-Fifteen nMOS units (W=0.15u L=2u, memory density at J/8) share one gate with 0.4 pF, each with its own
-degenerated pMOS source (W=1u L=4u over 0.2 V of rhigh) and its own cascode. Eight units write, and groups of 4,
-2 and 1 read, for 1/2, 1/4 and 1/8. The write uses the whole 230 ns window and has no fine step. The gate switch is
-a 1 um transmission gate with half-size dummies on the opposite phases, which keeps the write loop damped at
-ss, 1.08 V and 0 C. Groups that are not selected sit on a dump diode near the bus voltage, so every unit stays
-saturated.
+Fifteen nMOS units (W=0.15u L=2u, 0.3 um2 of gate each, memory density at J/8) share one gate with 0.4 pF, each
+with its own pMOS source (W=1u L=4u at J/8 from vbm) and its own cascode (W=2u L=1u on vcm). Eight units write,
+and groups of 4, 2 and 1 read, for 1/2, 1/4 and 1/8. The write uses the whole 230 ns window and has no fine step.
+The gate switch is a 1 um transmission gate with half-size dummies on the opposite phases. Groups that are not
+selected sit on a dump diode near the bus voltage, so every unit stays saturated.
 
 The multiplier is on only inside a multiply sequence. The men input cuts every unit and the dump at their
-drains, and only the multiplier's bias branch stays on. That branch takes J/8 from vbp and makes the units' gate
-bias vbm (1 uA) and the cascode bias vcm, so the enable edges reach neither the registers' J nor their vcn. A
-latch in the core presets the gate from men rising until the first write of the sequence, joining it to the write
-group on the dump, so no write starts from a gate that leakage has moved. The program compiler raises men one
-instruction ahead of each `mul` and lowers it at the end of the last multiplier read that follows.
+drains, and only the multiplier's bias branch stays on (4.5 uA). vcm comes from four J/8 feeds from vbp through
+RB (50 um of 1 um rhigh) into four unit replica diodes, so its node has a quarter of the impedance that one feed
+gave it. vbm is four pMOS diodes at J/8 each, whose sinks mirror a diode of their own (vnm2, fed by one more J/8
+feed), so the cascodes' kicks on vcm never reach the unit sources' gate. A latch in the core presets the gate from
+men rising until the first write of the sequence, joining it to the write group on the dump, so no write starts
+from a gate that leakage has moved. The program compiler raises men one instruction ahead of each `mul` and lowers
+it at the end of the last multiplier read that follows.
 
-Every multiply in the benches writes the multiplier afresh before each factor (`mul` then `mread`), so a read is
-never more than 500 ns after its write. `mprobe K` reads the multiplier's group K straight into the readout, with
-no destination register.
+Every multiply in the multiply bench writes its source again before each `mul`, with the sign opposite to the
+write before it, takes y_A from that write and reads the source chained, so every factor is judged on a first
+write after a large step. `mprobe K` reads the multiplier's group K straight into the readout, with no
+destination register.
+
+#### Error budget
+
+The multiplier's own bench (`mult_budget`, on its extracted layout) prints the lines of the plan's Method table
+for 1/2 of +-FS and 1/8 of +-25% FS. Each write follows the opposite full scale 1 us earlier, with men on between
+them (so no preset comes between), or a repeat of the same value. The read goes into a bus held at the readout's
+level (the memory's Vgs at J) or at a register's coarse-step level (the level a memory on J takes with the
+group's current). Figures are in nA of delivered current against -k X, positive where a positive input's output
+falls short; the lines add up to the total within the unexplained line.
+
+Before the change (`signoff sim signoff/ape_mult.toml mult_budget` of revision 1c99326):
+
+| Line at tt (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
+|---|---|---|---|---|---|---|---|
+| Static transfer | 8.98 | 12.61 | -2.40 | 8.98 | 0.61 | 0.08 | 0.61 |
+| Write settling and history | 6.21 | 5.93 | -12.30 | -1.64 | 1.27 | -1.58 | -0.18 |
+| Gate step at the opening | 9.57 | 10.68 | -2.00 | 10.21 | 0.73 | 0.17 | 0.82 |
+| vbm and vcm, write to read | 25.02 | 23.88 | -24.01 | -0.89 | 3.71 | -3.99 | -0.29 |
+| Gate droop to the read | -3.94 | -3.95 | 1.08 | -3.96 | -0.08 | 0.13 | -0.07 |
+| Read against its .op | -0.34 | -0.27 | 0.16 | -0.36 | -0.03 | 0.09 | -0.04 |
+| Unexplained | -0.06 | -0.05 | -0.21 | 0.01 | -0.02 | -0.00 | -0.00 |
+| Total (nA) | 45.43 | 48.85 | -39.68 | 12.36 | 6.18 | -5.10 | 0.85 |
+| Error (% of output) | 4.54 | 4.88 | 3.97 | 1.24 | 9.89 | 8.16 | 1.36 |
+| vbm, write's end to read (mV) | -1.37 | -1.31 | 1.30 | 0.05 | -0.81 | 0.87 | 0.06 |
+
+| Line at ss_cold (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
+|---|---|---|---|---|---|---|---|
+| Static transfer | -0.08 | 1.47 | 0.78 | -0.08 | -0.73 | 0.98 | -0.73 |
+| Write settling and history | 0.54 | -0.56 | -23.12 | -5.82 | 1.52 | -1.77 | 1.08 |
+| Gate step at the opening | 6.34 | 7.41 | -0.42 | 6.51 | 0.65 | 0.47 | 0.75 |
+| vbm and vcm, write to read | 46.38 | 44.55 | -38.68 | 2.78 | 7.49 | -4.55 | 0.54 |
+| Gate droop to the read | -1.30 | -1.31 | 0.62 | -1.15 | -0.01 | 0.13 | 0.02 |
+| Read against its .op | -0.17 | -0.18 | -0.09 | -0.18 | -0.16 | 0.17 | -0.17 |
+| Unexplained | -0.30 | -0.29 | -0.81 | 0.00 | -0.07 | -0.00 | -0.01 |
+| Total (nA) | 51.41 | 51.10 | -61.72 | 2.06 | 8.70 | -4.58 | 1.48 |
+| Error (% of output) | 5.14 | 5.11 | 6.17 | 0.21 | 13.91 | 7.33 | 2.37 |
+| vbm, write's end to read (mV) | -2.52 | -2.42 | 2.08 | -0.16 | -1.63 | 0.98 | -0.11 |
+
+| Line at ff_hot (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
+|---|---|---|---|---|---|---|---|
+| Static transfer | 24.73 | 35.91 | -6.42 | 24.73 | 0.88 | -0.65 | 0.88 |
+| Write settling and history | 6.66 | 6.19 | -12.31 | -2.19 | 1.54 | -1.73 | -0.15 |
+| Gate step at the opening | 9.83 | 10.75 | -3.29 | 10.49 | 0.62 | -0.15 | 0.71 |
+| vbm and vcm, write to read | 27.46 | 25.85 | -23.65 | -1.60 | 4.09 | -4.34 | -0.31 |
+| Gate droop to the read | -3.96 | -3.94 | 1.63 | -3.96 | -0.01 | 0.36 | -0.01 |
+| Read against its .op | -0.34 | -0.25 | 0.17 | -0.37 | 0.01 | 0.13 | -0.00 |
+| Unexplained | 0.06 | 0.06 | -0.17 | 0.01 | -0.00 | -0.00 | 0.00 |
+| Total (nA) | 64.44 | 74.57 | -44.02 | 27.10 | 7.12 | -6.39 | 1.12 |
+| Error (% of output) | 6.44 | 7.46 | 4.40 | 2.71 | 11.38 | 10.23 | 1.80 |
+| vbm, write's end to read (mV) | -1.58 | -1.50 | 1.33 | 0.07 | -0.93 | 0.98 | 0.07 |
+
+After the change (the same command on revision 7823994):
+
+| Line at tt (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
+|---|---|---|---|---|---|---|---|
+| Static transfer | 5.16 | 7.47 | -2.85 | 5.16 | 0.47 | 0.06 | 0.47 |
+| Write settling and history | -0.07 | -0.06 | -0.49 | 0.07 | -0.02 | 0.05 | 0.01 |
+| Gate step at the opening | 7.82 | 8.97 | -2.45 | 7.81 | 0.71 | 0.09 | 0.70 |
+| vbm and vcm, write to read | -0.12 | -0.11 | 0.07 | 0.03 | -0.02 | 0.03 | 0.01 |
+| Gate droop to the read | -1.65 | -1.62 | 0.94 | -1.65 | 0.01 | 0.11 | 0.01 |
+| Read against its .op | 0.01 | 0.01 | -0.00 | 0.01 | 0.00 | 0.00 | 0.00 |
+| Unexplained | -0.01 | -0.02 | 0.01 | -0.01 | -0.00 | -0.00 | -0.00 |
+| Total (nA) | 11.14 | 14.65 | -4.77 | 11.42 | 1.15 | 0.34 | 1.21 |
+| Error (% of output) | 1.11 | 1.47 | 0.48 | 1.14 | 1.84 | 0.54 | 1.94 |
+| vbm, write's end to read (mV) | 0.01 | 0.01 | -0.00 | -0.00 | 0.00 | -0.01 | -0.00 |
+
+| Line at ss_cold (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
+|---|---|---|---|---|---|---|---|
+| Static transfer | -0.13 | 1.55 | 0.73 | -0.13 | -0.77 | 0.94 | -0.77 |
+| Write settling and history | -4.52 | -5.27 | 2.15 | -4.75 | -0.69 | 0.05 | 0.46 |
+| Gate step at the opening | 6.70 | 7.76 | -1.32 | 6.33 | 0.77 | 0.35 | 0.75 |
+| vbm and vcm, write to read | -0.61 | -0.65 | 0.42 | -0.28 | -0.13 | 0.05 | 0.02 |
+| Gate droop to the read | -0.79 | -0.79 | 0.52 | -0.80 | 0.03 | 0.10 | 0.04 |
+| Read against its .op | 0.01 | 0.01 | 0.00 | 0.01 | -0.06 | 0.00 | -0.06 |
+| Unexplained | -0.00 | -0.00 | -0.01 | -0.00 | 0.00 | -0.00 | -0.00 |
+| Total (nA) | 0.65 | 2.61 | 2.50 | 0.38 | -0.85 | 1.50 | 0.44 |
+| Error (% of output) | 0.07 | 0.26 | 0.25 | 0.04 | 1.36 | 2.40 | 0.70 |
+| vbm, write's end to read (mV) | 0.03 | 0.04 | -0.02 | 0.01 | 0.03 | -0.01 | -0.01 |
+
+| Line at ff_hot (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
+|---|---|---|---|---|---|---|---|
+| Static transfer | 14.73 | 24.94 | -7.81 | 14.73 | 0.37 | -0.63 | 0.37 |
+| Write settling and history | -0.05 | -0.02 | -1.33 | 0.21 | -0.03 | 0.02 | 0.01 |
+| Gate step at the opening | 9.30 | 10.32 | -3.66 | 9.27 | 0.58 | -0.20 | 0.57 |
+| vbm and vcm, write to read | -0.15 | -0.13 | 0.02 | 0.04 | -0.03 | 0.02 | 0.00 |
+| Gate droop to the read | -2.83 | -2.75 | 1.28 | -2.82 | 0.08 | 0.25 | 0.08 |
+| Read against its .op | 0.02 | 0.02 | -0.00 | 0.02 | 0.00 | 0.00 | 0.00 |
+| Unexplained | 0.00 | 0.00 | 0.01 | -0.00 | -0.00 | -0.00 | -0.00 |
+| Total (nA) | 21.02 | 32.38 | -11.50 | 21.45 | 0.98 | -0.54 | 1.05 |
+| Error (% of output) | 2.10 | 3.24 | 1.15 | 2.14 | 1.57 | 0.86 | 1.68 |
+| vbm, write's end to read (mV) | 0.01 | 0.01 | -0.00 | -0.00 | 0.01 | -0.01 | -0.00 |
+
+The change was chosen from the first tables, where vbm's move between the write's end and the read was the
+largest line at every corner; doc/failures.md (Multiplier budget) has the attempts with their lines. The static
+line now leads. It follows the level shift between the write bus and the read level (up to 111 mV into a
+register at ss_cold) through the groups' output conductance (10 to 111 nS a unit), and at ff_hot the units at
++FS sit near triode under the 0.34 V read level. The gate step comes second and is wiring: on the schematic it is
+0.03 nA at 1/8 at ss_cold.
+
+#### Input by input in the element
+
+The multiply bench on the element, with both blocks extracted (`signoff sim signoff/ape.toml multiply` of
+revision 7823994), error in nA against k y_A for each input, into register r1 and by `mprobe` (which reads like a
+register holding -k A, hence the opposite sign):
+
+| Input, tt | 1/2, register | 1/2, mprobe | 1/4, register | 1/4, mprobe | 1/8, register | 1/8, mprobe |
+|---|---|---|---|---|---|---|
+| -2 uA | 19.48 | -19.77 | 9.19 | -9.06 | 4.38 | -4.35 |
+| -1.5 uA | 16.60 | -16.02 | 7.67 | -7.49 | 3.63 | -3.70 |
+| -1 uA | 13.57 | -12.56 | 6.09 | -6.04 | 2.73 | -3.06 |
+| -0.5 uA | 10.46 | -9.24 | 4.37 | -4.63 | 1.87 | -2.44 |
+| 0 | 7.10 | -5.92 | 2.68 | -3.17 | 0.98 | -1.79 |
+| +0.5 uA | 3.59 | -2.64 | 0.86 | -1.68 | 0.03 | -1.10 |
+| +1 uA | -0.39 | 0.80 | -1.01 | -0.13 | -0.96 | -0.38 |
+| +1.5 uA | -4.58 | 4.20 | -3.12 | 1.56 | -2.01 | 0.41 |
+| +2 uA | -9.06 | 7.96 | -5.28 | 3.29 | -3.12 | 1.22 |
+| Worst, % of the output | 4.22 | 3.72 | 3.53 | 3.73 | 3.02 | 3.93 |
+
+| Input, ff_hot | 1/2, register | 1/2, mprobe | 1/4, register | 1/4, mprobe | 1/8, register | 1/8, mprobe |
+|---|---|---|---|---|---|---|
+| -2 uA | 31.76 | -36.53 | 16.62 | -16.76 | 9.36 | -8.62 |
+| -1.5 uA | 24.51 | -26.63 | 13.22 | -12.76 | 7.55 | -6.82 |
+| -1 uA | 18.48 | -17.71 | 9.71 | -8.91 | 5.70 | -5.07 |
+| -0.5 uA | 12.44 | -10.11 | 6.59 | -5.57 | 4.10 | -3.51 |
+| 0 | 6.81 | -3.68 | 3.67 | -2.68 | 2.45 | -2.16 |
+| +0.5 uA | 1.46 | 1.87 | 0.91 | -0.03 | 1.18 | -0.91 |
+| +1 uA | -4.13 | 7.35 | -1.86 | 2.54 | -0.26 | 0.35 |
+| +1.5 uA | -10.43 | 12.44 | -5.07 | 5.36 | -1.85 | 1.73 |
+| +2 uA | -18.08 | 19.88 | -8.75 | 8.68 | -3.74 | 3.36 |
+| Worst, % of the output | 5.05 | 4.10 | 5.35 | 4.52 | 6.66 | 5.70 |
+
+Every factor reads short by about 1.45% of its output at tt with an offset at zero input, into the register and by
+`mprobe` alike, so the destination adds little. The multiplier alone is short by 0.7 to 0.8% at tt; the rest of
+the element's shortfall is not traced (doc/failures.md).
+
+#### Mismatch
+
+The 1/8 read of a 25% FS input varies by MISMATCH_SIGMA of its 62.5 nA output over 30 samples at tt (mismatch
+run of MISMATCH_RUN), with units of 0.3 um2. A unit carries J/8 of bias, whose mismatch against its pMOS source
+the 1/8 read carries in full while the signal is divided by eight. No row of the specification covers it.
 
 ### Flag
 

@@ -108,7 +108,8 @@ and 3.8% at tt, 5.5, 3.8 and 1.2% at ss_cold), so the write's own settling is no
 units' current to halve the write bus swing (attempt 8) halved the probe's error at 1/8 at ff_hot (6.0 to 3.1%)
 but not the rows, so it was not kept. Not fixed yet: the
 likeliest cause is the source register, whose delivered current keeps moving with the write bus after a large
-step (see the gain error above).
+step (see the gain error above). The multiplier's budget later put it on vbm, which vcm's kicks moved between the write's end
+and the read (Multiplier budget).
 
 Attempts at the three multiplier rows, from the multiply bench (errors at 1/2, 1/4 and 1/8 in %, offset
 included). A shortened program keeps the idle case and the inputs 25% and +-100% FS and zero.
@@ -465,6 +466,73 @@ own threshold mismatch against its pMOS source moves its current by several per 
 carries in full while the signal is divided by eight. Not fixed: holding it to 2% would take a unit mismatch near
 0.1%, far beyond any unit area here, so the array would need a per-element calibration of the multiplier's
 offset, which the plan does not have.
+
+## Multiplier budget
+
+The multiplier's own bench prints its error line by line (`mult_budget`; Architecture, Multiplier, Method):
+the write on a bench current and its `.op`, then the read of one group into a bus held at the readout's level
+(the memory's Vgs at J) or at a register's coarse-step level, with the write following the opposite full scale
+1 us earlier and men held on between them, so no preset comes between the two writes. The lines add up to the
+total within 0.9 nA on the landed multiplier and 0.02 nA after the change. All figures below are of the multiplier alone on its extracted layout, in nA of
+delivered current against -k X (positive is short for a positive input), worst over tt, ss_cold and ff_hot.
+
+**vbm moved between a write's end and its read, through vcm.** On the landed multiplier (revision 1c99326) the
+largest line at every corner was vbm and vcm between the write's end and the read's sample: 24 to 46 nA at 1/2 of
+FS and 3.7 to 7.5 nA at 1/8 of 25% FS, out of totals of 45 to 64 nA and 6.2 to 8.7 nA (4.5 to 7.5% and 9.9 to
+13.9%). vbm moved 0.8 to 2.5 mV. With vcm forced to its `.op` value in a copy, vbm moved 0.08 mV: vbm's sinks
+took their gate from vnm, at the foot of vcm's resistor, and the fifteen cascodes' sources kick vcm by up to 24 mV
+at each write (16 mV at ss_cold after the change below). Fix: vbm's sinks have their own feed and diode (vnm2),
+vcm's branch carries four times the current over a quarter of the resistance, and vbm has four diodes instead of
+two. The bias line fell to at most 0.65 nA at 1/2 of FS and 0.13 nA at 1/8, and the write line (the gate
+chasing vbm) to at most 5.3 and 0.69 nA. Standing current of the bias branch: 4.5 uA, from 1.5 uA.
+
+| Attempt | Change, and the line that chose it | 1/2 of FS, worst | 1/8 of 25% FS, worst | Largest line left |
+|---|---|---|---|---|
+| 0 | Landed (1c99326) | 7.46% (ff_hot, register) | 13.9% (ss_cold) | bias, 46 nA at 1/2, ss_cold |
+| 1 | vbm's sinks on their own diode (bias line; extracted copy) | 3.78% (ff_hot) | 4.49% (ss_cold) | static, 36 nA at 1/2, ff_hot |
+| 2 | Attempt 1 and vcm's branch at 4x, vbm's diodes at 2x (bias line left at ss_cold; drawn) | 4.77% (tt, register) | 3.09% (tt) | static, 40 nA at 1/2; vcm 12 mV lower with the 2 um resistor |
+| 3 | vcm raised 65 mV, RB 50 um at 1 um (static line; drawn, 7823994) | 3.24% (ff_hot, register) | 2.40% (ss_cold) | static, 25 nA at 1/2, ff_hot; 0.94 nA at 1/8, ss_cold |
+
+The static line then leads at every corner. It follows the level shift between the write bus and the read level
+(up to 111 mV into a register at ss_cold) through the groups' output conductance (10 to 111 nS a unit). At
+ff_hot and +FS the units sit in triode under a 0.34 V read level (a 25 mV rise of their drains adds 7% to their
+current), so raising vcm helped until the cascode of the write group lost its headroom at the lowest write bus:
+from the landed 0.498 V at tt the static line at 1/2 of +FS into a register fell from 15.3 to 7.1 nA at
+0.585 V and rose again above it, and 0.563 V (RB 50 um at 1 um) was kept. The gate step at the opening comes
+second (0.7 nA at 1/8, 9 to 10 nA at 1/2). It too follows the bus shift after the opening, 0.1 nA per mV at 1/2,
+and it is wiring: on the schematic it is 0.03 nA at 1/8 at ss_cold against 0.78 nA extracted, where the bus and
+the write group's node couple 0.98 and 0.40 fF into the gate.
+
+Trials on extracted copies, each with the whole budget, that were not kept:
+
+| Change | 1/2 of FS, worst | 1/8 of 25% FS, worst | Why not |
+|---|---|---|---|
+| 0.8 pF on the gate, on attempt 2 | 4.44% | 3.10% | step halved, but the write at ss_cold no longer settles (write line 2 nA at 1/8) |
+| 0.8 pF and a gate switch of twice the width, on attempt 3 | 3.19% | 2.49% | no better at the worst corner |
+| A pMOS cascode a group (ideal gate bias) and 0.8 pF, on attempt 2 | 3.99% | 5.72% | group cascodes of 4 to 0.5 um put 2 to 3.4 nA of ratio error on 1/8 |
+| Units W=0.3u L=2u, on attempt 2 | 2.04% | 4.51% | the write level near zero input falls 43 mV under the read level at tt, -2.3 nA at 1/8 at ss_cold |
+| Units W=0.3u L=2u and 0.8 pF | 2.02% | 4.24% | as above |
+| Units W=0.3u L=4u, four times the gate area, on attempt 2 | 4.52% | 4.44% | step and droop lines grow two to three times at ff_hot |
+
+**The write rings at ss_cold.** The multiplier's own row (`mult_eighth`, the 25% FS write right after the -FS
+one, with the bus held at the write's own level) reads 0.58% at tt and 0.68% at ff_hot after attempt 3, from
+10.3 and 11.7%, but 4.14% at ss_cold (65.1 nA for 62.5). In that run the gate overshoots its final value by 8 mV
+while the write group's cascodes pull vcm down 16 mV, and it still moves 0.45 mV in the last 40 ns of the write:
+the write loop closes over the bus (0.3 pF) and the gate behind the gate switch, whose resistance is highest at
+ss, 1.08 V. A gate switch of twice the width read 3.14% on a copy and three times 3.12%; 0.25 and 0.5 pF on vcm
+read 3.29 and 3.46%. Not traced further and not fixed. The budget's write line shows less (0.69 nA at 1/8 at
+ss_cold); its history write stands 1 us ahead of the measured one, where this row's stands 0.5 us ahead.
+
+**The element reads more than the multiplier alone.** With attempt 3 the multiply bench (`signoff sim` of
+7823994, both blocks extracted) reads 4.22, 3.53 and 3.02% at tt, 3.58, 4.54 and 5.49% at ss_cold and 5.05,
+5.35 and 6.66% at ff_hot, against 4.58, 3.80 and 3.65% at tt and 5.87, 4.60 and 4.42% at ss_cold on the landed
+multiplier with the same bench. Read input by input, every factor is short by about 1.45% of its output at tt
+with an offset at zero input, in the register and by `mprobe` alike, so the destination adds little. The
+multiplier alone is short by 0.7 to 0.8% and its zero input delivers 2.7 nA at 1/2 and 0.67 nA at 1/8 (a trial
+of the budget bench at zero input), where the element's probe reads 5.9 and 1.8 nA. The other half of the gain
+and offset is not traced; the source register's output conductance over the write bus (an estimate of 0.2% at
+most from the register's 25 to 75 nS) does not cover it, and the core's preset release and the readout's calibration are not
+checked yet.
 
 ## Run time
 
