@@ -45,6 +45,8 @@ def input_errors(found, tag, factor, sign=1.0):
     rows = []
     for group in found:
         if tag in group:
+            if any(value == group["input"] for value, _ in rows):
+                raise MeasureError(f"input {group['input']:g} A is read twice at {tag}")
             rows.append((group["input"], group[tag] - sign * factor * group["a"]))
     if not rows:
         raise MeasureError(f"no {tag} read")
