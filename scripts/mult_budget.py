@@ -2,8 +2,8 @@
 """The multiplier's error budget, line by line, on the netlist that signoff gives (Architecture, Multiplier, Method).
 
 Each case writes an input X into the write group from a bench current and reads one group into a bus held at
-a read level: the readout's (the memory's Vgs at J) or a register's coarse-step level (the memory's Vgs at J
-plus the delivered current). The read's error against -k X splits into
+a read level: the readout's (the memory's Vgs at J) or a register's coarse-step level (the Vgs of a memory that
+carries J and the delivered current). The read's error against -k X splits into
 
     static    .op of the write, then the gate, vbm and vcm held at their write values and the group read alone
     write     the write's end state against that .op: gm_k (gate - op) + s_bm (vbm - op) + s_cm (vcm - op)
@@ -40,7 +40,6 @@ CASES = {
 LEVELS = ("readout", "register")
 # (history, level) pairs that each case runs as a transient
 RUNS = (("opposite", "readout"), ("opposite", "register"), ("repeat", "readout"))
-LINES = ("static", "write", "step", "bias", "droop", "read")
 STEP_GATE = 1e-3
 STEP_LEVEL = 10e-3
 
@@ -149,7 +148,8 @@ def tran_controls(factor, vdd):
     writes = [T_HISTORY, T_WRITE]
     on_bus = [(t + GROUP_ON_BUS[0], t + GROUP_ON_BUS[1]) for t in writes]
     switch = [(t + WRITE_SWITCH[0], t + WRITE_SWITCH[1]) for t in writes]
-    read = [(T_HISTORY + INSTRUCTION, T_HISTORY + 2 * INSTRUCTION), (T_READ, T_STOP + 10)]
+    # A group reads in the first half of its mread, as the destination's connect window lasts
+    read = [(start + GROUP_ON_BUS[0], start + GROUP_ON_BUS[1]) for start in (T_HISTORY + INSTRUCTION, T_READ)]
     # The bus is held at the read level except while the write group is on it
     hold = [(1000.0, T_HISTORY - 1), (T_HISTORY + GROUP_ON_BUS[1] + 3, T_WRITE - 1),
             (T_WRITE + GROUP_ON_BUS[1] + 3, T_STOP + 10)]

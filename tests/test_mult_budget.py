@@ -57,6 +57,21 @@ def test_every_group_reads_after_its_write():
     assert mult_budget.SAMPLE[1] <= mult_budget.T_STOP
 
 
+def test_the_read_group_is_on_the_bus_through_its_sample_and_off_at_the_write():
+    controls = mult_budget.tran_controls(8, 1.2)
+    line = [text for text in controls.split("\n") if text.startswith("Vse se ")][0]
+    points = [(float(time.rstrip("n")), float(value)) for time, value in
+              zip(line.split("pwl(")[1].rstrip(")").split()[0::2], line.split("pwl(")[1].rstrip(")").split()[1::2])]
+
+    def level(at):
+        before = [value for time, value in points if time <= at]
+        return before[-1]
+
+    assert level(mult_budget.SAMPLE[0]) == 1.2 and level(mult_budget.SAMPLE[1]) == 1.2
+    assert level(mult_budget.T_WRITE + 100) == 0.0
+    assert level(mult_budget.T_HISTORY + mult_budget.INSTRUCTION + 100) == 1.2
+
+
 def test_parse_values_skips_other_lines_and_need_fails_on_a_missing_one():
     values = mult_budget.parse_values("Doing analysis\nhalf_pos_gate_op = 4.7e-01\ngarbled = \nx = 1e-3\n")
     assert values == {"half_pos_gate_op": 0.47, "x": 1e-3}
