@@ -264,7 +264,7 @@ reason is given.
        register's coarse-step level. vcm was raised 65 mV, which took the line at 1/2 of +FS into a register at
        tt from 15.3 to 7.5 nA; at ff_hot it is still the largest line (25 nA), with the units at +FS near triode
        under a 0.34 V read level. Lower output conductance without a level shift at zero input was not found
-       (pMOS cascodes a group, wider units: doc/failures.md, Multiplier budget).
+       (pMOS cascodes a group, wider units: Design failures, Multiplier budget).
      - ``mult_budget`` prints ``*_static_na`` and ``*_conductance_ns_unit``; the three locked multiplier rows, on
        ``signoff/pending``.
    * - E2
@@ -275,7 +275,7 @@ reason is given.
        current over a quarter of the resistance, and vbm has four diodes. The bias line fell from 24 to 46 nA
        to at most 0.65 nA at 1/2 of FS, and from 3.7 to 7.5 nA to 0.13 nA at 1/8 of 25% FS. The multiply bench
        takes every factor from a first write after a step of the opposite sign. At ss_cold the multiplier's
-       own row still reads 4.14%, with the write ringing (doc/failures.md).
+       own row still reads 4.14%, with the write ringing (Design failures, Multiplier budget).
      - ``mult_budget`` (``*_bias_na``, ``*_write_na``, ``*_vbm_end_to_read_mv``); ``mult_eighth``;
        ``multiply`` at every corner.
    * - E3

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The multiplier's error budget, line by line, on the netlist that signoff gives (Architecture, Multiplier, Method).
+"""The multiplier's error budget, line by line, on the netlist that signoff gives (APE architecture, Multiplier,
+Method).
 
 Each case writes an input X into the write group from a bench current and reads one group into a bus held at
 a read level: the readout's (the memory's Vgs at J) or a register's coarse-step level (the Vgs of a memory that
@@ -338,7 +339,8 @@ def measure(folder, header, netlist, vdd):
                                                        "vbm_read", "vcm_read", "bus_read", "sense_read"], run)
             values["current"] = -values.pop("sense_read")
             tran[run] = values
-    deck = OP_DECK.format(common=common, vdd=vdd, controls=controls, script="\n".join(op_same_script(tran, levels, vdd)))
+    deck = OP_DECK.format(common=common, vdd=vdd, controls=controls,
+                          script="\n".join(op_same_script(tran, levels, vdd)))
     same = ngspice(folder, "op_same", deck)
     return writes, levels, statics, tran, same
 
@@ -359,7 +361,8 @@ def report(writes, levels, statics, tran, same):
         for level in LEVELS:
             static, sens, conductance = sensitivities(statics, f"{name}_{level}")
             figure(f"{name}_{level}_level_v", levels[f"{name}_level_{level}"])
-            figure(f"{name}_{level}_level_shift_mv", (levels[f"{name}_level_{level}"] - writes[f"{name}_write_bus"]) * 1e3)
+            shift = levels[f"{name}_level_{level}"] - writes[f"{name}_write_bus"]
+            figure(f"{name}_{level}_level_shift_mv", shift * 1e3)
             figure(f"{name}_{level}_static_na", (static - ideal) * 1e9)
             figure(f"{name}_{level}_conductance_ns_unit", abs(conductance) / UNITS[factor] * 1e9)
         for history, level in RUNS:

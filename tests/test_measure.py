@@ -243,7 +243,8 @@ def test_multiply_per_factor_writes_give_each_input_its_own_error(run_folder, wo
 
 def test_multiply_fails_when_an_input_repeats_at_a_factor(run_folder):
     schedule = first_write_multiply_program(["500n", "500n", "0"])
-    code, _, error = run_script("measure_multiply.py", run_folder, write_run(run_folder, schedule, lambda read: read["expected"]))
+    path = write_run(run_folder, schedule, lambda read: read["expected"])
+    code, _, error = run_script("measure_multiply.py", run_folder, path)
     assert code == 1
     assert "read twice" in error
 
@@ -252,7 +253,8 @@ def test_multiply_fails_when_one_input_misses_a_factor(run_folder):
     schedule = first_write_multiply_program(["500n", "-500n", "0"])
     dropped = [read for read in schedule["readouts"] if read["tag"] == "quarter"][1]
     schedule["readouts"] = [read for read in schedule["readouts"] if read is not dropped]
-    code, _, error = run_script("measure_multiply.py", run_folder, write_run(run_folder, schedule, lambda read: read["expected"]))
+    path = write_run(run_folder, schedule, lambda read: read["expected"])
+    code, _, error = run_script("measure_multiply.py", run_folder, path)
     assert code == 1
     assert "has no quarter read" in error
 

@@ -90,7 +90,7 @@ for 1/2 of +-FS and 1/8 of +-25% FS. Each write follows the opposite full scale 
 them (so no preset comes between), or a repeat of the same value. The read goes into a bus held at the readout's
 level (the memory's Vgs at J) or at a register's coarse-step level (the level a memory on J takes with the
 group's current). Figures are in nA of delivered current against -k X, positive where a positive input's output
-falls short; the lines add up to the total within the unexplained line.
+falls short; what the lines leave of the total is the unexplained line.
 
 Before the change (`signoff sim signoff/ape_mult.toml mult_budget` of revision 1c99326):
 
@@ -175,7 +175,7 @@ After the change (the same command on revision 7823994):
 | vbm, write's end to read (mV) | 0.01 | 0.01 | -0.00 | -0.00 | 0.01 | -0.01 | -0.00 |
 
 The change was chosen from the first tables, where vbm's move between the write's end and the read was the
-largest line at every corner; doc/failures.md (Multiplier budget) has the attempts with their lines. The static
+largest line at every corner; Design failures, Multiplier budget, has the attempts with their lines. The static
 line now leads. It follows the level shift between the write bus and the read level (up to 111 mV into a
 register at ss_cold) through the groups' output conductance (10 to 111 nS a unit), and at ff_hot the units at
 +FS sit near triode under the 0.34 V read level. The gate step comes second and is wiring: on the schematic it is
@@ -215,7 +215,7 @@ register holding -k A, hence the opposite sign):
 
 Every factor reads short by about 1.45% of its output at tt with an offset at zero input, into the register and by
 `mprobe` alike, so the destination adds little. The multiplier alone is short by 0.7 to 0.8% at tt; the rest of
-the element's shortfall is not traced (doc/failures.md).
+the element's shortfall is not traced (Design failures, Multiplier budget).
 
 #### Mismatch
 

@@ -469,7 +469,7 @@ offset, which the plan does not have.
 
 ## Multiplier budget
 
-The multiplier's own bench prints its error line by line (`mult_budget`; Architecture, Multiplier, Method):
+The multiplier's own bench prints its error line by line (`mult_budget`; APE architecture, Multiplier, Method):
 the write on a bench current and its `.op`, then the read of one group into a bus held at the readout's level
 (the memory's Vgs at J) or at a register's coarse-step level, with the write following the opposite full scale
 1 us earlier and men held on between them, so no preset comes between the two writes. The lines add up to the
