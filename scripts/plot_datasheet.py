@@ -193,7 +193,7 @@ def multiply_series(root, programs):
         found = groups(reads, calibration(reads), optional=PROBES)
         for tag, factor in FACTORS.items():
             series[tag][corner] = sorted((group["input"] * 1e6, factor_errors([group], tag, factor))
-                                         for group in found if group["input"] != 0.0)
+                                         for group in found if group["input"] != 0.0 and tag in group)
     return source, series
 
 

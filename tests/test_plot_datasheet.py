@@ -80,6 +80,28 @@ def test_move_plot_is_written(move_runs, tmp_path):
     assert path.stat().st_size < 100_000
 
 
+# MULTIPLY
+
+def test_multiply_series_takes_each_factor_from_its_own_write(tmp_path):
+    text = PROBES + "clear\n"
+    for factor, tag in [(2, "half"), (4, "quarter"), (8, "eighth")]:
+        for value in ["-2u", "500n", "0"]:
+            text += (f"in r0 {value} new=b\nread r0 old=b tag=a\nmul r0 old=b\nmread {factor} -> r1 new=a\n"
+                     f"read r1 old=a tag={tag}\nmprobe {factor} tag=probe_{tag}\n")
+    schedule = compile_text(text)
+    programs = tmp_path / "programs"
+    programs.mkdir()
+    (programs / "multiply.json").write_text(json.dumps(schedule))
+    folder = tmp_path / "ape" / "spec" / "multiply" / "tt"
+    folder.mkdir(parents=True)
+    # 1/8 reads 2% high at every input, the other factors exact
+    write_run(folder, schedule, lambda read: read["expected"] * (1.02 if read["tag"] == "eighth" else 1.0))
+    _, series = plot_datasheet.multiply_series(str(tmp_path / "ape"), str(programs))
+    assert [x for x, _ in series["eighth"]["tt"]] == pytest.approx([-2.0, 0.5])
+    assert [e for _, e in series["eighth"]["tt"]] == pytest.approx([2.0, 2.0], abs=1e-3)
+    assert [e for _, e in series["half"]["tt"]] == pytest.approx([0.0, 0.0], abs=1e-3)
+
+
 def test_missing_run_folder_fails(tmp_path):
     result = run_plots(tmp_path / "absent", tmp_path, tmp_path / "plots")
     assert result.returncode != 0
