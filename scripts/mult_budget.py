@@ -352,8 +352,18 @@ def sensitivities(statics, prefix):
     return base[f"{prefix}_static"], sens, conductance
 
 
+def worst_by_factor(errors):
+    """The largest error in % of each factor, from (factor, error) pairs."""
+    worst = {}
+    for factor, error in errors:
+        worst[factor] = max(error, worst.get(factor, error))
+    return worst
+
+
 def report(writes, levels, statics, tran, same):
-    """Print every line in nA, with the group's output conductance a unit and the write's bias nodes."""
+    """Print every line in nA, with the group's output conductance a unit and the write's bias nodes, then the
+    worst error of each factor over its cases."""
+    errors = []
     for name, (value, factor, _) in CASES.items():
         ideal = -value / factor
         write_op = {node: writes[f"{name}_{node}_op"] for node in ("gate", "vbm", "vcm")}
@@ -373,11 +383,16 @@ def report(writes, levels, statics, tran, same):
             lines = budget(ideal, static, sens, write_op, tran[run], same[f"{run}_same"])
             for line, amount in lines.items():
                 figure(f"{run}_{line}_na", amount * 1e9)
-            figure(f"{run}_error_pct", 100.0 * abs(lines["total"]) / abs(ideal))
+            error = 100.0 * abs(lines["total"]) / abs(ideal)
+            figure(f"{run}_error_pct", error)
+            errors.append((factor, error))
             figure(f"{run}_gate_end_to_op_mv", (tran[run]["gate_end"] - write_op["gate"]) * 1e3)
             figure(f"{run}_vbm_end_to_op_mv", (tran[run]["vbm_end"] - write_op["vbm"]) * 1e3)
             figure(f"{run}_vbm_end_to_read_mv", (tran[run]["vbm_read"] - tran[run]["vbm_end"]) * 1e3)
             figure(f"{run}_vcm_end_to_read_mv", (tran[run]["vcm_read"] - tran[run]["vcm_end"]) * 1e3)
+    names = {2: "half", 4: "quarter", 8: "eighth"}
+    for factor, error in sorted(worst_by_factor(errors).items()):
+        figure(f"worst_{names[factor]}_pct", error)
 
 
 def main(argv=None):

@@ -44,6 +44,12 @@ def test_budget_names_what_the_lines_miss():
     assert lines["read"] == pytest.approx(5e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_factor_takes_the_largest_either_order(order):
+    errors = [(2, 1.2), (2, 4.5), (8, 0.3), (8, 2.4), (2, 0.1)][::order]
+    assert mult_budget.worst_by_factor(errors) == {2: 4.5, 8: 2.4}
+
+
 def test_pwl_is_high_only_inside_its_spans():
     text = mult_budget.pwl([(100.0, 200.0)], 1.2, 300.0)
     assert text == "0 0 100n 0 101n 1.2 200n 1.2 201n 0 300n 0"
