@@ -427,11 +427,11 @@ C {lab_pin.sym} 20 3770 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} -20 3800 0 0 {name=l302 lab=vbp}
 C {lab_pin.sym} 20 3830 0 0 {name=l303 lab=vcm}
 C {lab_pin.sym} 20 3800 0 0 {name=l304 lab=vdd}
-T {MBA to MBA4: J/8 each from vbp in the unit geometry, J/2 in all; always on. Four times the current of one unit, with RB a quarter, keeps vcm's level and gives its node a quarter of the impedance, so the kicks of the fifteen cascodes' sources on it settle within the write} 45 3705 0 0 0.2 0.2 {}
+T {MBA to MBA4: J/8 each from vbp in the unit geometry, J/2 in all; always on. Four times the current of one unit over RB of 50 squares (120 before) gives vcm's node about a third of the impedance, so the kicks of the fifteen cascodes' sources on it settle within the write} 45 3705 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 3900 0 0 {name=RB w=1e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 3870 0 0 {name=l305 lab=vcm}
 C {lab_pin.sym} 200 3930 0 0 {name=l306 lab=vnm}
-T {about 0.15 V at J/2: vcm holds the unit drains near 0.25 V at tt, as high as the cascode allows at the lowest write bus; 65 mV lower, the units at +FS read in triode at ff, 70 C (static line)} 245 3885 0 0 0.2 0.2 {}
+T {about 0.15 V at J/2: vcm holds the unit drains near 0.26 V at tt, as high as the cascode allows at the lowest write bus; 65 mV lower, the units at +FS read in triode at ff, 70 C (static line)} 245 3885 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 4100 0 0 {name=MBB l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 4070 0 0 {name=l307 lab=vnm}
 C {lab_pin.sym} 180 4100 0 0 {name=l308 lab=vnm}

@@ -71,8 +71,8 @@ selected sit on a dump diode near the bus voltage, so every unit stays saturated
 
 The multiplier is on only inside a multiply sequence. The men input cuts every unit and the dump at their
 drains, and only the multiplier's bias branch stays on (4.5 uA). vcm comes from four J/8 feeds from vbp through
-RB (50 um of 1 um rhigh) into four unit replica diodes, so its node has a quarter of the impedance that one feed
-gave it. vbm is four pMOS diodes at J/8 each, whose sinks mirror a diode of their own (vnm2, fed by one more J/8
+RB (50 um of 1 um rhigh) into four unit replica diodes, so its node has about a third of the impedance that one
+feed over 120 squares gave it. vbm is four pMOS diodes at J/8 each, whose sinks mirror a diode of their own (vnm2, fed by one more J/8
 feed), so the cascodes' kicks on vcm never reach the unit sources' gate. A latch in the core presets the gate from
 men rising until the first write of the sequence, joining it to the write group on the dump, so no write starts
 from a gate that leakage has moved. The program compiler raises men one instruction ahead of each `mul` and lowers
@@ -133,46 +133,46 @@ Before the change (`signoff sim signoff/ape_mult.toml mult_budget` of revision 1
 | Error (% of output) | 6.44 | 7.46 | 4.40 | 2.71 | 11.38 | 10.23 | 1.80 |
 | vbm, write's end to read (mV) | -1.58 | -1.50 | 1.33 | 0.07 | -0.93 | 0.98 | 0.07 |
 
-After the change (the same command on revision 7823994):
+After the change (the clean-clone `.ci/run` of be89ce9, with the multiplier of 7823994):
 
 | Line at tt (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
 |---|---|---|---|---|---|---|---|
 | Static transfer | 5.16 | 7.47 | -2.85 | 5.16 | 0.47 | 0.06 | 0.47 |
-| Write settling and history | -0.07 | -0.06 | -0.49 | 0.07 | -0.02 | 0.05 | 0.01 |
-| Gate step at the opening | 7.82 | 8.97 | -2.45 | 7.81 | 0.71 | 0.09 | 0.70 |
-| vbm and vcm, write to read | -0.12 | -0.11 | 0.07 | 0.03 | -0.02 | 0.03 | 0.01 |
-| Gate droop to the read | -1.65 | -1.62 | 0.94 | -1.65 | 0.01 | 0.11 | 0.01 |
+| Write settling and history | -0.09 | -0.08 | -0.41 | 0.10 | -0.02 | 0.05 | 0.01 |
+| Gate step at the opening | 7.82 | 8.98 | -2.46 | 7.81 | 0.71 | 0.09 | 0.70 |
+| vbm and vcm, write to read | -0.14 | -0.13 | 0.10 | 0.06 | -0.02 | 0.03 | 0.01 |
+| Gate droop to the read | -1.65 | -1.63 | 0.94 | -1.65 | 0.01 | 0.11 | 0.01 |
 | Read against its .op | 0.01 | 0.01 | -0.00 | 0.01 | 0.00 | 0.00 | 0.00 |
 | Unexplained | -0.01 | -0.02 | 0.01 | -0.01 | -0.00 | -0.00 | -0.00 |
-| Total (nA) | 11.14 | 14.65 | -4.77 | 11.42 | 1.15 | 0.34 | 1.21 |
-| Error (% of output) | 1.11 | 1.47 | 0.48 | 1.14 | 1.84 | 0.54 | 1.94 |
-| vbm, write's end to read (mV) | 0.01 | 0.01 | -0.00 | -0.00 | 0.00 | -0.01 | -0.00 |
+| Total (nA) | 11.10 | 14.60 | -4.67 | 11.48 | 1.15 | 0.34 | 1.21 |
+| Error (% of output) | 1.11 | 1.46 | 0.47 | 1.15 | 1.83 | 0.55 | 1.94 |
+| vbm, write's end to read (mV) | 0.01 | 0.01 | -0.01 | -0.00 | 0.00 | -0.01 | -0.00 |
 
 | Line at ss_cold (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
 |---|---|---|---|---|---|---|---|
 | Static transfer | -0.13 | 1.55 | 0.73 | -0.13 | -0.77 | 0.94 | -0.77 |
-| Write settling and history | -4.52 | -5.27 | 2.15 | -4.75 | -0.69 | 0.05 | 0.46 |
-| Gate step at the opening | 6.70 | 7.76 | -1.32 | 6.33 | 0.77 | 0.35 | 0.75 |
-| vbm and vcm, write to read | -0.61 | -0.65 | 0.42 | -0.28 | -0.13 | 0.05 | 0.02 |
+| Write settling and history | -4.76 | -5.86 | 2.26 | -4.56 | -0.69 | 0.05 | 0.47 |
+| Gate step at the opening | 6.70 | 7.76 | -1.33 | 6.32 | 0.77 | 0.35 | 0.75 |
+| vbm and vcm, write to read | -0.65 | -0.72 | 0.45 | -0.24 | -0.14 | 0.06 | 0.03 |
 | Gate droop to the read | -0.79 | -0.79 | 0.52 | -0.80 | 0.03 | 0.10 | 0.04 |
 | Read against its .op | 0.01 | 0.01 | 0.00 | 0.01 | -0.06 | 0.00 | -0.06 |
 | Unexplained | -0.00 | -0.00 | -0.01 | -0.00 | 0.00 | -0.00 | -0.00 |
-| Total (nA) | 0.65 | 2.61 | 2.50 | 0.38 | -0.85 | 1.50 | 0.44 |
-| Error (% of output) | 0.07 | 0.26 | 0.25 | 0.04 | 1.36 | 2.40 | 0.70 |
-| vbm, write's end to read (mV) | 0.03 | 0.04 | -0.02 | 0.01 | 0.03 | -0.01 | -0.01 |
+| Total (nA) | 0.37 | 1.94 | 2.64 | 0.60 | -0.84 | 1.51 | 0.44 |
+| Error (% of output) | 0.04 | 0.19 | 0.26 | 0.06 | 1.35 | 2.42 | 0.71 |
+| vbm, write's end to read (mV) | 0.04 | 0.04 | -0.02 | 0.01 | 0.03 | -0.01 | -0.01 |
 
 | Line at ff_hot (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
 |---|---|---|---|---|---|---|---|
 | Static transfer | 14.73 | 24.94 | -7.81 | 14.73 | 0.37 | -0.63 | 0.37 |
-| Write settling and history | -0.05 | -0.02 | -1.33 | 0.21 | -0.03 | 0.02 | 0.01 |
-| Gate step at the opening | 9.30 | 10.32 | -3.66 | 9.27 | 0.58 | -0.20 | 0.57 |
-| vbm and vcm, write to read | -0.15 | -0.13 | 0.02 | 0.04 | -0.03 | 0.02 | 0.00 |
+| Write settling and history | -0.09 | -0.06 | -1.23 | 0.26 | -0.04 | 0.02 | 0.01 |
+| Gate step at the opening | 9.26 | 10.34 | -3.72 | 9.24 | 0.58 | -0.20 | 0.57 |
+| vbm and vcm, write to read | -0.18 | -0.17 | 0.06 | 0.08 | -0.03 | 0.03 | 0.00 |
 | Gate droop to the read | -2.83 | -2.75 | 1.28 | -2.82 | 0.08 | 0.25 | 0.08 |
-| Read against its .op | 0.02 | 0.02 | -0.00 | 0.02 | 0.00 | 0.00 | 0.00 |
+| Read against its .op | 0.02 | 0.02 | -0.01 | 0.02 | 0.00 | 0.00 | 0.00 |
 | Unexplained | 0.00 | 0.00 | 0.01 | -0.00 | -0.00 | -0.00 | -0.00 |
-| Total (nA) | 21.02 | 32.38 | -11.50 | 21.45 | 0.98 | -0.54 | 1.05 |
-| Error (% of output) | 2.10 | 3.24 | 1.15 | 2.14 | 1.57 | 0.86 | 1.68 |
-| vbm, write's end to read (mV) | 0.01 | 0.01 | -0.00 | -0.00 | 0.01 | -0.01 | -0.00 |
+| Total (nA) | 20.92 | 32.32 | -11.43 | 21.51 | 0.97 | -0.53 | 1.05 |
+| Error (% of output) | 2.09 | 3.23 | 1.14 | 2.15 | 1.55 | 0.85 | 1.68 |
+| vbm, write's end to read (mV) | 0.01 | 0.01 | -0.00 | -0.01 | 0.01 | -0.01 | -0.00 |
 
 The change was chosen from the first tables, where vbm's move between the write's end and the read was the
 largest line at every corner; Design failures, Multiplier budget, has the attempts with their lines. The static
@@ -183,9 +183,10 @@ register at ss_cold) through the groups' output conductance (10 to 111 nS a unit
 
 #### Input by input in the element
 
-The multiply bench on the element, with both blocks extracted (`signoff sim signoff/ape.toml multiply` of
-revision 7823994), error in nA against k y_A for each input, into register r1 and by `mprobe` (which reads like a
-register holding -k A, hence the opposite sign):
+The multiply bench on the element, with both blocks extracted (the clean-clone `.ci/run` of be89ce9), error in nA
+against k y_A for each input, into register r1 and by `mprobe` (which reads like a register holding -k A, hence
+the opposite sign). tt is the typical corner and ff_hot the worst at 1/2 and 1/4; sf_cold is the worst at 1/8
+(6.71%).
 
 | Input, tt | 1/2, register | 1/2, mprobe | 1/4, register | 1/4, mprobe | 1/8, register | 1/8, mprobe |
 |---|---|---|---|---|---|---|
@@ -219,9 +220,10 @@ the element's shortfall is not traced (Design failures, Multiplier budget).
 
 #### Mismatch
 
-The 1/8 read of a 25% FS input varies by MISMATCH_SIGMA of its 62.5 nA output over 30 samples at tt (mismatch
-run of MISMATCH_RUN), with units of 0.3 um2. A unit carries J/8 of bias, whose mismatch against its pMOS source
-the 1/8 read carries in full while the signal is divided by eight. No row of the specification covers it.
+The 1/8 read of a 25% FS input varies by 57% (sigma) of its 62.5 nA output over 30 samples at tt (mismatch run
+of the clean-clone `.ci/run` of be89ce9), with units of 0.3 um2. A unit carries J/8 of bias, whose mismatch
+against its pMOS source the 1/8 read carries in full while the signal is divided by eight. No row of the
+specification covers it.
 
 ### Flag
 
@@ -445,7 +447,7 @@ never uses r1, which only its two-step sweep reads, so the model and the transis
 
 ## Results
 
-Every figure in this section comes from the clean-clone `.ci/run` of revision db8767c (SIGNOFF OPEN), unless it
+Every figure in this section comes from the clean-clone `.ci/run` of revision be89ce9 (SIGNOFF OPEN), unless it
 names another run. The element's benches simulate the register bank and the multiplier from their extracted
 layouts and every other block from its schematic. The model bench runs the same extracted blocks with the
 readout alone (see Verification). "Model" marks a figure of the behavioural model, fitted at the same
@@ -453,26 +455,28 @@ corner.
 
 | Row | Limit | Figure, worst (range over the corners) | From |
 |---|---|---|---|
-| Two-step move, signal-dependent error | 1.5% FS | 1.26% FS at ss_cold (0.044 to 1.26) | extracted |
-| Multiplier error at 1/2, 1/4, 1/8 | 2% | 5.89%, 5.79%, 8.51% worst (see the multiplier's table) | extracted, open |
-| Write settling in 250 ns | 0.5% FS | 0.69% FS at ss_cold (0.056 to 0.69) | extracted, open |
+| Two-step move, signal-dependent error | 1.5% FS | 1.27% FS at ss_cold (0.049 to 1.27) | extracted |
+| Multiplier error at 1/2, 1/4, 1/8 | 2% | 5.05%, 5.35%, 6.71% worst (2.52 to 5.05, 2.19 to 5.35, 3.02 to 6.71) | extracted, open |
+| Write settling in 250 ns | 0.5% FS | 0.73% FS at ss_cold (0.071 to 0.73) | extracted, open |
 | Hold droop over 5 us at 70 C | 2% FS | 0.87% FS at ff_hot (0.029 to 0.87) | extracted |
-| Move sigma at +FS and -FS, 30 samples at tt | 0.5% FS | 0.313 and 0.272% FS | extracted |
+| Move sigma at +FS and -FS, 30 samples at tt | 0.5% FS | 0.320 and 0.273% FS | extracted |
 | Reference after the search | 2% | 1.01% at ss_cold (0.11 to 1.01) | schematic |
 | DAC at codes 0 and 31, largest step | 2.8 uA, 5.2 uA, 2% | 2.779 uA, 5.235 uA, 1.99% at tt | schematic |
-| Power over a move sequence | 60 uW | 47.4 uW at tt | extracted |
-| Model against transistors, two-step move | 0.3% FS | 0.173% FS at ss_cold (0.017 to 0.173) | model against extracted |
-| Sobel map against exact arithmetic (stretch) | 2% FS | 2.77% FS at ss_cold (1.79 to 2.77) | model |
+| Power over a move sequence | 60 uW | 51.1 uW at tt | extracted |
+| Model against transistors, two-step move | 0.3% FS | 0.172% FS at ss_cold (0.015 to 0.172) | model against extracted |
+| Sobel map against exact arithmetic (stretch) | 2% FS | 1.54% FS at ff_hot (0.95 to 1.54) | model |
 | Whole-circuit program, results outside 3% FS | 0 | 0 at each corner | extracted |
 | Readout phase margin | 60 deg | 70.5 deg at ff_hot (70.5 to 82.2) | schematic |
 | Booster phase margin | 60 deg | no bench yet | open |
 | Reference start-up | 20 us | 1.90 us at ss_cold (1.51 to 1.90) | schematic |
 | Search logic bench, reset test | 0, 0 | 0 failures in 882 searches, 0 unknown outputs | RTL in Icarus |
 | Flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 399.13 ns, 0.173 ns (fast corner) | routed search logic |
-| Unchained move, signal-dependent and offset | 1% FS, +-1% FS | 1.43% FS at ss_cold (0.31 to 1.43), offset 0.06 to 0.36% FS | extracted, open |
-| Flag-blocked write, change and bus excursion | 0.5% FS, 100 mV | 0.32% FS at ff_hot, 68.7 mV at ss_cold | extracted |
-| Seeded random program | 3% FS | 2.28% FS at ss_cold (1.09 to 2.28) | extracted |
-| J recovery at the coarse sample | 0.1% of J | 0.019% at fs_hot | extracted |
+| Unchained move, signal-dependent and offset | 1% FS, +-1% FS | 1.43% FS at ss_cold (0.31 to 1.43), offset 0.07 to 0.36% FS | extracted, open |
+| Flag-blocked write, change and bus excursion | 0.5% FS, 100 mV | 0.32% FS at ff_hot, 68.0 mV at ss_cold | extracted |
+| Seeded random program | 3% FS | 2.31% FS at ss_cold (1.08 to 2.31) | extracted |
+| J recovery at the coarse sample | 0.1% of J | 0.030% at fs_hot | extracted |
+| Multiplier alone, 1/8 of a 25% FS write (ape_mult's own row) | 2% | 4.14% at ss_cold (0.58 to 4.14 at tt, ss_cold, ff_hot) | extracted ape_mult, open |
+| Multiplier alone, budget's worst at 1/2 and 1/8 (stretch) | 2% | 3.23% at ff_hot and 2.42% at ss_cold (0.26 to 3.23, 1.69 to 2.42) | extracted ape_mult |
 
 ### Model terms by corner
 
@@ -482,25 +486,25 @@ blocks alone, so they differ from the element's move bench.
 
 | Term | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Model against transistors, % FS | 0.021 | 0.173 | 0.050 | 0.017 | 0.058 |
-| Transistors' move error, % FS | 0.061 | 1.185 | 0.043 | 0.162 | 0.085 |
-| Model's move error, % FS | 0.058 | 1.012 | 0.007 | 0.144 | 0.086 |
-| Fit residual, RMS and worst, % FS | 0.017, 0.036 | 0.102, 0.321 | 0.077, 0.206 | 0.014, 0.034 | 0.046, 0.109 |
-| Coarse offset o_c | 7.37 | 5.00 | 6.22 | 6.69 | -1.50 |
-| Coarse gain g_c | 0.135 | 0.268 | 0.164 | 0.170 | 0.103 |
-| Coarse curvature k_c | -0.061 | -0.022 | -0.137 | -0.050 | -0.000 |
-| Coarse residue r_c | -0.018 | -0.076 | -0.038 | -0.009 | -0.032 |
-| Fine offset o_f | 0.09 | 2.04 | -0.05 | -2.16 | -6.30 |
-| Fine gain g_f | -0.029 | -0.510 | -0.003 | -0.073 | 0.043 |
-| Fine curvature k_f | -0.040 | 0.526 | 0.029 | 0.026 | 0.044 |
-| Read gain g_r | -0.760 | -1.381 | -1.125 | -0.892 | -1.169 |
-| Read offset o_r | 6.80 | 3.90 | 16.82 | 2.93 | 17.43 |
-| Group 1/2 gain and offset | -4.92, -9.12 | -7.33, -13.92 | -6.90, -9.42 | -5.22, -10.82 | -6.52, -10.70 |
-| Group 1/4 gain and offset | -4.72, -4.55 | -6.72, -6.55 | -6.73, -2.42 | -4.79, -5.65 | -6.16, -4.28 |
-| Group 1/8 gain and offset | -4.83, -2.20 | -6.50, -2.67 | -6.91, 1.24 | -4.75, -2.87 | -6.26, -1.08 |
-| Register droop | -0.30 | -0.18 | 2.49 | -0.31 | -0.39 |
-| Multiplier gate droop | -2.18 | 0.11 | -2.98 | -1.73 | -3.22 |
-| Sobel RMS against exact, % FS | 1.79 | 2.77 | 2.56 | 1.90 | 2.39 |
+| Model against transistors, % FS | 0.015 | 0.172 | 0.052 | 0.015 | 0.053 |
+| Transistors' move error, % FS | 0.056 | 1.123 | 0.049 | 0.156 | 0.090 |
+| Model's move error, % FS | 0.054 | 0.966 | 0.003 | 0.141 | 0.090 |
+| Fit residual, RMS and worst, % FS | 0.016, 0.031 | 0.101, 0.310 | 0.076, 0.190 | 0.014, 0.033 | 0.042, 0.102 |
+| Coarse offset o_c | 6.37 | 3.91 | 4.24 | 5.78 | -2.83 |
+| Coarse gain g_c | 0.132 | 0.277 | 0.177 | 0.163 | 0.094 |
+| Coarse curvature k_c | -0.065 | -0.026 | -0.089 | -0.051 | -0.019 |
+| Coarse residue r_c | -0.017 | -0.077 | -0.043 | -0.009 | -0.033 |
+| Fine offset o_f | -1.01 | 1.64 | -1.75 | -3.06 | -7.91 |
+| Fine gain g_f | -0.027 | -0.487 | -0.002 | -0.071 | 0.045 |
+| Fine curvature k_f | -0.046 | 0.515 | 0.019 | 0.023 | 0.031 |
+| Read gain g_r | -0.764 | -1.399 | -1.131 | -0.897 | -1.168 |
+| Read offset o_r | 9.44 | 6.58 | 19.74 | 5.42 | 20.41 |
+| Group 1/2 gain and offset | -2.17, -5.43 | -2.06, -5.75 | -3.56, 0.74 | -2.25, -6.40 | -3.26, -0.65 |
+| Group 1/4 gain and offset | -2.19, -2.76 | -1.57, -2.56 | -3.67, 2.70 | -1.98, -3.50 | -3.18, 0.62 |
+| Group 1/8 gain and offset | -2.16, -1.35 | -1.15, -0.61 | -3.68, 3.68 | -1.84, -1.80 | -3.11, 1.34 |
+| Register droop | -0.30 | -0.16 | 2.48 | -0.31 | -0.38 |
+| Multiplier gate droop | -1.61 | 1.13 | -2.08 | -1.26 | -2.46 |
+| Sobel RMS against exact, % FS | 0.95 | 1.07 | 1.54 | 1.02 | 1.48 |
 
 At tt and the cold corners the register droop is larger than the gate leakage there. r5, which measures it, is
 held over the whole program while the bus serves the others, so the figure also holds what those instructions
@@ -508,9 +512,9 @@ couple onto its gate.
 
 ### Sobel
 
-The kernel takes 16 instructions on the array, and no register saturated at any corner. The Sobel row misses its
-stretch 2% at ss_cold, ff_hot and fs_hot, because each pixel passes through the multiplier, whose groups are 4.7
-to 7.3% short (its rows are open).
+The kernel takes 16 instructions on the array, and no register saturated at any corner. The Sobel row meets its
+stretch 2% at every corner (0.95 to 1.54% FS), with the model's multiplier groups fitted 1.2 to 3.7% short; before
+the multiplier's bias was changed they were 4.7 to 7.3% short and the map read 1.79 to 2.77% FS.
 
 ![Sobel](plots/sobel.png)
 
@@ -526,7 +530,7 @@ the coarse part is corrected, so about 4 nA (0.2% FS) rms is left, and an unchai
 ### Plots
 
 The plots are made by `make plots` (scripts/plot_datasheet.py) from the run folders of the clean-clone run of
-db8767c. Each names its run folder, corners and netlists in its caption line.
+be89ce9. Each names its run folder, corners and netlists in its caption line.
 
 | Plot | Bench | Contents |
 |---|---|---|
@@ -542,14 +546,14 @@ The layouts are in doc/layout.md.
 
 ## Further figures
 
-Unless a row names its own run, these come from the same `.ci/run` as the results above (revision db8767c),
+Unless a row names its own run, these come from the same `.ci/run` as the results above (revision be89ce9),
 with the register bank and the multiplier extracted and every other block from its schematic. The limits are
 not the specification's unless named.
 
 | Figure | Value | Bench |
 |---|---|---|
 | Two-step move, unchained, signal-dependent | 0.31 to 1.43% FS over the corners | move |
-| Two-step move, unchained, offset | +0.06 to +0.36% FS over the corners | move |
+| Two-step move, unchained, offset | +0.07 to +0.36% FS over the corners | move |
 | Bus at the end of the coarse step | 0.28 to 0.51 V over the corners | move |
 | Hold, gate-node current estimate at 70 C | 2.5 to 98 pA (ff_hot the largest) | hold |
 | Trim search, J 0.15 step under the J of codes 8 and 24 (run by hand, one `signoff sim` a corner on revision d7ec287, schematic) | 0.03 to 1.24% from the bench current over the five corners | trim_rounding |
@@ -557,24 +561,21 @@ not the specification's unless named.
 | Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
 | Readout phase margin at the crossings (run by hand, 80 fF and 1J readout, schematic) | 63 to 70 degrees | tia_loop |
 
-The multiplier misses its 2%. Its figures from the multiply bench in the same run are below (the same to the
-last digit as in the run of b943e90, since neither the netlists nor the bench changed). The rows are
+The multiplier misses its 2%. Its figures from the multiply bench in the same run are below. Each factor is taken
+from a first write after a step of the opposite sign, with its source written again before the `mul`. The rows are
 y_B - k y_A with the offset included, the probe is the multiplier read straight into the readout (`mprobe`), and
 the idle case is the first multiply since power-up, read at 1/8 from a 25% FS input.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Error at 1/2, % | 4.61 | 5.89 | 4.96 | 5.13 | 5.37 |
-| Error at 1/4, % | 1.23 | 5.79 | 5.54 | 3.90 | 3.53 |
-| Error at 1/8, % | 1.67 | 6.02 | 8.51 | 7.97 | 5.93 |
-| Output offset at 1/8, nA | 0.15 | -1.31 | 4.52 | -4.38 | -2.33 |
-| Probe error at 1/2, 1/4, 1/8, % | 3.39, 1.33, 1.06 | 5.69, 0.99, 1.76 | 5.57, 4.52, 7.32 | 5.15, 1.15, 1.13 | 5.49, 2.00, 1.31 |
-| Probe offset at 1/8, nA | -0.29 | -0.74 | -3.95 | -0.27 | -0.26 |
-| First multiply after idle, error at 1/8, % | 2.38 | 0.95 | 1.72 | 7.39 | 8.02 |
+| Error at 1/2, % | 4.22 | 3.58 | 5.05 | 3.61 | 2.52 |
+| Error at 1/4, % | 3.53 | 4.54 | 5.35 | 2.19 | 2.53 |
+| Error at 1/8, % | 3.02 | 5.49 | 6.66 | 6.71 | 4.54 |
+| Output offset at 1/8, nA | 0.98 | -1.20 | 2.82 | -3.84 | -1.70 |
+| Probe error at 1/2, 1/4, 1/8, % | 3.72, 3.73, 3.93 | 5.32, 5.53, 5.42 | 4.10, 4.52, 5.70 | 4.94, 4.78, 4.92 | 3.08, 3.22, 3.83 |
+| Probe offset at 1/8, nA | -1.78 | -2.64 | -2.53 | -2.03 | -1.26 |
+| First multiply after idle, error at 1/8, % | 0.52 | 2.22 | 2.95 | 5.77 | 3.52 |
 
-Since the fine halves' sample switch got its dummies, the path offset at 1/8 is within 4.5 nA with the drawn
-blocks extracted (4.2 nA on the schematic, -11 to -28 nA before), and what is left is mostly gain error. On the
-schematic negative inputs read up to 4% short at ff_hot,
-which fits the source register's output conductance over the write bus, 14 to 20 mV from the read bus, and the
-half group reads about 1.3% further off than the others. The held gate's droop at 70 C is about 0.1 mV between
-the write and the probe, and feeding its measured leakage back in moved the probe figures by under 0.2%.
+Read input by input (see Multiplier, Input by input in the element), every factor is short by a gain common to
+the three groups, with an offset at zero input, into the register and by the probe alike. The multiplier alone
+accounts for about half of the gain at tt through its static and gate-step lines; the rest is not traced.

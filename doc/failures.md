@@ -493,6 +493,9 @@ chasing vbm) to at most 5.3 and 0.69 nA. Standing current of the bias branch: 4.
 | 2 | Attempt 1 and vcm's branch at 4x, vbm's diodes at 2x (bias line left at ss_cold; drawn) | 4.77% (tt, register) | 3.09% (tt) | static, 40 nA at 1/2; vcm 12 mV lower with the 2 um resistor |
 | 3 | vcm raised 65 mV, RB 50 um at 1 um (static line; drawn, 7823994) | 3.24% (ff_hot, register) | 2.40% (ss_cold) | static, 25 nA at 1/2, ff_hot; 0.94 nA at 1/8, ss_cold |
 
+The clean-clone `.ci/run` of be89ce9, with the multiplier of attempt 3 and the budget's read group on the bus for
+the first half of its mread only, reads 3.23% worst at 1/2 and 2.42% at 1/8 (stretch rows of ape_mult).
+
 The static line then leads at every corner. It follows the level shift between the write bus and the read level
 (up to 111 mV into a register at ss_cold) through the groups' output conductance (10 to 111 nS a unit). At
 ff_hot and +FS the units sit in triode under a 0.34 V read level (a 25 mV rise of their drains adds 7% to their
@@ -648,6 +651,11 @@ multiply 5281 s over five corners, whole circuit 3801 s, mismatch 3759 s over 30
 1753 s, program 1314 s, recovery 675 s, model 666 s, settle 637 s. Per simulated microsecond the element costs about 11 CPU s and the
 drawn blocks alone about 2.5, so the core's gating cells and the bias blocks take most of it. The multiply bench,
 the largest, is rewritten with the multiplier's budget, and the core's control logic is the other lever.
+The rewritten multiply bench takes every factor from its own source write, 27 sequences of six instructions
+where the old one had nine of fourteen. Two clean-clone runs with the same element netlists and benches, of
+997aaad and be89ce9, took 2903 s and 5.29 CPU hours, and 3732 s and 7.05 CPU hours; one block's DRC took 19 s in
+the first and 41 s in the second, so this machine's speed moves by about a third from run to run. Still not
+fixed.
 
 ## Model
 
@@ -666,4 +674,6 @@ and 0.05 to 0.06% at the hot corners (`signoff sim` of d03664c at each corner).
 **The Sobel map misses its stretch row at three corners.** With each corner's fitted terms, the model's Sobel maps
 lie 1.79% FS RMS from exact arithmetic at tt and 1.90% at sf_cold, and 2.39 to 2.77% at fs_hot, ff_hot and
 ss_cold (the same runs). Each pixel passes through the multiplier three times, and the multiplier's gain is 4.7
-to 7.3% short over the corners, which is the largest term. Not fixed: the multiplier's rows are open.
+to 7.3% short over the corners, which is the largest term. Fixed with the multiplier's bias (Multiplier
+budget): its groups now fit 1.2 to 3.7% short and the maps lie 0.95 to 1.54% FS from exact arithmetic at every
+corner (clean-clone run of be89ce9).
