@@ -207,25 +207,28 @@ def op_write_script(vdd):
     return lines
 
 
-def forced_op(prefix, factor, vdd, gate, vbm, vcm, level):
-    """One .op of group k read alone into the bus held at level, with the three nodes forced."""
-    return (switch(GROUPS[factor], True, vdd) + [
-        "alter vctl_force dc = 1", "alter vctl_load dc = 0", "alter vctl_hold dc = 1",
-        f"alter vfg dc = {gate!r}", f"alter vfb dc = {vbm!r}", f"alter vfc dc = {vcm!r}",
-        f"alter vhold dc = {level!r}", "op", f"let {prefix} = -i(vsense)", f"print {prefix}"]
-        + switch(GROUPS[factor], False, vdd))
+def forced_op(prefix, factor, vdd, gate, vbm, vcm, level=None):
+    """One .op of group k read alone with the three nodes forced: into the bus held at level, printing the group's
+    current, or with level None into the memory device on J, printing the bus voltage that it takes."""
+    if level is None:
+        bus = ["alter vctl_load dc = 1", "alter vctl_hold dc = 0"]
+        result = "v(bus)"
+    else:
+        bus = ["alter vctl_load dc = 0", "alter vctl_hold dc = 1"]
+        result = "-i(vsense)"
+    nodes = [f"alter vfg dc = {gate!r}", f"alter vfb dc = {vbm!r}", f"alter vfc dc = {vcm!r}"]
+    if level is not None:
+        nodes.append(f"alter vhold dc = {level!r}")
+    return (switch(GROUPS[factor], True, vdd) + ["alter vctl_force dc = 1"] + bus + nodes
+            + ["op", f"let {prefix} = {result}", f"print {prefix}"] + switch(GROUPS[factor], False, vdd))
 
 
 def op_static_script(writes, vdd):
-    """Each case's register level, static read and sensitivities at both levels."""
+    """Each case's register level: the memory device on J takes the group's current."""
     lines = switch("men", True, vdd)
     for name, (value, factor, _) in CASES.items():
         gate, vbm, vcm = (writes[f"{name}_{node}_op"] for node in ("gate", "vbm", "vcm"))
-        # Register level: the memory device on J takes the group's current
-        lines += switch(GROUPS[factor], True, vdd) + [
-            "alter vctl_force dc = 1", "alter vctl_load dc = 1", "alter vctl_hold dc = 0",
-            f"alter vfg dc = {gate!r}", f"alter vfb dc = {vbm!r}", f"alter vfc dc = {vcm!r}", "op",
-            f"let {name}_level_register = v(bus)", f"print {name}_level_register"] + switch(GROUPS[factor], False, vdd)
+        lines += forced_op(f"{name}_level_register", factor, vdd, gate, vbm, vcm)
     return lines
 
 
@@ -368,8 +371,9 @@ def report(writes, levels, statics, tran, same):
         ideal = -value / factor
         write_op = {node: writes[f"{name}_{node}_op"] for node in ("gate", "vbm", "vcm")}
         figure(f"{name}_write_bus_v", writes[f"{name}_write_bus"])
+        per_level = {level: sensitivities(statics, f"{name}_{level}") for level in LEVELS}
         for level in LEVELS:
-            static, sens, conductance = sensitivities(statics, f"{name}_{level}")
+            static, sens, conductance = per_level[level]
             figure(f"{name}_{level}_level_v", levels[f"{name}_level_{level}"])
             shift = levels[f"{name}_level_{level}"] - writes[f"{name}_write_bus"]
             figure(f"{name}_{level}_level_shift_mv", shift * 1e3)
@@ -377,10 +381,9 @@ def report(writes, levels, statics, tran, same):
             figure(f"{name}_{level}_conductance_ns_unit", abs(conductance) / UNITS[factor] * 1e9)
         for history, level in RUNS:
             run = f"{name}_{history}_{level}"
-            static, sens, _ = sensitivities(statics, f"{name}_{level}")
-            if f"{run}_same" not in same:
-                raise MeasureError(f"op_same printed no {run}_same")
-            lines = budget(ideal, static, sens, write_op, tran[run], same[f"{run}_same"])
+            static, sens, _ = per_level[level]
+            read_same = need(same, [f"{run}_same"], "op_same")[f"{run}_same"]
+            lines = budget(ideal, static, sens, write_op, tran[run], read_same)
             for line, amount in lines.items():
                 figure(f"{run}_{line}_na", amount * 1e9)
             error = 100.0 * abs(lines["total"]) / abs(ideal)
