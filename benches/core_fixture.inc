@@ -4,9 +4,7 @@ Vsupply vdd 0 pwl(0 0 1u {vdd})
 * BIAS
 xref vdd 0 vpref ape_ref
 xdac vdd 0 vpref t0 t1 t2 t3 t4 srch vbn vbn vbp ihalf ape_trimdac
-* A J source of the registers' own geometry, its drain held at the bus voltage, reads the trimmed J (Iref)
-xjrep jrep vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=4 m=1
-Vjrep jrep 0 0.4
+.include $ROOT/benches/j_replica.inc
 xcmp vdd 0 vbp ihalf srch srch cmp ape_cmp
 Vsrch srch 0 0
 
@@ -23,7 +21,7 @@ Vt4 t4_drive 0 {vdd}
 Rt4 t4_drive t4 1k
 
 * CORE AND READOUT
-xcore vdd 0 iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on
+xcore vdd 0 iin tia_in vbp vcp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on
 + mw m2 m4 m8 men s_in s_ro flag cw ape_core
 xtia vdd 0 vbp tia_in vout ape_tia
 Cvout vout 0 0.5p

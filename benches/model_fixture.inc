@@ -19,7 +19,7 @@ xtia vdd 0 vbp tia_in vout ape_tia
 Cvout vout 0 0.5p
 
 * BLOCKS
-xbank vdd 0 bus vbp vcn c0 c0b w0 w0b c1 c1b w1 w1b c2 c2b w2 w2b c3 c3b w3 w3b c4 c4b w4 w4b c5 c5b w5 w5b
+xbank vdd 0 bus vbp vcp vcn c0 c0b w0 w0b c1 c1b w1 w1b c2 c2b w2 w2b c3 c3b w3 w3b c4 c4b w4 w4b c5 c5b w5 w5b
 + fa_c fa_cb fa_s fa_sb fa_r fa_rb fb_c fb_cb fb_s fb_sb fb_r fb_rb nul nulb ape_regbank
 xmult vdd 0 bus vbp mw mwb sw swb sh shb sq sqb se seb men menb pre preb ape_mult
 

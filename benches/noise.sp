@@ -41,7 +41,7 @@ Vcw cw 0 {vdd}
 * INPUT AND CORE
 Iin 0 iin dc 0 ac 1
 Rin iin 0 1g
-xcore vdd 0 iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on
+xcore vdd 0 iin tia_in vbp vcp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on
 + mw m2 m4 m8 men s_in s_ro flag cw ape_core
 
 .control

@@ -72,7 +72,7 @@ Rfb_sb on_d fb_sb 1k
 Rfb_r on_d fb_r 1k
 Rnulb on_d nulb 1k
 
-xdut vdd 0 bus vbp vcn c0 c0b w0 w0b c1 c1b w1 w1b c2 c2b w2 w2b c3 c3b w3 w3b c4 c4b w4 w4b c5 c5b w5 w5b fa_c fa_cb fa_s fa_sb fa_r fa_rb fb_c fb_cb fb_s fb_sb fb_r fb_rb nul nulb ape_regbank
+xdut vdd 0 bus vbp vcp vcn c0 c0b w0 w0b c1 c1b w1 w1b c2 c2b w2 w2b c3 c3b w3 w3b c4 c4b w4 w4b c5 c5b w5 w5b fa_c fa_cb fa_s fa_sb fa_r fa_rb fb_c fb_cb fb_s fb_sb fb_r fb_rb nul nulb ape_regbank
 
 .save v(bus) i(vhold)
 

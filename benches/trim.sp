@@ -27,9 +27,11 @@ meas tran iref avg i(vjrep) from=71.5u to=72.5u
 let threshold = supply / 2
 let code = 16*(bit4 gt threshold) + 8*(bit3 gt threshold) + 4*(bit2 gt threshold) + 2*(bit1 gt threshold) + (bit0 gt threshold)
 let converged = (done_level gt threshold) * (code gt 0.5) * (code lt 30.5)
-let error_pct = abs(iref - 4e-6) / 4e-6 * 100
+let register_j_pct = (iref - 4e-6) / 4e-6 * 100
+let error_pct = abs(register_j_pct)
 print code
 print converged
+print register_j_pct
 print error_pct
 
 * SAVED SEARCH

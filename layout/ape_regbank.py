@@ -329,7 +329,7 @@ def main(path):
 
     # WELL AND PORTS
     block.box("NWell", -1.0, rows.y("B2", b2) - 0.6, right + 1.0, p_y + row_height("p", units) + 0.6)
-    ports = ["vdd", "vss", "bus", "vbp", "vcn", "nul", "nulb"]
+    ports = ["vdd", "vss", "bus", "vbp", "vcp", "vcn", "nul", "nulb"]
     ports += [f"{p}{i}{s}" for i in range(6) for p in ("c", "w") for s in ("", "b")]
     ports += [f"{h}_{n}" for h in ("fa", "fb") for n in ("c", "cb", "s", "sb", "r", "rb")]
     rows.draw(labels=ports)

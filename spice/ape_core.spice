@@ -1,4 +1,4 @@
-.subckt ape_core vdd vss iin tia_in vbp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on mw m2 m4 m8 men s_in s_ro flag
+.subckt ape_core vdd vss iin tia_in vbp vcp w0 w1 w2 w3 w4 w5 r0 r1 r2 r3 r4 r5 fa_smp fa_rst fa_on fb_smp fb_rst fb_on mw m2 m4 m8 men s_in s_ro flag
 + cw
 
 * DESTINATION SELECT
@@ -90,7 +90,7 @@ xron bus s_ro tia_in vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xrop tia_in srob bus vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
 * BLOCKS
-xbank vdd vss bus vbp vcn c0 c0b wg0 wg0b c1 c1b wg1 wg1b c2 c2b wg2 wg2b c3 c3b wg3 wg3b c4 c4b wg4 wg4b c5 c5b wg5 wg5b fa_on fa_cb fa_s fa_sb fa_rst fa_rb fb_on fb_cb fb_s fb_sb fb_rst fb_rb nul nulb ape_regbank
+xbank vdd vss bus vbp vcp vcn c0 c0b wg0 wg0b c1 c1b wg1 wg1b c2 c2b wg2 wg2b c3 c3b wg3 wg3b c4 c4b wg4 wg4b c5 c5b wg5 wg5b fa_on fa_cb fa_s fa_sb fa_rst fa_rb fb_on fb_cb fb_s fb_sb fb_rst fb_rb nul nulb ape_regbank
 xmult vdd vss bus vbp mwg mwgb mwx mwxb m2 shb m4 sqb m8 seb men menb pre preb ape_mult
 
 * WIRE LOADS

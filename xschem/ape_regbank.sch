@@ -9,6 +9,7 @@ C {iopin.sym} -600 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -260 0 0 {name=p3 lab=bus}
 C {iopin.sym} -600 -240 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -600 -220 0 0 {name=p5 lab=vcp}
 C {iopin.sym} -600 -200 0 0 {name=p6 lab=vcn}
 C {ipin.sym} -600 -180 0 0 {name=p7 lab=c0}
 C {ipin.sym} -600 -160 0 0 {name=p8 lab=c0b}
