@@ -5,7 +5,7 @@ Vsupply vdd 0 pwl(0 0 1u {vdd})
 xref vdd 0 vpref ape_ref
 xdac vdd 0 vpref t0 t1 t2 t3 t4 srch vbn vbn vbp ihalf ape_trimdac
 .include $ROOT/benches/j_replica.inc
-xcmp vdd 0 vbp ihalf srch srch cmp ape_cmp
+xcmp vdd 0 vbp vcp ihalf srch srch cmp ape_cmp
 Vsrch srch 0 0
 
 * TRIM CODE

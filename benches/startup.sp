@@ -8,7 +8,8 @@ Vref vdd vddref 0
 Xref vddref 0 vpref ape_ref
 Xdac vdd 0 vpref 0 0 0 0 t4 0 iout vbn vbp ihalf ape_trimdac
 Vsense iout vbn 0
-Xcmp vdd 0 vbp ihalf 0 0 out ape_cmp
+Xcmp vdd 0 vbp vcp ihalf 0 0 out ape_cmp
+.include $ROOT/benches/bank_idle.inc
 Vt4 t4s 0 pwl(0 0 {ramp} {vdd})
 Rt4 t4s t4 1k
 

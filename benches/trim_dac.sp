@@ -6,8 +6,10 @@ Vdd vdd 0 pwl(0 0 1u {vdd})
 Xref vdd 0 vpref ape_ref
 Xdac vdd 0 vpref t0 t1 t2 t3 t4 srch iout vbn vbp ihalf ape_trimdac
 Vsense iout vbn 0
-Xcmp vdd 0 vbp cin en az out ape_cmp
+Xcmp vdd 0 vbp vcp cin en az out ape_cmp
 Vhalf ihalf cin 0
+.include $ROOT/benches/bank_idle.inc
+.include $ROOT/benches/j_replica.inc
 
 * BENCH CURRENT SINK
 Vbench cin cb 0
@@ -36,7 +38,7 @@ Ren ens en 1k
 Raz azs az 1k
 
 .control
-save i(Vsense) i(Vhalf) v(out)
+save i(Vsense) i(Vhalf) i(Vjrep) v(out)
 
 * CODE SWEEP
 * Each code is read late in its 3 us slot, because vpref settles with a 400 ns tail after a carry.
@@ -70,7 +72,8 @@ echo "step_max_pct = $&step_pct"
 echo "code16_ua = $&mid"
 
 * COMPARATOR THRESHOLD AT CODE 16
-* The sink is bisected around Iref + ihalf, so the error of the copy of J counts as well as the comparator's own.
+* The sink is bisected around the DAC current, and the threshold is judged against J as the registers get it
+* plus ihalf, so the error of the copy of J counts as well as the comparator's own.
 let j16 = j[16]
 let below = 0.92*j16
 let above = 1.1*j16
@@ -93,7 +96,8 @@ repeat 9
   end
 end
 meas tran half avg i(Vhalf) from=10.2u to=10.5u
-let cmp_pct = (($below + $above)/2 - $j16 - half)/4e-6*100
+meas tran jreg avg i(Vjrep) from=10.2u to=10.5u
+let cmp_pct = (($below + $above)/2 - jreg - half)/4e-6*100
 echo "cmp_error_pct = $&cmp_pct"
 
 * DRIFT AT CODE 16

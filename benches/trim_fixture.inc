@@ -2,7 +2,7 @@
 xref vdd 0 vpref ape_ref
 xdac vdd 0 vpref t0 t1 t2 t3 t4 srch vbn vbn vbp ihalf ape_trimdac
 vhalf ihalf cin 0
-xcmp vdd 0 vbp cin srch az cmp ape_cmp
+xcmp vdd 0 vbp vcp cin srch az cmp ape_cmp
 xlogic vdd 0 clk rst_n cmp t0 t1 t2 t3 t4 srch az done ape_logic
 xwire_done done 0 cparasitic c=20f
 

@@ -6,7 +6,8 @@ review of the plan added cases R1 to R6. The landed circuit was then run whole a
 register by register (L1 to L8), and the plan revised after it was reviewed again (P1 to P5). The element
 with both blocks drawn and extracted was then run whole, read input by input and checked with seeded programs
 that no design here was tuned on (E1 to E9), and the revised Multiplier and Coarse accuracy sections of the
-plan were reviewed once more (Q1 to Q5). Each finding below names the bench or test that covers it. Where the design took another fix than the one proposed, the
+plan were reviewed once more (Q1 to Q5). A run of the whole element from power-up that read a register's own
+J after the search added T1. Each finding below names the bench or test that covers it. Where the design took another fix than the one proposed, the
 reason is given.
 
 .. list-table::
@@ -350,3 +351,8 @@ reason is given.
      - medium
      - Not built. The sequence will be written out with its signs and halves.
      - None yet.
+   * - T1
+     - The search trimmed its copy of J at half the supply, so the registers' J, at 0.25 V, ended 2 to 7% low.
+     - high
+     - The copy sits behind a copy of the register's drain cascode on vcp.
+     - ``trim.register_j_pct`` at every corner.

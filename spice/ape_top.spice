@@ -3,9 +3,10 @@
 
 * BIAS AND TRIM
 * The DAC output feeds its own vbn diode, and the half-step unit joins the comparator node
+* The comparator's copy of J takes the registers' drain cascode bias from the core
 xref vdd vss vpref ape_ref
 xdac vdd vss vpref trim0 trim1 trim2 trim3 trim4 srch vbn vbn vbp ibench ape_trimdac
-xcmp vdd vss vbp ibench srch az cmp ape_cmp
+xcmp vdd vss vbp vcp ibench srch az cmp ape_cmp
 xlogic vdd vss clk rst_n cmp trim0 trim1 trim2 trim3 trim4 srch az done ape_logic
 
 * CORE AND READOUT

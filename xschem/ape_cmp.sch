@@ -8,6 +8,7 @@ T {CURRENT COMPARATOR} -400 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -700 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -700 -360 0 0 {name=p3 lab=vbp}
+C {iopin.sym} -700 -260 0 0 {name=p8 lab=vcp}
 C {iopin.sym} -700 -340 0 0 {name=p4 lab=cin}
 C {ipin.sym} -700 -320 0 0 {name=p5 lab=en}
 C {ipin.sym} -700 -300 0 0 {name=p6 lab=az}
@@ -48,7 +49,7 @@ T {parks the copy gate at VDD} 540 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MJ l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 880 400 0 0 {name=l21 lab=gj}
-C {lab_pin.sym} 920 430 0 1 {name=l22 lab=cin}
+C {lab_pin.sym} 920 430 0 1 {name=l22 lab=js}
 C {lab_pin.sym} 920 400 0 1 {name=l23 lab=vdd}
 T {J source geometry, four 1 um fingers like the vbp diode} 840 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MD l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -57,6 +58,12 @@ C {lab_pin.sym} 1180 400 0 0 {name=l25 lab=enb}
 C {lab_pin.sym} 1220 430 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1220 400 0 1 {name=l27 lab=vss}
 T {holds cin at VSS while off} 1140 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MJC l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 1 {name=l52 lab=js}
+C {lab_pin.sym} 1480 400 0 0 {name=l53 lab=vcp}
+C {lab_pin.sym} 1520 430 0 1 {name=l54 lab=cin}
+C {lab_pin.sym} 1520 400 0 1 {name=l55 lab=vdd}
+T {the register's drain cascode on vcp: the copy works at the registers' 0.25 V, wherever the inverter's trip point puts cin} 1440 460 0 0 0.2 0.2 {}
 T {AUTO-ZERO AND GAIN} -100 650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MAN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l28 lab=a1}

@@ -16,7 +16,7 @@ SystemVerilog. The array controller, the 2 MHz clock and its phases are outside 
   regulated cascode,      +--s_ro-- TIA (nMOS common source at 2J, Rf 150 kohm, Cf 120 fF) -- vout
   own J)
  reference (beta multiplier, rsil) -- trim DAC (0.693 to 1.305 of J) -- vbn, vbp (2J diode)
- comparator: copy of J less half a step against ibench -- cmp -- SAR -- trim[4:0], done
+ comparator: copy of J (register cascode on vcp) less half a step against ibench -- cmp -- SAR -- trim[4:0], done
 ```
 
 The design notes are in [doc/datasheet.md](doc/datasheet.md), the layout notes in [doc/layout.md](doc/layout.md), the crossing runs in

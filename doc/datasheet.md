@@ -251,6 +251,10 @@ clock the trial bit is set and the comparator is auto-zeroed, and in the second 
 is sampled. The comparator weighs a copy of J less half a step (sunk from its node) against the bench current,
 so each decision rounds instead of truncating. A search that ends at code 0 or 31 has not converged.
 
+The copy is a J source of the register geometry behind a copy of the register's drain cascode (W=1u L=0.25u),
+whose gate is on the bank's vcp. It therefore works at the registers' 0.19 to 0.25 V, wherever the inverter's
+trip point puts the comparator node, and the search trims J as the registers get it.
+
 ### Readout
 
 An nMOS common-source stage of two memory devices with a pMOS load of two J sources (2J) holds the bus. Its
@@ -407,8 +411,9 @@ program starts at 10 us. Each readout is converted to current by probes
 of known bench currents in the same program. The whole-circuit bench runs the search in ngspice through
 d_cosim and Icarus.
 
-J is read by a J source of the register geometry with its drain held at the bus voltage, in the bench. The
-sign-off adds a 10 Tohm shunt on every node (ngspice's rshunt), because a held gate has no DC path but switch
+J is read as a register gets it, in the bench, by a J source of the register geometry behind a copy of the
+register's drain cascode on vcp, with its drain at the bus level (0.4 V). The trim benches include the
+extracted bank, idle, which loads vbp and makes vcp. The sign-off adds a 10 Tohm shunt on every node (ngspice's rshunt), because a held gate has no DC path but switch
 leakage. That is 40 fA at the memory Vgs, under 1% of the gate leakage at 70 C.
 
 The model bench simulates the drawn bank and multiplier with the readout alone, as a block simulation for the

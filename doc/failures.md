@@ -215,6 +215,27 @@ vbn diode and ran 2 to 5% above it, and the trim bench judged the DAC current, w
 sees (2.85% at tt). Fix: L=4u for both, and the trim is judged on J as a J source of the register geometry
 delivers it at the bus voltage (0.11% at tt).
 
+**The search trimmed J at the comparator's drain voltage.** The comparator's copy of J had its drain on the
+comparator node, at the inverter's trip point (0.40 to 0.55 V over the corners), while every register's J
+source works with 0.19 to 0.25 V across it behind its drain cascode on vcp. The trim bench did not see it,
+because its J replica held its drain at 0.4 V, near the copy's condition and far from a register's. Read behind a
+copy of the register's drain cascode on vcp, J after the search was 2.19 to 7.01% low over the five corners
+(`signoff sim` runs of trim, schematic with the extracted bank idle). A scratch DC bench of the reference, DAC,
+comparator and the extracted bank, with r0 written at zero input, split it at the codes that the search had
+found (26, 4, 15 and 16 at ss_cold, ff_hot, sf_cold and fs_hot) and at code 16 at tt, the one nearest 4 uA:
+
+| Term, share of the register's J | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Copy at the trip point against r0's own J source | +3.93% | +3.00% | +6.62% | +3.62% | +6.16% |
+| Replica behind the cascode on vcp against r0's own J source | +0.01% | +0.04% | -0.07% | +0.03% | -0.05% |
+| Copy behind the cascode on vcp against r0's own J source | -0.07% | -0.00% | -0.27% | -0.03% | -0.08% |
+| Half step, the reach of the rounding, share of 4 uA | 0.96% | 0.72% | 1.29% | 0.90% | 0.98% |
+
+The drain voltage was the largest line at every corner. Fix: the copy sits behind a copy of the register's
+drain cascode (W=1u L=0.25u) with its gate on the bank's vcp, which the bank now exports. The trim bench then
+gives -0.55 to +0.73% over the corners and -1.15 to +1.21% at the crossings, and the comparator's threshold
+lies 0.16 to 0.36% under the registers' J at code 16 (trim_dac).
+
 **The half step pushed the search down.** Sourcing the half step into the comparator node made each trial test
 the copy plus half a step, so the search kept the largest code with J + h under the bench current and ended
 up to three half steps low. Fix: the half step is sunk from the node, so each trial tests J - h and the search
