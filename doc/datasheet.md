@@ -306,7 +306,7 @@ is its leakage over its capacitance:
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iin | in | Input current onto the bus through s_in |
+| iin | in | Input current onto the bus through s_in, from a current source of high output resistance (the benches use 1 Gohm). The change of a source's current over the bus's step between the coarse and the fine sample stays in every unchained read. |
 | vout | out | Readout output, drives 0.5 pF |
 | ibench | in | Bench current sink for the search, 4 uA |
 | clk, rst_n | in | 2 MHz clock and asynchronous reset of the search |
