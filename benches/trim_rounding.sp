@@ -38,8 +38,11 @@ print error_pct
 * J is read at code 16 and at the second trial (8 or 24) of the first search and extended to codes 8
 * and 24. The bench current is then set 0.15 step under each code's J, where a truncating search would
 * end a whole step low and a rounding one keeps the code.
+* The half step is read in the MSB trial's auto-zero clock, while the inverter holds the comparator node at its
+* trip point. In the compare clock the node runs towards a rail, where the half unit leaves saturation or
+* conducts backwards.
 meas tran iref_msb avg i(vjrep) from=66.45u to=66.7u
-meas tran half_msb avg i(vhalf) from=66.45u to=66.7u
+meas tran half_msb avg i(vhalf) from=65.95u to=66.2u
 meas tran iref_second avg i(vjrep) from=67.45u to=67.7u
 meas tran msb_kept find v(t4) at=67.5u
 let second_code = 8 + 16 * (msb_kept gt threshold)

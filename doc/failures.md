@@ -264,6 +264,15 @@ over 10 Mohm from every write and probe, 2% FS. Fix: 1 Gohm, a cascoded current 
 **No operating point at ss, 0 C.** Held gates have no DC path but switch leakage, and gmin and source stepping
 both failed. Fix: rshunt of 10 Tohm on every node (40 fA at the memory Vgs).
 
+**The rounding bench read the half step in the compare clock.** trim_rounding took the half step, from which it
+places the bench current 0.15 step under codes 8 and 24, from the MSB trial's compare clock. There the comparator
+node runs towards a rail, and where the copy is short of the bench current the half unit's drain goes below
+ground and it conducts backwards. At ss_cold it read +0.71 uA for a half step of -28 nA, so the search was set
+to codes 4 and 5 instead of 8, on the old comparator as on the new. Fix: the half step is read in the
+auto-zero clock, where the inverter holds the node at its trip point. The search then keeps code 8 at every
+corner, and takes code 25 for the case under code 24 at four corners, because the comparator's own threshold
+error (0.16 to 0.36% of J under it, trim_dac) is as large as the 0.15 step that the case leaves.
+
 **Icarus cannot be restarted within one ngspice run.** After alterparam and reset, d_cosim reports that the
 simulation has already run and the logic has no ports. Fix: the trim bench runs its three searches in one
 transient with stop, alter and resume.
