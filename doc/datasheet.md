@@ -561,7 +561,7 @@ not the specification's unless named.
 | Two-step move, unchained, offset | +0.07 to +0.36% FS over the corners | move |
 | Bus at the end of the coarse step | 0.28 to 0.51 V over the corners | move |
 | Hold, gate-node current estimate at 70 C | 2.5 to 98 pA (ff_hot the largest) | hold |
-| Trim search, J 0.15 step under the J of codes 8 and 24 (run by hand, one `signoff sim` a corner on revision d7ec287, schematic) | 0.03 to 1.24% from the bench current over the five corners | trim_rounding |
+| Trim search, bench current 0.15 step under the J of codes 8 and 24 (run by hand, one `signoff sim` a corner on revision dd304d8, schematic with the extracted bank) | 0.60 to 1.24% from the bench current over the five corners, codes 8 and 25 (24 at sf_cold) | trim_rounding |
 | Reference drift at a fixed code, 0 to 70 C | 0.16% at tt | trim_dac |
 | Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
 | Readout phase margin at the crossings (run by hand, 80 fF and 1J readout, schematic) | 63 to 70 degrees | tia_loop |
