@@ -273,6 +273,14 @@ auto-zero clock, where the inverter holds the node at its trip point. The search
 corner, and takes code 25 for the case under code 24 at four corners, because the comparator's own threshold
 error (0.16 to 0.36% of J under it, trim_dac) is as large as the 0.15 step that the case leaves.
 
+**The move bench's tolerance cost 0.15% FS at ss_cold.** The move bench ran at reltol 3e-4 for its CPU time.
+Once the search set J to 4 uA as the registers get it (it had left J 2 to 7% low), the chained move read 1.502%
+FS at ss_cold in the clean-clone run of 3ea3c89, over its 1.5%. The same bench at ss_cold read 1.502, 1.385 and
+1.350% FS at reltol 3e-4, 1e-4 and 5e-5 (`signoff sim` runs, extracted), so most of the rise was the
+integrator's error, which grows the figure. Fix: the move bench runs at the sign-off's 1e-4. The move at ss_cold
+still follows J steeply: with the code forced to 25 (J 3.855 uA) it read 1.245% FS at 3e-4, against 1.502% at
+code 27 (J 3.983 uA).
+
 **Icarus cannot be restarted within one ngspice run.** After alterparam and reset, d_cosim reports that the
 simulation has already run and the logic has no ports. Fix: the trim bench runs its three searches in one
 transient with stop, alter and resume.
