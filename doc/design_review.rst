@@ -113,6 +113,8 @@ reason is given.
        db8767c took 3319 s and 6.20 CPU hours on a machine that runs the move bench at tt in 257 CPU s, where
        193 s were noted before its reltol went to 3e-4, and that of be89ce9 3732 s and 7.05 CPU hours, with a
        multiply bench of 27 sequences (2903 s and 5.29 CPU hours for the same benches in the run of 997aaad).
+       The run of 86288d1, whose trim benches carry the idle bank and whose move bench runs at 1e-4, took
+       2858 s and 5.36 CPU hours.
      - ``.ci/run`` prints its own wall time and its children's CPU time.
    * - R1
      - An unchained read that resets the old half to vbn and keeps it on the bus adds that half's mismatch
@@ -287,10 +289,11 @@ reason is given.
      - Not fixed. No row covers it. The units stay at 0.3 um2: twice the width moved the write level 43 mV
        under the read level, and four times the area doubled the step and droop lines at ff_hot (Q1). The
        figure is printed and stated in the datasheet with the unit area.
-     - ``mismatch`` prints ``mismatch.eighth_pos_pct`` (sigma 57% of the 62.5 nA output in the clean-clone run
-       of be89ce9).
+     - ``mismatch`` prints ``mismatch.eighth_pos_pct`` (sigma 64% of the 62.5 nA output in the clean-clone run
+       of 86288d1).
    * - E4
-     - The unchained read reads 1.43% FS at ss_cold on the extracted bank against 0.90% on the schematic.
+     - The unchained read reads 1.43% FS at ss_cold on the extracted bank against 0.90% on the schematic (1.51%
+       with J at 4 uA as the registers get it, clean-clone run of 86288d1).
      - high
      - Open. Part of it is the bus wiring on each held gate. The rest is not traced.
      - ``move.unchained_error_pct``, on ``signoff/pending``.

@@ -133,7 +133,7 @@ Before the change (`signoff sim signoff/ape_mult.toml mult_budget` of revision 1
 | Error (% of output) | 6.44 | 7.46 | 4.40 | 2.71 | 11.38 | 10.23 | 1.80 |
 | vbm, write's end to read (mV) | -1.58 | -1.50 | 1.33 | 0.07 | -0.93 | 0.98 | 0.07 |
 
-After the change (the clean-clone `.ci/run` of be89ce9, with the multiplier of 7823994):
+After the change (the clean-clone `.ci/run` of be89ce9, with the multiplier of 7823994; the run of 86288d1 printed the same figures):
 
 | Line at tt (nA) | 1/2 of +FS, readout | 1/2 of +FS, register | 1/2 of -FS, readout | 1/2 of +FS, repeat | 1/8 of +25% FS, readout | 1/8 of -25% FS, readout | 1/8 of +25% FS, repeat |
 |---|---|---|---|---|---|---|---|
@@ -183,45 +183,44 @@ register at ss_cold) through the groups' output conductance (10 to 111 nS a unit
 
 #### Input by input in the element
 
-The multiply bench on the element, with both blocks extracted (the clean-clone `.ci/run` of be89ce9), error in nA
+The multiply bench on the element, with both blocks extracted (the clean-clone `.ci/run` of 86288d1), error in nA
 against k y_A for each input, into register r1 and by `mprobe` (which reads like a register holding -k A, hence
-the opposite sign). tt is the typical corner and ff_hot the worst at 1/2 and 1/4; sf_cold is the worst at 1/8
-(6.71%).
+the opposite sign). tt is the typical corner and ff_hot the worst at every factor.
 
 | Input, tt | 1/2, register | 1/2, mprobe | 1/4, register | 1/4, mprobe | 1/8, register | 1/8, mprobe |
 |---|---|---|---|---|---|---|
-| -2 uA | 19.48 | -19.77 | 9.19 | -9.06 | 4.38 | -4.35 |
-| -1.5 uA | 16.60 | -16.02 | 7.67 | -7.49 | 3.63 | -3.70 |
-| -1 uA | 13.57 | -12.56 | 6.09 | -6.04 | 2.73 | -3.06 |
-| -0.5 uA | 10.46 | -9.24 | 4.37 | -4.63 | 1.87 | -2.44 |
-| 0 | 7.10 | -5.92 | 2.68 | -3.17 | 0.98 | -1.79 |
-| +0.5 uA | 3.59 | -2.64 | 0.86 | -1.68 | 0.03 | -1.10 |
-| +1 uA | -0.39 | 0.80 | -1.01 | -0.13 | -0.96 | -0.38 |
-| +1.5 uA | -4.58 | 4.20 | -3.12 | 1.56 | -2.01 | 0.41 |
-| +2 uA | -9.06 | 7.96 | -5.28 | 3.29 | -3.12 | 1.22 |
-| Worst, % of the output | 4.22 | 3.72 | 3.53 | 3.73 | 3.02 | 3.93 |
+| -2 uA | 20.43 | -19.80 | 9.77 | -9.09 | 4.74 | -4.38 |
+| -1.5 uA | 17.34 | -16.14 | 8.06 | -7.62 | 3.93 | -3.77 |
+| -1 uA | 14.52 | -12.90 | 6.51 | -6.21 | 3.02 | -3.15 |
+| -0.5 uA | 11.12 | -9.56 | 4.84 | -4.79 | 2.16 | -2.52 |
+| 0 | 7.81 | -6.32 | 3.13 | -3.35 | 1.27 | -1.88 |
+| +0.5 uA | 4.06 | -3.01 | 1.27 | -1.87 | 0.28 | -1.19 |
+| +1 uA | 0.08 | 0.37 | -0.65 | -0.31 | -0.60 | -0.47 |
+| +1.5 uA | -4.14 | 3.83 | -2.80 | 1.35 | -1.71 | 0.30 |
+| +2 uA | -8.71 | 7.54 | -5.06 | 3.06 | -2.88 | 1.10 |
+| Worst, % of the output | 4.48 | 3.85 | 3.90 | 3.86 | 3.49 | 4.07 |
 
 | Input, ff_hot | 1/2, register | 1/2, mprobe | 1/4, register | 1/4, mprobe | 1/8, register | 1/8, mprobe |
 |---|---|---|---|---|---|---|
-| -2 uA | 31.76 | -36.53 | 16.62 | -16.76 | 9.36 | -8.62 |
-| -1.5 uA | 24.51 | -26.63 | 13.22 | -12.76 | 7.55 | -6.82 |
-| -1 uA | 18.48 | -17.71 | 9.71 | -8.91 | 5.70 | -5.07 |
-| -0.5 uA | 12.44 | -10.11 | 6.59 | -5.57 | 4.10 | -3.51 |
-| 0 | 6.81 | -3.68 | 3.67 | -2.68 | 2.45 | -2.16 |
-| +0.5 uA | 1.46 | 1.87 | 0.91 | -0.03 | 1.18 | -0.91 |
-| +1 uA | -4.13 | 7.35 | -1.86 | 2.54 | -0.26 | 0.35 |
-| +1.5 uA | -10.43 | 12.44 | -5.07 | 5.36 | -1.85 | 1.73 |
-| +2 uA | -18.08 | 19.88 | -8.75 | 8.68 | -3.74 | 3.36 |
-| Worst, % of the output | 5.05 | 4.10 | 5.35 | 4.52 | 6.66 | 5.70 |
+| -2 uA | 32.98 | -35.64 | 17.60 | -16.44 | 10.22 | -8.51 |
+| -1.5 uA | 25.86 | -26.26 | 14.18 | -12.64 | 8.44 | -6.80 |
+| -1 uA | 19.91 | -17.75 | 10.82 | -8.97 | 6.70 | -5.12 |
+| -0.5 uA | 13.83 | -10.45 | 7.67 | -5.77 | 5.08 | -3.62 |
+| 0 | 8.26 | -4.26 | 4.77 | -2.95 | 3.63 | -2.31 |
+| +0.5 uA | 2.73 | 1.28 | 1.98 | -0.37 | 2.16 | -1.07 |
+| +1 uA | -3.00 | 6.65 | -0.89 | 2.21 | 0.68 | 0.18 |
+| +1.5 uA | -9.40 | 11.72 | -4.10 | 5.00 | -0.99 | 1.57 |
+| +2 uA | -17.10 | 19.10 | -7.95 | 8.29 | -2.86 | 3.19 |
+| Worst, % of the output | 5.62 | 4.25 | 6.24 | 4.69 | 8.26 | 5.89 |
 
-Every factor reads short by about 1.45% of its output at tt with an offset at zero input, into the register and by
-`mprobe` alike, so the destination adds little. The multiplier alone is short by 0.7 to 0.8% at tt; the rest of
+Every factor reads short by about 1.7% of its output at tt (2.6% at ff_hot) with an offset at zero input, into
+the register and by `mprobe` alike, so the destination adds little. The multiplier alone is short by 0.7 to 0.8% at tt; the rest of
 the element's shortfall is not traced (Design failures, Multiplier budget).
 
 #### Mismatch
 
-The 1/8 read of a 25% FS input varies by 57% (sigma) of its 62.5 nA output over 30 samples at tt (mismatch run
-of the clean-clone `.ci/run` of be89ce9), with units of 0.3 um2. A unit carries J/8 of bias, whose mismatch
+The 1/8 read of a 25% FS input varies by 64% (sigma) of its 62.5 nA output over 30 samples at tt (mismatch run
+of the clean-clone `.ci/run` of 86288d1), with units of 0.3 um2. A unit carries J/8 of bias, whose mismatch
 against its pMOS source the 1/8 read carries in full while the signal is divided by eight. No row of the
 specification covers it.
 
@@ -452,7 +451,7 @@ never uses r1, which only its two-step sweep reads, so the model and the transis
 
 ## Results
 
-Every figure in this section comes from the clean-clone `.ci/run` of revision be89ce9 (SIGNOFF OPEN), unless it
+Every figure in this section comes from the clean-clone `.ci/run` of revision 86288d1 (SIGNOFF OPEN), unless it
 names another run. The element's benches simulate the register bank and the multiplier from their extracted
 layouts and every other block from its schematic. The model bench runs the same extracted blocks with the
 readout alone (see Verification). "Model" marks a figure of the behavioural model, fitted at the same
@@ -460,26 +459,26 @@ corner.
 
 | Row | Limit | Figure, worst (range over the corners) | From |
 |---|---|---|---|
-| Two-step move, signal-dependent error | 1.5% FS | 1.27% FS at ss_cold (0.049 to 1.27) | extracted |
-| Multiplier error at 1/2, 1/4, 1/8 | 2% | 5.05%, 5.35%, 6.71% worst (2.52 to 5.05, 2.19 to 5.35, 3.02 to 6.71) | extracted, open |
-| Write settling in 250 ns | 0.5% FS | 0.73% FS at ss_cold (0.071 to 0.73) | extracted, open |
-| Hold droop over 5 us at 70 C | 2% FS | 0.87% FS at ff_hot (0.029 to 0.87) | extracted |
-| Move sigma at +FS and -FS, 30 samples at tt | 0.5% FS | 0.320 and 0.273% FS | extracted |
-| Reference after the search | 2% | 1.01% at ss_cold (0.11 to 1.01) | schematic |
-| DAC at codes 0 and 31, largest step | 2.8 uA, 5.2 uA, 2% | 2.779 uA, 5.235 uA, 1.99% at tt | schematic |
-| Power over a move sequence | 60 uW | 51.1 uW at tt | extracted |
+| Two-step move, signal-dependent error | 1.5% FS | 1.38% FS at ss_cold (0.027 to 1.38) | extracted |
+| Multiplier error at 1/2, 1/4, 1/8 | 2% | 5.62%, 6.24%, 8.26% worst (3.04 to 5.62, 2.08 to 6.24, 3.49 to 8.26) | extracted, open |
+| Write settling in 250 ns | 0.5% FS | 0.88% FS at ss_cold (0.068 to 0.88) | extracted, open |
+| Hold droop over 5 us at 70 C | 2% FS | 0.86% FS at ff_hot (0.028 to 0.86) | extracted |
+| Move sigma at +FS and -FS, 30 samples at tt | 0.5% FS | 0.259 and 0.216% FS | extracted |
+| Reference after the search, J as a register gets it | 2% | +0.73% at fs_hot (-0.55 to +0.73) | schematic, bank extracted and idle |
+| DAC at codes 0 and 31, largest step | 2.8 uA, 5.2 uA, 2% | 2.779 uA, 5.235 uA, 1.99% at tt | schematic, bank extracted and idle |
+| Power over a move sequence | 60 uW | 52.8 uW at tt | extracted |
 | Model against transistors, two-step move | 0.3% FS | 0.172% FS at ss_cold (0.015 to 0.172) | model against extracted |
 | Sobel map against exact arithmetic (stretch) | 2% FS | 1.54% FS at ff_hot (0.95 to 1.54) | model |
 | Whole-circuit program, results outside 3% FS | 0 | 0 at each corner | extracted |
 | Readout phase margin | 60 deg | 70.5 deg at ff_hot (70.5 to 82.2) | schematic |
 | Booster phase margin | 60 deg | no bench yet | open |
-| Reference start-up | 20 us | 1.90 us at ss_cold (1.51 to 1.90) | schematic |
+| Reference start-up | 20 us | 1.90 us at ss_cold (1.51 to 1.90) | schematic, bank extracted and idle |
 | Search logic bench, reset test | 0, 0 | 0 failures in 882 searches, 0 unknown outputs | RTL in Icarus |
 | Flow: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 399.13 ns, 0.173 ns (fast corner) | routed search logic |
-| Unchained move, signal-dependent and offset | 1% FS, +-1% FS | 1.43% FS at ss_cold (0.31 to 1.43), offset 0.07 to 0.36% FS | extracted, open |
-| Flag-blocked write, change and bus excursion | 0.5% FS, 100 mV | 0.32% FS at ff_hot, 68.0 mV at ss_cold | extracted |
-| Seeded random program | 3% FS | 2.31% FS at ss_cold (1.08 to 2.31) | extracted |
-| J recovery at the coarse sample | 0.1% of J | 0.030% at fs_hot | extracted |
+| Unchained move, signal-dependent and offset | 1% FS, +-1% FS | 1.51% FS at ss_cold (0.32 to 1.51), offset 0.08 to 0.35% FS | extracted, open |
+| Flag-blocked write, change and bus excursion | 0.5% FS, 100 mV | 0.32% FS at ff_hot, 66.0 mV at ss_cold | extracted |
+| Seeded random program | 3% FS | 2.58% FS at ss_cold (1.08 to 2.58) | extracted |
+| J recovery at the coarse sample, J as a register gets it | 0.1% of J | 0.089% at fs_hot (0.023 to 0.089) | extracted |
 | Multiplier alone, 1/8 of a 25% FS write (ape_mult's own row) | 2% | 4.14% at ss_cold (0.58 to 4.14 at tt, ss_cold, ff_hot) | extracted ape_mult, open |
 | Multiplier alone, budget's worst at 1/2 and 1/8 (stretch) | 2% | 3.23% at ff_hot and 2.42% at ss_cold (0.26 to 3.23, 1.69 to 2.42) | extracted ape_mult |
 
@@ -535,7 +534,7 @@ the coarse part is corrected, so about 4 nA (0.2% FS) rms is left, and an unchai
 ### Plots
 
 The plots are made by `make plots` (scripts/plot_datasheet.py) from the run folders of the clean-clone run of
-be89ce9. Each names its run folder, corners and netlists in its caption line.
+86288d1. Each names its run folder, corners and netlists in its caption line.
 
 | Plot | Bench | Contents |
 |---|---|---|
@@ -551,20 +550,33 @@ The layouts are in doc/layout.md.
 
 ## Further figures
 
-Unless a row names its own run, these come from the same `.ci/run` as the results above (revision be89ce9),
+Unless a row names its own run, these come from the same `.ci/run` as the results above (revision 86288d1),
 with the register bank and the multiplier extracted and every other block from its schematic. The limits are
 not the specification's unless named.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Two-step move, unchained, signal-dependent | 0.31 to 1.43% FS over the corners | move |
-| Two-step move, unchained, offset | +0.07 to +0.36% FS over the corners | move |
-| Bus at the end of the coarse step | 0.28 to 0.51 V over the corners | move |
-| Hold, gate-node current estimate at 70 C | 2.5 to 98 pA (ff_hot the largest) | hold |
+| Two-step move, unchained, signal-dependent | 0.32 to 1.51% FS over the corners | move |
+| Two-step move, unchained, offset | +0.08 to +0.35% FS over the corners | move |
+| Bus at the end of the coarse step | 0.29 to 0.51 V over the corners | move |
+| Hold, gate-node current estimate at 70 C | -7.6 to 93 pA (ff_hot the largest) | hold |
 | Trim search, bench current 0.15 step under the J of codes 8 and 24 (run by hand, one `signoff sim` a corner on revision dd304d8, schematic with the extracted bank) | 0.60 to 1.24% from the bench current over the five corners, codes 8 and 25 (24 at sf_cold) | trim_rounding |
 | Reference drift at a fixed code, 0 to 70 C | 0.16% at tt | trim_dac |
-| Comparator copy of J against the DAC current | +2.2% at tt | trim_dac |
+| Comparator threshold at code 16 against J as the registers get it, less half a step (one `signoff sim` a corner on revision 6c1289a) | -0.16 to -0.36% of 4 uA over the five corners | trim_dac |
 | Readout phase margin at the crossings (run by hand, 80 fF and 1J readout, schematic) | 63 to 70 degrees | tia_loop |
+
+The reference and the search by corner follow. The DAC current and J at code 16 and the comparator's threshold
+come from one `signoff sim` of trim_dac a corner on revision 6c1289a, the code and J after the search from the
+trim bench of the same `.ci/run` as above. Every column but the DAC's reads J as a register gets it, and the
+threshold is taken less half a step, against J at code 16, in % of 4 uA.
+
+| Corner | DAC at code 16, uA | J at code 16, uA | Code found | J after the search | Comparator threshold |
+|---|---|---|---|---|---|
+| tt | 4.047 | 3.982 | 16 | -0.53% | -0.19% |
+| ss_cold | 3.419 | 3.278 | 27 | -0.55% | -0.16% |
+| ff_hot | 4.916 | 4.897 | 7 | +0.45% | -0.36% |
+| sf_cold | 4.030 | 3.912 | 17 | -0.33% | -0.20% |
+| fs_hot | 4.018 | 3.799 | 19 | +0.73% | -0.16% |
 
 The multiplier misses its 2%. Its figures from the multiply bench in the same run are below. Each factor is taken
 from a first write after a step of the opposite sign, with its source written again before the `mul`. The rows are
@@ -573,13 +585,13 @@ the idle case is the first multiply since power-up, read at 1/8 from a 25% FS in
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Error at 1/2, % | 4.22 | 3.58 | 5.05 | 3.61 | 2.52 |
-| Error at 1/4, % | 3.53 | 4.54 | 5.35 | 2.19 | 2.53 |
-| Error at 1/8, % | 3.02 | 5.49 | 6.66 | 6.71 | 4.54 |
-| Output offset at 1/8, nA | 0.98 | -1.20 | 2.82 | -3.84 | -1.70 |
-| Probe error at 1/2, 1/4, 1/8, % | 3.72, 3.73, 3.93 | 5.32, 5.53, 5.42 | 4.10, 4.52, 5.70 | 4.94, 4.78, 4.92 | 3.08, 3.22, 3.83 |
-| Probe offset at 1/8, nA | -1.78 | -2.64 | -2.53 | -2.03 | -1.26 |
-| First multiply after idle, error at 1/8, % | 0.52 | 2.22 | 2.95 | 5.77 | 3.52 |
+| Error at 1/2, % | 4.48 | 3.96 | 5.62 | 3.80 | 3.04 |
+| Error at 1/4, % | 3.90 | 2.81 | 6.24 | 2.08 | 2.33 |
+| Error at 1/8, % | 3.49 | 4.58 | 8.26 | 6.74 | 3.67 |
+| Output offset at 1/8, nA | 1.28 | 2.02 | 4.08 | -3.83 | -1.11 |
+| Probe error at 1/2, 1/4, 1/8, % | 3.85, 3.86, 4.07 | 5.34, 5.57, 5.48 | 4.25, 4.69, 5.89 | 5.08, 4.92, 5.06 | 3.28, 3.42, 4.03 |
+| Probe offset at 1/8, nA | -1.88 | -2.78 | -2.76 | -2.09 | -1.43 |
+| First multiply after idle, error at 1/8, % | 0.97 | 5.79 | 4.50 | 5.81 | 2.53 |
 
 Read input by input (see Multiplier, Input by input in the element), every factor is short by a gain common to
 the three groups, with an offset at zero input, into the register and by the probe alike. The multiplier alone

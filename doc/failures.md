@@ -236,6 +236,12 @@ drain cascode (W=1u L=0.25u) with its gate on the bank's vcp, which the bank now
 gives -0.55 to +0.73% over the corners and -1.15 to +1.21% at the crossings, and the comparator's threshold
 lies 0.16 to 0.36% under the registers' J at code 16 (trim_dac).
 
+The element's benches choose their code from the same reading, so the registers now run at J within 0.73% of
+4 uA where they ran 2 to 7% low. In the clean-clone run of 86288d1 the rows that were open read higher: the
+multiplier 5.62, 6.24 and 8.26% worst at 1/2, 1/4 and 1/8 (5.05, 5.35 and 6.71% in the run of be89ce9), write
+settling 0.88% FS at ss_cold (0.73%) and the unchained move 1.51% FS (1.43%, at a looser tolerance). The chained
+move at ss_cold rose to 1.38% FS at the sign-off's tolerance (Benches, the move bench's tolerance).
+
 **The half step pushed the search down.** Sourcing the half step into the comparator node made each trial test
 the copy plus half a step, so the search kept the largest code with J + h under the bench current and ended
 up to three half steps low. Fix: the half step is sunk from the node, so each trial tests J - h and the search
