@@ -79,7 +79,6 @@ let below = 0.92*j16
 let above = 1.1*j16
 set below = "$&below"
 set above = "$&above"
-set j16 = "$&j16"
 alterparam sweep=0
 alterparam cmp=1
 repeat 9
